@@ -31,8 +31,8 @@ foreach current 0 3u 6u 3u
   alterparam iph2=$current
   reset
   op
-  let ibias = @n.xcore.xbias.xmn1.nsg13_lv_nmos[ids]
-  write loop_op_{$&const.case_index}.raw ibias v(ota_out)
+  let vrbias = v(xcore.xbias.source2) - v(xcore.xbias.rbottom)
+  write loop_op_{$&const.case_index}.raw vrbias v(ota_out)
 
   alter vinject acmag=1
   alter iinject acmag=0

@@ -16,10 +16,8 @@ reset
 
 * the operating point decides whether the bias is alive
 op
-let ibias = @n.xdut.xcore.xbias.xmn1.nsg13_lv_nmos[ids]
-let ibias_ua = ibias * 1e6
-echo "ibias_ua = $&ibias_ua"
-write noise_op.raw ibias v(vout) v(vref)
+let vrbias = v(xdut.xcore.xbias.source2) - v(xdut.xcore.xbias.rbottom)
+write noise_op.raw vrbias v(vout) v(vref)
 
 noise v(vout) vnoise_ref dec 20 1 400k
 setplot noise2

@@ -8,10 +8,10 @@ set num_threads=1
 alterparam en0=0
 alterparam ten=0.5u
 reset
-save v(vout) v(vref) @n.xdut.xcore.xbias.xmn1.nsg13_lv_nmos[ids]
+save v(vout) v(vref) v(xdut.xcore.xbias.source2) v(xdut.xcore.xbias.rbottom)
 tran 10n 8u
-let ibias = @n.xdut.xcore.xbias.xmn1.nsg13_lv_nmos[ids]
+let vrbias = v(xdut.xcore.xbias.source2) - v(xdut.xcore.xbias.rbottom)
 let vos = v(vout) - v(vref)
-write offset.raw vos ibias
+write offset.raw vos vrbias
 .endc
 .end

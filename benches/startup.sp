@@ -17,17 +17,20 @@ xbufb enable_b vdda_ramp vdda_ramp 0 sg13g2_buf_1
 xramp vdda_ramp 0 vref out_b out_b enable_b lismon_core
 Cloadb out_b 0 2p
 
+* Rbias in ohms as volts: 19/0.46 squares of rhigh at this corner's sheet resistance and temperature
+* The bias current is read as the drop across Rbias, since the extracted core renumbers its devices.
+Brbias rbias_ohm 0 V=rsh_rhigh*19/0.46*(1-2.3e-3*(temper-27)+2.1e-6*(temper-27)*(temper-27))
+
 * half of n VT ln(K) / Rbias, n = 1.3, in amperes as volts
-* Rbias is 19/0.46 squares of rhigh at this corner's sheet resistance and temperature.
-Bthreshold threshold 0 V=0.5*1.3*8.617e-5*(temper+273.15)*1.3863/(rsh_rhigh*19/0.46*(1-2.3e-3*(temper-27)+2.1e-6*(temper-27)*(temper-27)))
+Bthreshold threshold 0 V=0.5*1.3*8.617e-5*(temper+273.15)*1.3863/v(rbias_ohm)
 
 .control
 set num_threads=1
-save @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] @n.xramp.xbias.xmn1.nsg13_lv_nmos[ids] v(threshold) v(vdda_ramp)
+save v(xdut.xbias.source2) v(xdut.xbias.rbottom) v(xramp.xbias.source2) v(xramp.xbias.rbottom) v(rbias_ohm) v(threshold) v(vdda_ramp)
 tran 5n 40u 0 10n
 
-let ia = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
-let ib = @n.xramp.xbias.xmn1.nsg13_lv_nmos[ids]
+let ia = (v(xdut.xbias.source2) - v(xdut.xbias.rbottom)) / v(rbias_ohm)
+let ib = (v(xramp.xbias.source2) - v(xramp.xbias.rbottom)) / v(rbias_ohm)
 meas tran final_a avg ia from=30u to=40u
 meas tran final_b avg ib from=30u to=40u
 meas tran limit_a find v(threshold) at=20u
@@ -60,7 +63,9 @@ if ibias > limit_a
   let start_us = start*1e6
   echo start_us = $&start_us
 else
-  echo bias below the limit, no start-up figure
+  * a bias that never starts reads as the whole window after the enable edge
+  echo bias below the limit, start-up time is the window end
+  echo start_us = 39
 end
 .endc
 

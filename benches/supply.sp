@@ -9,10 +9,10 @@ vadc_mode adc_mode 0 0
 
 .control
 set num_threads=1
-save i(vdda) v(enable) v(preset) @n.xdut.xcore.xbias.xmn1.nsg13_lv_nmos[ids]
+save i(vdda) v(enable) v(preset) v(xdut.xcore.xbias.source2) v(xdut.xcore.xbias.rbottom)
 tran 10n 14u
-let ibias = @n.xdut.xcore.xbias.xmn1.nsg13_lv_nmos[ids]
+let vrbias = v(xdut.xcore.xbias.source2) - v(xdut.xcore.xbias.rbottom)
 let isupply = -i(vdda)
-write supply.raw isupply ibias v(enable) v(preset)
+write supply.raw isupply vrbias v(enable) v(preset)
 .endc
 .end

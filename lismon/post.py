@@ -37,16 +37,20 @@ def corner_temperature():
     return float(os.environ["SIGNOFF_TEMP"])
 
 
-def expected_bias(temp_c, resistor_corner):
+def bias_resistance(temp_c, resistor_corner):
     resistance = BIAS_RESISTOR_TYP * RHIGH_SHEET[resistor_corner] / RHIGH_SHEET["typ"]
-    resistance *= 1 + RHIGH_TC1 * (temp_c - 27)
-    return BIAS_SLOPE * measure.thermal_voltage(temp_c) * math.log(BIAS_RATIO) / resistance
+    return resistance * (1 + RHIGH_TC1 * (temp_c - 27))
 
 
-def check_bias(current):
-    """Print the bias current and refuse a figure when it is below half of its expected value."""
+def expected_bias(temp_c, resistor_corner):
+    return BIAS_SLOPE * measure.thermal_voltage(temp_c) * math.log(BIAS_RATIO) / bias_resistance(temp_c, resistor_corner)
+
+
+def check_bias(resistor_voltage):
+    """Print the bias current, from the drop across Rbias, and refuse a figure below half of its expected value."""
     temp_c = corner_temperature()
     resistor_corner = os.environ.get("SIGNOFF_RES", "typ") or "typ"
+    current = resistor_voltage / bias_resistance(temp_c, resistor_corner)
     floor = expected_bias(temp_c, resistor_corner) / 2
     print(f"ibias_ua = {current * 1e6:.4g}")
     if not current >= floor:
@@ -60,22 +64,22 @@ def last(values):
 
 def noise():
     folder = run_folder()
-    check_bias(measure.read_operating_point(folder / "noise_op.raw", ["ibias"])["ibias"])
+    check_bias(measure.read_operating_point(folder / "noise_op.raw", ["vrbias"])["vrbias"])
     total = measure.read_operating_point(folder / "noise_total.raw", ["onoise_total"])["onoise_total"]
     print(f"vn_uvrms = {abs(total) * 1e6:.4g}")
 
 
 def offset():
     folder = run_folder()
-    data = measure.read_raw(folder / "offset.raw", ["vos", "ibias"])
+    data = measure.read_raw(folder / "offset.raw", ["vos", "vrbias"])
     time = data["axis"]
     window = time >= time[-1] - 0.5e-6
-    check_bias(float(np.mean(data["ibias"][window])))
+    check_bias(float(np.mean(data["vrbias"][window])))
     print(f"vos_mv = {float(np.mean(data['vos'][window])) * 1e3:.4g}")
 
 
 def loop_margin(folder, index):
-    check_bias(measure.read_operating_point(folder / f"loop_op_{index}.raw", ["ibias"])["ibias"])
+    check_bias(measure.read_operating_point(folder / f"loop_op_{index}.raw", ["vrbias"])["vrbias"])
     data = measure.read_raw(folder / f"loop_ac_{index}.raw", ["tv", "ti"])
     return measure.phase_margin_deg(data["axis"], measure.middlebrook_loop_gain(data["tv"], data["ti"]))
 
@@ -100,12 +104,12 @@ def average(data, name, start, stop):
 
 def supply():
     folder = run_folder()
-    data = measure.read_raw(folder / "supply.raw", ["isupply", "ibias", "v(enable)", "v(preset)"])
+    data = measure.read_raw(folder / "supply.raw", ["isupply", "vrbias", "v(enable)", "v(preset)"])
     high = float(os.environ["SIGNOFF_VDDD"]) / 2
     active, keep = average(data, "isupply", *ACTIVE_WINDOW)
     if np.any(data["v(enable)"][keep] < high):
         raise MeasureError("the amplifier is not enabled through the active window")
-    check_bias(average(data, "ibias", *ACTIVE_WINDOW)[0])
+    check_bias(average(data, "vrbias", *ACTIVE_WINDOW)[0])
     asleep, keep = average(data, "isupply", *SLEEP_WINDOW)
     if np.any(data["v(enable)"][keep] > high) or np.any(data["v(preset)"][keep] < high):
         raise MeasureError("the receiver is not asleep through the sleep window")

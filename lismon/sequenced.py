@@ -7,9 +7,9 @@ import numpy as np
 from lismon import measure, post, spice
 from lismon.measure import MeasureError
 
-BIAS_PROBE = "@n.xdut.xcore.xbias.xmn1.nsg13_lv_nmos[ids]"
+BIAS_NODES = "v(xdut.xcore.xbias.source2) v(xdut.xcore.xbias.rbottom)"
 WAKE_TRACES = ["v(vout)", "v(wake)", "v(ready)", "v(track)", "v(clamp)", "v(xdut.ota_out)", "v(iin)",
-               "v(vref)", "ibias"]
+               "v(vref)", "vrbias"]
 
 # wake bench: a product cycle with the adc held on, one with the adc opened at the hold edge, then a
 # cycle with the long settle count whose tracked value is final
@@ -57,16 +57,16 @@ def level_steps(edges, high="{vddd}"):
 def sequenced_deck(signoff, code, sources, stop):
     fixture = spice.bench_file("sequenced.spice").replace(
         "$ROOT/build/seq/lismon_seq_cosim.vvp", spice.sequencer_link(signoff.folder))
-    traces = " ".join(trace for trace in WAKE_TRACES if trace != "ibias")
+    traces = " ".join(trace for trace in WAKE_TRACES if trace != "vrbias")
     control = f"""
 .control
 set num_threads=1
-save {traces} v(preset) {BIAS_PROBE}
+save {traces} v(preset) {BIAS_NODES}
 tran 10n {stop:.6g}
-let ibias = {BIAS_PROBE}
+let vrbias = v(xdut.xcore.xbias.source2) - v(xdut.xcore.xbias.rbottom)
 * a dead co-simulation leaves every sequencer output low, so preset must be high in sleep
 meas tran preset_sleep find v(preset) at=300n
-write wake.raw {traces} ibias
+write wake.raw {traces} vrbias
 .endc
 """
     # the hold and adc capacitors start discharged, as after power-up
@@ -133,7 +133,7 @@ def wake():
     first = window(data, 0, CYCLE_LENGTH)
     release = measure.crossing(first["axis"], first["v(clamp)"], threshold, rising=False)
     settling = (first["axis"] > release) & (first["axis"] < release + 3e-6)
-    post.check_bias(float(np.mean(first["ibias"][settling])))
+    post.check_bias(float(np.mean(first["vrbias"][settling])))
 
     cycles = []
     for name, begin in (("adc_kept", 0.0), ("adc_open", CYCLE_LENGTH + SWITCH_DELAY)):
@@ -193,7 +193,7 @@ def linearity():
         if index == 0:
             release = measure.crossing(cycle["axis"], cycle["v(clamp)"], threshold, rising=False)
             settling = (cycle["axis"] > release) & (cycle["axis"] < ready)
-            post.check_bias(float(np.mean(cycle["ibias"][settling])))
+            post.check_bias(float(np.mean(cycle["vrbias"][settling])))
         value = held_at(cycle, ready + 2e-6)
         held[wake_mode].append(value)
         print(f"held_{current * 1e9:.0f}na_mode{wake_mode}_v = {value:.6g}")
