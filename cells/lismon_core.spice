@@ -8,8 +8,4 @@
 xbias vdda vssa enable vbp lismon_bias
 xota vdda vssa inp inn out vbp enable lismon_ota
 
-* estimated wire loads
-XCW1 vbp vssa cparasitic c=10f
-XCW2 out vssa cparasitic c=10f
-
 .ends lismon_core

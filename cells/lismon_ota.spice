@@ -36,9 +36,6 @@ xmcs out first vssa vssa sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.68u 
 xcc ccmid out cap_cmim w=23u l=23u
 xrc first ccmid vssa rhigh w=0.5u l=26u b=0
 
-* estimated wire load on the first-stage output, placed here because the net is internal
-XCW1 first vssa cparasitic c=5f
-
 * power-down clamp, output nmos off
 xmoff first enable_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
