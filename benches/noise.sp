@@ -3,6 +3,9 @@ lismon output noise while tracking at 3 uA
 .include ../cells/lismon.spice
 xdut vdda 0 iin vref vout enable preset clamp track rtrim3 rtrim2 rtrim1 rtrim0 lismon
 
+* Rbias is probed by the extracted core's flat names (xbias_source2), because signoff renames
+* inner nodes only below a drawn cell that the deck instantiates itself.
+
 * noise input reference, apart from the circuit: only the output noise is used
 vnoise_ref noise_ref 0 dc 0 ac 1
 rnoise_ref noise_ref 0 1k
@@ -16,7 +19,7 @@ reset
 
 * the operating point decides whether the bias is alive
 op
-let vrbias = v(xdut.xcore.xbias.source2) - v(xdut.xcore.xbias.rbottom)
+let vrbias = v(xdut.xcore.xbias_source2) - v(xdut.xcore.xbias_rbottom)
 write noise_op.raw vrbias v(vout) v(vref)
 
 noise v(vout) vnoise_ref dec 20 1 400k

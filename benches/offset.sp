@@ -3,14 +3,17 @@ lismon input offset, tracking at zero photocurrent
 .include ../cells/lismon.spice
 xdut vdda 0 iin vref vout enable preset clamp track rtrim3 rtrim2 rtrim1 rtrim0 lismon
 
+* Rbias is probed by the extracted core's flat names (xbias_source2), because signoff renames
+* inner nodes only below a drawn cell that the deck instantiates itself.
+
 .control
 set num_threads=1
 alterparam en0=0
 alterparam ten=0.5u
 reset
-save v(vout) v(vref) v(xdut.xcore.xbias.source2) v(xdut.xcore.xbias.rbottom)
+save v(vout) v(vref) v(xdut.xcore.xbias_source2) v(xdut.xcore.xbias_rbottom)
 tran 10n 8u
-let vrbias = v(xdut.xcore.xbias.source2) - v(xdut.xcore.xbias.rbottom)
+let vrbias = v(xdut.xcore.xbias_source2) - v(xdut.xcore.xbias_rbottom)
 let vos = v(vout) - v(vref)
 write offset.raw vos vrbias
 .endc

@@ -7,7 +7,6 @@ import numpy as np
 from lismon import measure, post, spice
 from lismon.measure import MeasureError
 
-BIAS_NODES = "v(xdut.xcore.xbias.source2) v(xdut.xcore.xbias.rbottom)"
 WAKE_TRACES = ["v(vout)", "v(wake)", "v(ready)", "v(track)", "v(clamp)", "v(xdut.ota_out)", "v(iin)",
                "v(vref)", "vrbias"]
 
@@ -54,16 +53,23 @@ def level_steps(edges, high="{vddd}"):
     return pwl(points)
 
 
+def bias_nodes(signoff):
+    """The two ends of Rbias. The extracted core is flat, so its inner nets are named xbias_NET."""
+    joint = "_" if "xbias_source2" in signoff.netlist else "."
+    return f"v(xdut.xcore.xbias{joint}source2)", f"v(xdut.xcore.xbias{joint}rbottom)"
+
+
 def sequenced_deck(signoff, code, sources, stop):
     fixture = spice.bench_file("sequenced.spice").replace(
         "$ROOT/build/seq/lismon_seq_cosim.vvp", spice.sequencer_link(signoff.folder))
     traces = " ".join(trace for trace in WAKE_TRACES if trace != "vrbias")
+    source2, rbottom = bias_nodes(signoff)
     control = f"""
 .control
 set num_threads=1
-save {traces} v(preset) {BIAS_NODES}
+save {traces} v(preset) {source2} {rbottom}
 tran 10n {stop:.6g}
-let vrbias = v(xdut.xcore.xbias.source2) - v(xdut.xcore.xbias.rbottom)
+let vrbias = {source2} - {rbottom}
 * a dead co-simulation leaves every sequencer output low, so preset must be high in sleep
 meas tran preset_sleep find v(preset) at=300n
 write wake.raw {traces} vrbias
