@@ -85,3 +85,126 @@ reference shared with other circuits would see the bump.
 
 The tap decoder stays powered in sleep, because the selected tap switch must stay on (R11 of the
 design review). How much of the 40.31 nA power-down current at ff_hot it draws was not measured.
+
+Layout of lismon_core
+---------------------
+
+The core is drawn by layout/lismon_core.py, a gdstk script that places the kit's PCells in rows and
+draws its own wires for this circuit. layout/devices.py writes the PCells through KLayout first, and
+``make gds`` runs both. The kit's sg13g2_inv_1 is read from its GDS. The cell measures 131.2 by
+59.9 um (lismon_core.area_um2 = 7861 in ``signoff run signoff/lismon_core.toml --only lvs,pex``).
+
+.. figure:: lismon_core.png
+
+   lismon_core as drawn, written by doc/layout_png.py from build/gds/lismon_core.gds.
+
+The rows, from the bottom:
+
+======  ==============================================================================  ============
+Row     Devices                                                                         Body
+======  ==============================================================================  ============
+1       mirror load xmld1 and xmld2 between two dummies, xmcs (4 fingers of 5/1 um),    substrate
+        power-down and start-up NMOS, both enable inverters
+2       beta-multiplier pair as dummy, B B A B B, tie, B B A B B, dummy, where A is a    substrate
+        4/2 um unit of xmn1 and B one of xmn2
+3       24 PMOS units of 2/0.5 um on vbp between dummies: ten of xmsrc, a tap, xmtail,   NWell, vdda
+        xmp1, xmp2, xmtail, a tap, ten of xmsrc; then the PMOS switches and start-up
+4       input pair as dummy, A B B A, dummy, each an 8/1.5 um finger of xmin1 (A) or     NWell, tail
+        xmin2 (B), with NWell taps on tail at both ends
+5       Rbias (0.5 by 19 um) and Rc (0.5 by 26 um) in rhigh, laid on their side         substrate
+======  ==============================================================================  ============
+
+Sources, drains and taps drop on Metal2 to a Metal3 track of their net in the channel below their
+row, and gates rise to a track in the channel above. The tracks of one net are joined by a Metal4
+spine right of the rows. Cc (cap_cmim, 23 by 23 um) is placed right of the spines with its Metal5
+bottom plate on out and its TopMetal1 plate led out to a Metal5 pad on ccmid. Dummies have gate,
+source and drain on one net (vssa, vdda, or tail in the pair's well), so LVS drops them.
+
+Because every unit is its own PCell, the extracted netlist holds xmn2 as eight 4 um devices, xmsrc as
+twenty 2 um devices and each input transistor as two 8 um fingers. signoff merges them before the
+comparison, so the schematic keeps its device split.
+
+Checks
+~~~~~~
+
+=====================================  ===================================  ==============================================================
+Check                                  Result                               Run
+=====================================  ===================================  ==============================================================
+DRC, kit deck                          0 errors                             ``signoff run signoff/lismon_core.toml --only drc``
+LVS                                    32 devices and 6 ports match         ``signoff run signoff/lismon_core.toml --only lvs,pex``
+Wiring capacitance                     526.1 fF                             same run
+LU.b and wide-metal spacing            0 violations                         ``python3 -m lismon.rules build/gds/lismon_core.gds``
+Layout fault (pair well on vdda)       LVS fails, DRC passes                the patch applied to a scratch copy, then ``--only drc,lvs``
+=====================================  ===================================  ==============================================================
+
+lismon/rules.py measures LU.b (every part of N+ active outside NWell within 20 um of a P+ substrate
+tie) and the wide-metal spacing rules (0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside
+Metal2 to Metal5 wider than 0.39 um, both over a parallel run above 1 um, 0.6 um where width and run
+pass 10 um, and 5 um beside TopMetal2 wider than 5 um over a run above 50 um). It takes the layer
+numbers from the kit's layer map and runs in ``make test``.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+Each figure below comes from ``signoff sim signoff/lismon.toml BENCH --corner C``, which simulates the
+extracted core (Magic, capacitance only) with the feedback network and the track-and-hold as
+schematics. The schematic column is the same command on the schematic with its estimated wire loads,
+before the layout key was added. The core bias start-up comes from ``signoff sim
+signoff/lismon_core.toml startup --corner tt`` on the core alone.
+
+=====================  ==========  ==================  ==================
+Figure                 Corner      Schematic           Extracted
+=====================  ==========  ==================  ==================
+wake_us                tt          4.837 us            4.837 us
+wake_us                ss_cold     4.837 us            4.837 us
+wake_us                ff_hot      4.837 us            4.837 us
+ready_margin_us        ss_cold     1.737 us            1.736 us
+held_v                 tt          0.60267 V           0.60267 V
+phase_margin_deg       tt          92.3 deg            86.97 deg
+phase_margin_deg       ss_cold     85.8 deg            80.77 deg
+phase_margin_deg       ff_hot                          84.52 deg
+start_phase_margin     ss_cold                         97.94 deg
+offset sigma, 30 runs  tt          1.002 mV            0.889 mV
+vn_uvrms               tt          58.4 uVrms          58.44 uVrms
+bias_startup           tt          0.156 us            0.208 us
+iactive_ua             tt          22.79 uA            22.79 uA
+isleep_na              tt                              2.227 nA
+core_bias_startup      tt                              0.207 us
+=====================  ==========  ==================  ==================
+
+The phase margin falls by about 5 degrees on the extracted core. The schematic had 5 fF of
+estimated load on first, and the drawn first and mirror nets carry 76 fF each (sum of their wiring
+capacitances in the extracted netlist of the LVS run above), mostly on their long Metal3 tracks. The offset samples differ from
+the schematic's because the extracted devices are split into units, each with its own mismatch, so
+the two sigmas are two draws of one spread.
+
+The supply figures were made on a scratch copy whose supply bench probes Rbias by the extracted
+names (next section). The committed supply bench still stops on the extracted core.
+
+Failures met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+NBL.a at every NWell tap. The deck derives nBuLay from NWell wider than 3 um, and the ntap1 PCell
+adds its own nBuLay square, which joined the derived layer in slivers under 1 um. layout/devices.py
+now clears nBuLay from the tap.
+
+M1.d under 0.3 um devices. The Via1 landing pad on a 0.3 um source or drain stripe left less than
+0.09 um² of Metal1. Every landing pad is now 0.31 um square.
+
+M2.b beside the gate of 0.3 um devices. The gate riser started 0.19 um above the drain riser. The
+gate via now sits 0.4 um above the active area.
+
+LU.a in the PMOS row. With taps only at its ends the 48 um row of bias units left P+ active more than
+20 um from an NWell tie. A tap now stands on each side of the four central units (xmtail, xmp1, xmp2,
+xmtail).
+
+M3.b and M4.d at the Miller capacitor. The Metal3 strap to the top plate crossed a channel track,
+and the Metal4 landing pads were under 0.144 um². The straps now run through row bands, where there
+is no Metal3, and the pads are 0.4 um square.
+
+Inner nodes of the extracted core. On the extracted core the wake, offset and noise benches stopped
+with "no writable vector found", because the flat netlist names Rbias's ends xbias_source2 and
+xbias_rbottom, and signoff renames probes only below a drawn cell that the deck itself instantiates
+(the benches reach the core through the lismon subcircuit). The wake bench now picks the names from
+the netlist it is given, and the offset and noise decks use the flat names. The supply deck needs the
+same change.
