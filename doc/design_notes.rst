@@ -135,6 +135,7 @@ LVS                                    32 devices and 6 ports match         ``si
 Wiring capacitance                     526.1 fF                             same run
 LU.b and wide-metal spacing            0 violations                         ``python3 -m lismon.rules build/gds/lismon_core.gds``
 Layout fault (pair well on vdda)       LVS fails, DRC passes                the patch applied to a scratch copy, then ``--only drc,lvs``
+Whole sign-off of the core             SIGNOFF PASS, fault caught by lvs    ``signoff run signoff/lismon_core.toml``
 =====================================  ===================================  ==============================================================
 
 lismon/rules.py measures LU.b (every part of N+ active outside NWell within 20 um of a P+ substrate
@@ -150,7 +151,8 @@ Each figure below comes from ``signoff sim signoff/lismon.toml BENCH --corner C`
 extracted core (Magic, capacitance only) with the feedback network and the track-and-hold as
 schematics. The schematic column is the same command on the schematic with its estimated wire loads,
 before the layout key was added. The core bias start-up comes from ``signoff sim
-signoff/lismon_core.toml startup --corner tt`` on the core alone.
+signoff/lismon_core.toml startup --corner tt`` on the core alone, and its worst value from the
+spec check of ``signoff run signoff/lismon_core.toml``.
 
 =====================  ==========  ==================  ==================
 Figure                 Corner      Schematic           Extracted
@@ -170,6 +172,7 @@ bias_startup           tt          0.156 us            0.208 us
 iactive_ua             tt          22.79 uA            22.79 uA
 isleep_na              tt                              2.227 nA
 core_bias_startup      tt                              0.207 us
+core_bias_startup      worst                           0.289 us (ss_cold)
 =====================  ==========  ==================  ==================
 
 The phase margin falls by about 5 degrees on the extracted core. The schematic had 5 fF of
