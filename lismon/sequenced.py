@@ -1,5 +1,6 @@
 """Wake and linearity benches: the whole receiver run by its sequencer, after a production trim of Rf."""
 
+import re
 import sys
 
 import numpy as np
@@ -23,16 +24,22 @@ LINEARITY_CURRENTS = [60e-9, 0.5e-6, 1e-6, 2e-6, 3e-6, 4.5e-6, 6e-6]
 LINEARITY_PERIOD = 8.6e-6
 WAKE_DELAY = 1.017e-6
 
+RECEIVER = "xdut vdda 0 iin vref vout enable preset clamp track rtrim3 rtrim2 rtrim1 rtrim0 lismon"
+RECEIVER_LINE = re.compile(r"^xdut\s.*$", re.IGNORECASE | re.MULTILINE)
+
+
+def receiver_first(bench):
+    """The bench text split into the receiver's instance line and the rest."""
+    lines = RECEIVER_LINE.findall(bench)
+    if len(lines) != 1:
+        raise MeasureError(f"the bench has {len(lines)} xdut lines, expected one")
+    return lines[0], RECEIVER_LINE.sub("", bench, count=1)
+
 
 def trim(signoff):
     """Production trim at 27 C and 1.2 V at the corner's process: the code nearest 100 kOhm."""
-    text = spice.deck(
-        "lismon production trim of rf",
-        signoff,
-        spice.bench_file("static.spice"),
-        "xdut vdda 0 iin vref vout enable preset clamp track rtrim3 rtrim2 rtrim1 rtrim0 lismon",
-        spice.bench_file("trim_static.control"),
-    )
+    text = spice.deck("lismon production trim of rf", signoff, RECEIVER, spice.bench_file("static.spice"),
+                      spice.bench_file("trim_static.control"))
     output = spice.run(text, signoff.folder, "trim")
     code = spice.printed(output, "trim_code")
     print(f"trim_code = {code:.0f}")
@@ -69,8 +76,12 @@ meas tran preset_sleep find v(preset) at=300n
 write wake.raw {traces} vrbias
 .endc
 """
+    # mismatch is drawn instance by instance in netlist order, so the receiver goes first here and in
+    # the trim deck to give both the same draw
+    receiver, fixture = receiver_first(fixture)
+
     # the hold and adc capacitors start discharged, as after power-up
-    return spice.deck("lismon whole receiver under its sequencer", signoff, fixture,
+    return spice.deck("lismon whole receiver under its sequencer", signoff, receiver, fixture,
                       f".param code={code}", ".ic v(vout)=0 v(adc)=0", sources, control)
 
 
