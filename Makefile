@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all wake test pytest signoff sizing crossing-vddd clean
+.PHONY: all wake test pytest signoff sizing crossing-vddd crossings crossing-runs mismatch clean
 
 all: wake
 
@@ -27,6 +27,43 @@ sizing:
 # vddd 50 mV below vdda at ff_hot, outside CI
 crossing-vddd: seq
 	signoff sim signoff/lismon.toml supply --corner ff_hot --at vddd=1.27
+
+# crossings of the specification's ranges, outside CI
+# make crossings CROSSING=ss_low_hot BENCH=loop re-runs one case and rewrites its row of the table.
+CROSSING_CONFIG := crossings/lismon_crossings.toml
+CROSSING ?= ss_low_hot ff_low_hot ff_high_cold ss_high_cold ss_bcs_low_hot ff_wcs_low_cold ff_hot_vddd_low
+BENCH ?= startup loop linearity switches supply
+CROSSING_RUNS := $(foreach corner,$(CROSSING),$(foreach bench,$(BENCH),crossing/$(corner)/$(bench)))
+
+crossings: seq
+	$(MAKE) -j2 crossing-runs
+	python3 -m lismon.crossings $(CROSSING_CONFIG) build/crossings doc/design_review.rst
+
+crossing-runs: $(CROSSING_RUNS)
+
+# a run that misses a row or gives no figure still succeeds here, so that every case gets run
+# and lismon.crossings can report it
+.PHONY: $(CROSSING_RUNS)
+$(CROSSING_RUNS): crossing/%:
+	@corner=$(word 1,$(subst /, ,$*)); bench=$(word 2,$(subst /, ,$*)); \
+	mkdir -p build/crossings/$$corner; log=build/crossings/$$corner/$$bench.log; \
+	command="signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner"; \
+	echo "$$command"; \
+	echo "run = $$(date -u +%Y-%m-%dT%H:%M:%SZ) $$command" > $$log; \
+	$$command --out build/crossings/$$corner/$$bench -j1 >> $$log 2>&1; \
+	echo "exit = $$?" >> $$log
+
+# wake at typical with 30 fixed-seed mismatch samples, outside CI
+MISMATCH_SAMPLES := 30
+
+MISMATCH_COMMAND := signoff sim signoff/lismon.toml wake --corner tt --samples $(MISMATCH_SAMPLES)
+
+mismatch: seq
+	@mkdir -p build/mismatch
+	echo "run = $$(date -u +%Y-%m-%dT%H:%M:%SZ) $(MISMATCH_COMMAND)" > build/mismatch/wake.log
+	$(MISMATCH_COMMAND) --out build/mismatch/wake -j2 >> build/mismatch/wake.log 2>&1; \
+		echo "exit = $$?" >> build/mismatch/wake.log
+	python3 -m lismon.mismatch build/mismatch/wake/spec/wake $(MISMATCH_SAMPLES)
 
 clean:
 	rm -rf build
