@@ -85,3 +85,63 @@ reference shared with other circuits would see the bump.
 
 The tap decoder stays powered in sleep, because the selected tap switch must stay on (R11 of the
 design review). How much of the 40.31 nA power-down current at ff_hot it draws was not measured.
+
+Mismatch of the wake
+--------------------
+
+The wake bench was run at typical with 30 fixed-seed mismatch samples by ``make mismatch``
+(``signoff sim signoff/lismon.toml wake --corner tt --samples 30``, schematic, run started
+2026-12-25 12:57 UTC). Each sample trims Rf and then wakes on the same draw.
+``python3 -m lismon.mismatch`` summarises the samples. The error of the held output is taken against
+0.30 V + 100 kOhm x 3 uA = 0.600 V, and sigma is the sample standard deviation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 30 samples
+     - Typical, no mismatch
+   * - Held output error, mean
+     - -2.283 mV
+     - +2.67 mV
+   * - Held output error, sigma
+     - 3.643 mV
+     -
+   * - Held output error, worst
+     - -6.8 mV (0.5932 V)
+     -
+   * - Settling time, mean and sigma
+     - 2.851 us, 0.030 us
+     - 2.889 us
+   * - Settling time, least and greatest
+     - 2.795 us, 2.914 us
+     -
+   * - Ready margin, worst
+     - 1.922 us
+     - 1.948 us
+   * - Wake time, worst
+     - 4.837 us
+     - 4.837 us
+   * - Trim code
+     - 5 in 23 samples, 6 in 7
+     - 6
+
+The trim steps Rf by 3.5% of its value, which is about 10.6 mV of held output at 3 uA, so the trim
+alone leaves up to about 5.3 mV of error either way. Two samples lie outside 1% of 0.600 V (-6.8 mV
+and +6.12 mV). The held_output_tt row holds the typical corner without mismatch to that band, and the
+specification does not bind the absolute transimpedance, so no row is missed. The datasheet's spread
+of absolute transimpedance should include this figure. Settling moves by 0.12 us over the samples
+against at least 1.922 us of ready margin, and no sample needs a code near 0 or 15 at typical.
+
+The trim and the wake first ran on different draws. Mismatch is drawn instance by instance in netlist
+order, and the trim deck placed four control buffers ahead of the receiver while the wake deck placed
+five. In one sample the input pair's delvto read -0.13 mV in the trim deck and -0.06 mV in the wake
+deck. Both decks now place the receiver first, and the same probe reads equal values in both. Runs
+without mismatch are unchanged (the typical wake figures above are the same as before).
+
+The kit's rhigh mismatch model draws resistors high on average. In resistors_mod_mismatch.lib the
+number of standard deviations is nsmm_rsh = gauss(1, 1, 1), whose mean is 1 and not 0. Over the 30
+samples Rf at code 8 read 109.43 kOhm on average (sigma 0.66 kOhm) against 108.13 kOhm without
+mismatch, 1.2% high. The trim runs on the same draw and absorbs the shift, which is why most samples
+pick code 5 where the typical corner picks 6. Mismatch figures of any rhigh resistor, Rbias
+included, should be read with this offset in mind.
