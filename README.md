@@ -122,7 +122,10 @@ make test   # pytest, then signoff run on each configuration in signoff/
 ```
 
 `make sizing` rewrites the gm/ID tables and `make crossing-vddd` runs the supply testbench at ff_hot
-with vddd 50 mV below vdda. Both are outside CI. `bash .ci/run` installs the Python packages of
+with vddd 50 mV below vdda. `make crossings` runs the startup, loop, linearity, switches and supply
+testbenches at the corners of crossings/lismon_crossings.toml and writes their table into the design
+review (`CROSSING=` and `BENCH=` pick cases). `make mismatch` runs the wake testbench at typical with
+30 mismatch samples and prints their summary. These are outside CI. `bash .ci/run` installs the Python packages of
 requirements.txt into build/venv and runs `make test`.
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 and `signoff`, the sign-off
