@@ -23,19 +23,17 @@ HEADER = ["Crossing", "Conditions", "Start-up (us)", "Phase margin at 0, 3, 6 uA
 
 
 def load_config(path, root):
-    """A signoff configuration with its includes: the corners and the rows of all of them."""
+    """The corners that a signoff configuration adds itself, and the rows of it and its includes."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    corners, rows = list(data.get("corner", [])), list(data.get("spec", []))
+    rows = list(data.get("spec", []))
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        more_corners, more_rows = load_config(Path(root) / include, root)
-        corners += more_corners
-        rows += more_rows
-    return corners, rows
+        rows += load_config(Path(root) / include, root)[1]
+    return list(data.get("corner", [])), rows
 
 
 def every_corner_rows(rows, bench):
@@ -146,11 +144,9 @@ def missed_cell(runs):
 
 def table(config, runs_folder, root="."):
     """The reStructuredText of the table and whether any case missed a row or gave no figure."""
-    corners, rows = load_config(config, root)
-    locked = {"tt", "ss_cold", "ff_hot"}
-    crossings = [corner for corner in corners if corner["name"] not in locked]
+    crossings, rows = load_config(config, root)
     if not crossings:
-        raise MeasureError(f"{config} adds no corner to the locked ones")
+        raise MeasureError(f"{config} adds no corner")
     lines, dates, netlists, failed = [], [], set(), False
     for corner in crossings:
         runs = {bench: read_run(runs_folder, corner["name"], bench, every_corner_rows(rows, bench))

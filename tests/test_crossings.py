@@ -112,6 +112,7 @@ def test_table_of_met_and_missed_crossings(project):
                date="2026-01-01T11:00:00Z")
     text, failed = build(project)
     assert failed
+    assert "   * - tt" not in text
     assert "from 2026-01-01T10:00:00Z to 2026-01-01T11:00:00Z (schematic)" in " ".join(text.splitlines())
     ss = cells_of(text, "ss_low_hot")
     assert ss[0] == "ss, 1.08 V, 70 C, wcs passives"
