@@ -16,7 +16,7 @@ test: seq gds rules pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: seq
+signoff: seq gds
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
