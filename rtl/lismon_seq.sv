@@ -14,114 +14,119 @@ module lismon_seq #(
     output logic ready
 );
 
-    localparam int LONGEST     = START_CYCLES > SETTLE_CYCLES ? START_CYCLES : SETTLE_CYCLES;
-    localparam int COUNT_WIDTH = LONGEST > 1 ? $clog2(LONGEST) : 1;
+    localparam int RUN_CYCLES  = START_CYCLES + SETTLE_CYCLES;
+    localparam int COUNT_WIDTH = $clog2(RUN_CYCLES);
 
-    typedef enum logic [2:0] {
-        SLEEP  = 3'd0,
-        START  = 3'd1,
-        SETTLE = 3'd2,
-        HOLD   = 3'd3,
-        READY  = 3'd4
-    } phase_t;
+    // The output flops hold the phase: {enable, preset, clamp, track, ready}
+    localparam logic [4:0] SLEEP  = 5'b01000;
+    localparam logic [4:0] START  = 5'b11110;
+    localparam logic [4:0] SETTLE = 5'b10010;
+    localparam logic [4:0] HOLD   = 5'b10000;
+    localparam logic [4:0] READY  = 5'b01001;
+
+    logic gated_clk;
 
     // reset synchroniser
-    logic [1:0] reset_sync;
+    logic [1:0] reset_sync, reset_sync_next;
     logic       reset_n;
 
-    always_ff @(posedge clk or negedge rst_n)
+    assign reset_sync_next = {reset_sync[0], 1'b1};
+
+    always_ff @(posedge gated_clk or negedge rst_n)
         if (!rst_n)
             reset_sync <= 2'b00;
         else
-            reset_sync <= {reset_sync[0], 1'b1};
+            reset_sync <= reset_sync_next;
 
     assign reset_n = reset_sync[1];
 
     // wake synchroniser
-    logic [1:0] wake_sync;
+    logic [1:0] wake_sync, wake_sync_next;
     logic       request;
 
-    always_ff @(posedge clk or negedge reset_n)
+    assign wake_sync_next = {wake_sync[0], wake};
+
+    always_ff @(posedge gated_clk or negedge reset_n)
         if (!reset_n)
             wake_sync <= 2'b00;
         else
-            wake_sync <= {wake_sync[0], wake};
+            wake_sync <= wake_sync_next;
 
     assign request = wake_sync[1];
 
-    // phase
-    phase_t                 phase, phase_next;
-    logic [COUNT_WIDTH-1:0] count;
-    logic                   count_done;
-
-    assign count_done = count == '0;
+    // phase and count
+    logic [4:0]             phase, phase_next;
+    logic [COUNT_WIDTH-1:0] count, count_next;
 
     always_comb begin
         phase_next = phase;
+        count_next = '0;
         case (phase)
-            SLEEP:   if (request) phase_next = START;
-            START:   if (!request) phase_next = SLEEP; else if (count_done) phase_next = SETTLE;
-            SETTLE:  if (!request) phase_next = SLEEP; else if (count_done) phase_next = HOLD;
-            HOLD:    if (request) phase_next = READY; else phase_next = SLEEP;
-            READY:   if (!request) phase_next = SLEEP;
-            default: phase_next = SLEEP;
+            SLEEP:
+                if (request)
+                    phase_next = START;
+            START:
+                if (!request)
+                    phase_next = SLEEP;
+                else begin
+                    count_next = count + 1'b1;
+                    if (count == COUNT_WIDTH'(START_CYCLES - 1))
+                        phase_next = SETTLE;
+                end
+            SETTLE:
+                if (!request)
+                    phase_next = SLEEP;
+                else if (count == COUNT_WIDTH'(RUN_CYCLES - 1))
+                    phase_next = HOLD;
+                else
+                    count_next = count + 1'b1;
+            HOLD:
+                phase_next = request ? READY : SLEEP;
+            READY:
+                if (!request)
+                    phase_next = SLEEP;
+            default:
+                phase_next = SLEEP;
         endcase
     end
 
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n)
-            phase <= SLEEP;
-        else
-            phase <= phase_next;
-
-    // counter clock gate
-    logic count_enable;
-    logic count_clk;
-
-    assign count_enable = phase_next == START || phase_next == SETTLE;
-
-`ifdef LISMON_KIT_ICG
-    sg13g2_slgcp_1 count_gate (
-        .GCLK(count_clk),
-        .GATE(count_enable),
-        .CLK (clk),
-        .SCE (1'b0)
-    );
-`else
-    logic gate_open;
-
-    always_latch
-        if (!clk)
-            gate_open = count_enable;
-
-    assign count_clk = clk & gate_open;
-`endif
-
-    // phase counter
-    // The counter is clocked only on edges that enter or stay in Start or
-    // Settle, so a phase change here is always a load.
-    always_ff @(posedge count_clk or negedge reset_n)
-        if (!reset_n)
-            count <= '0;
-        else if (phase_next != phase)
-            count <= COUNT_WIDTH'(phase_next == START ? START_CYCLES - 1 : SETTLE_CYCLES - 1);
-        else
-            count <= count - 1'b1;
-
-    // outputs
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(posedge gated_clk or negedge reset_n)
         if (!reset_n) begin
-            enable <= 1'b0;
-            preset <= 1'b1;
-            clamp  <= 1'b0;
-            track  <= 1'b0;
-            ready  <= 1'b0;
+            phase <= SLEEP;
+            count <= '0;
         end else begin
-            enable <= phase_next == START || phase_next == SETTLE || phase_next == HOLD;
-            preset <= phase_next == SLEEP || phase_next == START || phase_next == READY;
-            clamp  <= phase_next == START;
-            track  <= phase_next == START || phase_next == SETTLE;
-            ready  <= phase_next == READY;
+            phase <= phase_next;
+            count <= count_next;
         end
+
+    assign {enable, preset, clamp, track, ready} = phase;
+
+    // clock gate
+    // idle opens the gate as soon as wake differs from the first synchroniser stage, or while the
+    // reset synchroniser is not full, through its asynchronous reset. It closes the gate only on an
+    // edge at which every other flop had D equal to Q, and it changes just after that edge while clk
+    // is high, so the OR never passes a partial edge.
+    logic busy;
+    logic call_n;
+    logic idle;
+
+    // Every flop has D equal to Q exactly when this holds (see the phase table above).
+    assign busy = !(reset_sync == 2'b11 && wake_sync == {2{wake}} && count == '0
+                    && (phase == SLEEP && !request || phase == READY && request));
+
+    assign call_n = reset_n & (wake == wake_sync[0]);
+
+    always_ff @(posedge gated_clk or negedge call_n)
+        if (!call_n)
+            idle <= 1'b0;
+        else
+            idle <= !busy;
+
+    // A kit OR keeps clk away from every flop while idle is high, and its own output stays high.
+    sg13g2_or2_1 clock_gate (
+        .X(gated_clk),
+        .A(clk),
+        .B(idle)
+    );
 
 endmodule

@@ -4,7 +4,7 @@ module lismon_seq_tb;
 
     localparam int START_CYCLES  = 10;
     localparam int SETTLE_CYCLES = 35;
-    localparam int CYCLE_LIMIT   = 40000;
+    localparam int CYCLE_LIMIT   = 60000;
     localparam int SHOWN_LIMIT   = 20;
 
     localparam int P_SLEEP  = 0;
@@ -38,6 +38,14 @@ module lismon_seq_tb;
         .track (track),
         .ready (ready)
     );
+
+    // Wake as the synchroniser sees it: the run of rising clk edges at which it was high, counted
+    // from the latest edge back. Outputs after edge m follow from the run at edge m - 2 alone, with
+    // no model of the phases: ready exactly when the run covers a whole sequence, and sleep when the
+    // run is zero.
+    localparam int FULL_RUN = START_CYCLES + SETTLE_CYCLES + 2;
+
+    int seen_run[3];
 
     // reference model
     logic [1:0] model_reset;
@@ -81,6 +89,12 @@ module lismon_seq_tb;
     endtask
 
     always @(posedge clk or negedge rst_n) begin
+        seen_run[2] = seen_run[1];
+        seen_run[1] = seen_run[0];
+        seen_run[0] = wake === 1'b1 ? seen_run[0] + 1 : 0;
+        if (!rst_n || !model_reset[1])
+            seen_run = '{0, 0, 0};
+
         if (!rst_n) begin
             model_reset = 2'b00;
             model_wake  = 2'b00;
@@ -111,6 +125,58 @@ module lismon_seq_tb;
         end
     end
 
+    // sequence check
+    task automatic check_sequence();
+        logic ready_expected;
+        ready_expected = seen_run[2] >= FULL_RUN;
+        checks++;
+        if (ready !== ready_expected) begin
+            failures++;
+            if (failures <= SHOWN_LIMIT)
+                $display("ready = %b at %0t after a wake run of %0d edges, expected %b",
+                         ready, $realtime, seen_run[2], ready_expected);
+        end
+        if (seen_run[2] == 0) begin
+            checks++;
+            if ({enable, preset, clamp, track, ready} !== phase_outputs(P_SLEEP)) begin
+                failures++;
+                if (failures <= SHOWN_LIMIT)
+                    $display("not asleep at %0t, two edges after wake was seen low", $realtime);
+            end
+        end
+    endtask
+
+    // The gated clock may rise only with clk, and never while the sequencer is settled in Sleep or
+    // in Ready with wake high. Settled is judged at the falling edge of clk, and the sequencer is
+    // given one edge that changes nothing to close its gate. A wake or reset edge opens it again.
+    int settled = 0;
+    int gated_edges = 0;
+
+    always @(negedge clk)
+        if (rst_n === 1'b1 && model_reset[1]
+                && (model_phase == P_SLEEP && seen_run[0] + seen_run[1] + seen_run[2] == 0 && wake === 1'b0
+                    || model_phase == P_READY && seen_run[2] >= FULL_RUN && seen_run[0] > seen_run[2]
+                       && wake === 1'b1))
+            settled++;
+        else
+            settled = 0;
+
+    always @(wake or rst_n)
+        settled = 0;
+
+    always @(posedge dut.gated_clk) begin
+        if (clk !== 1'b1) begin
+            failures++;
+            $display("gated clock rose at %0t while clk was low", $realtime);
+        end
+        if (settled >= 2) begin
+            gated_edges++;
+            if (gated_edges <= SHOWN_LIMIT)
+                $display("gated clock rose at %0t with the sequencer settled in %s",
+                         $realtime, phase_name(model_phase));
+        end
+    end
+
     // comparison
     task automatic compare(string where);
         logic [4:0] expected, seen;
@@ -127,6 +193,7 @@ module lismon_seq_tb;
 
     always @(negedge clk) begin
         compare("cycle");
+        check_sequence();
         cycles++;
         if (cycles > CYCLE_LIMIT) begin
             $display("time-out after %0d cycles", cycles);
@@ -188,6 +255,23 @@ module lismon_seq_tb;
     endfunction
 
     localparam int RUN_CYCLES = START_CYCLES + SETTLE_CYCLES + 1;
+
+    // pulse and gap widths in ns: 0.5, 1, 1.5 and 2.5 periods
+    function automatic realtime width(int index);
+        case (index)
+            0:       return 50.0;
+            1:       return 100.0;
+            2:       return 150.0;
+            default: return 250.0;
+        endcase
+    endfunction
+
+    int stepped = 0;
+
+    task automatic after_rising_edge(int nanoseconds);
+        @(posedge clk);
+        #(nanoseconds);
+    endtask
 
     initial begin
         $timeformat(-9, 1, " ns", 0);
@@ -254,6 +338,38 @@ module lismon_seq_tb;
         end
         idle(4);
 
+        // pulses and gaps of 0.5, 1, 1.5 and 2.5 periods, both edges stepped across a period
+        for (int width_index = 0; width_index < 4; width_index++)
+            for (int step = 0; step < 15; step++) begin
+                int offset;
+                offset = step < 14 ? 2 + 7 * step : 99;
+                stepped++;
+
+                // in sleep
+                after_rising_edge(offset);
+                wake = 1'b1;
+                #(width(width_index));
+                wake = 1'b0;
+                idle(6);
+
+                // in ready, wake held high
+                set_wake(1'b1);
+                await_ready(RUN_CYCLES + 5);
+                idle(3);
+                after_rising_edge(offset);
+                wake = 1'b0;
+                #(width(width_index));
+                wake = 1'b1;
+                idle(RUN_CYCLES + 6);
+                if (ready !== 1'b1) begin
+                    failures++;
+                    $display("not ready at %0t with wake high since the gap", $realtime);
+                end
+                set_wake(1'b0);
+                idle(6);
+            end
+        $display("stepped pulses and gaps: %0d", stepped);
+
         // random soak
         repeat (300) begin
             set_wake(~wake);
@@ -279,6 +395,14 @@ module lismon_seq_tb;
                  visits[P_START], visits[P_SETTLE], visits[P_HOLD], visits[P_READY]);
         $display("aborted: start %0d, settle %0d, hold %0d",
                  aborts[P_START], aborts[P_SETTLE], aborts[P_HOLD]);
+        if (stepped < 4 * 10) begin
+            failures++;
+            $display("only %0d stepped pulses and gaps", stepped);
+        end
+        if (gated_edges > 0) begin
+            failures++;
+            $display("gated clock rose %0d times in settled Sleep or Ready", gated_edges);
+        end
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

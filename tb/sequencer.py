@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import os
 import re
 import subprocess
 import sys
@@ -41,10 +42,24 @@ def figure(text, name, log):
     return int(values[0])
 
 
+def kit_models():
+    """The kit's own models of the cells that the RTL instantiates, and the kit's primitives."""
+    models = BUILD / "kit_models.v"
+    run([sys.executable, "-m", "lismon.kit_cells", "verilog", RTL, models],
+        BUILD / "kit_models.log")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    primitives = Path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v"
+    if not primitives.is_file():
+        raise BenchError(f"{primitives} is missing")
+    return [models, primitives]
+
+
 def simulate(top, source):
     image = BUILD / f"{top}.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-o", image, "-s", top, RTL,
-         ROOT / "tb" / source], BUILD / f"{top}.build.log")
+    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", image, "-s", top, RTL,
+         ROOT / "tb" / source, *kit_models()], BUILD / f"{top}.build.log")
     log = BUILD / f"{top}.log"
     output = run(["vvp", "-n", image], log)
     if figure(output, "checks", log) == 0:
