@@ -1,18 +1,60 @@
-lismon supply current, active at zero photocurrent and asleep after a wake
+lismon supply current of vdda and vddd, sequencer as kit cells, active at zero photocurrent and asleep
 .param code=8
-.include sequenced.spice
 .include ../cells/lismon.spice
+.include ../build/seq/lismon_seq_cells.spice
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* reference with its source resistance
+vref_src vref_src 0 0.3
+rref vref_src vref 1k
+cref vref 0 10p
+
+* photodiode, dark
 ipd iin 0 0
-vwake wake 0 pwl(0 0 1.017u 0 1.019u {vddd} 7u {vddd} 7.002u 0)
-vlong long_settle 0 0
-vadc_mode adc_mode 0 0
+cpd iin 0 5p
+
+* clock, reset and wake, each through a kit buffer on the bench's own supply
+* wake is held high for 3 us in Ready, where the amplifier is asleep, then falls.
+vbench vbench 0 {vddd}
+vclk clk_src 0 pulse(0 {vddd} 50n 2n 2n 48n 100n)
+xclk clk clk_src vbench 0 sg13g2_buf_1
+vrst rst_src 0 pwl(0 0 333n 0 335n {vddd})
+xrst rst_n rst_src vbench 0 sg13g2_buf_1
+vwake wake_src 0 pwl(0 0 0.617u 0 0.619u {vddd} 8.517u {vddd} 8.519u 0)
+xwake wake wake_src vbench 0 sg13g2_buf_1
+
+* trim code
+vrtrim3 rtrim3 0 {vdd * floor(code / 8)}
+vrtrim2 rtrim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vrtrim1 rtrim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vrtrim0 rtrim0 0 {vdd * (code - 2 * floor(code / 2))}
+
+* adc sampling capacitor, connected throughout
+radc vout adc 1k
+cadc adc 0 2p
+
+* device under test
+xseq clk rst_n wake enable preset clamp track ready vddd 0 lismon_seq
+xdut vdda 0 iin vref vout enable preset clamp track rtrim3 rtrim2 rtrim1 rtrim0 lismon
+
+.ic v(vout)=0 v(adc)=0
+
+* With the sequencer's cells as transistors the transient stalls at clock edges with timestep
+* too small under the project's tolerances, so this bench integrates by backward Euler and
+* converges to 0.1%, 100 pA and 10 uV with up to 100 iterations a step. Its figures are means over
+* whole clock periods of settled states.
+.option reltol=1e-3 abstol=1e-10 vntol=1e-5 itl4=100 maxord=1
 
 .control
 set num_threads=1
-save i(vdda) v(enable) v(preset) v(xdut.xcore.xbias.source2) v(xdut.xcore.xbias.rbottom)
-tran 10n 14u
+save i(vdda) i(vddd) v(clk) v(wake) v(enable) v(preset) v(track) v(ready) v(xdut.xcore.xbias.source2) v(xdut.xcore.xbias.rbottom)
+tran 10n 12u
 let vrbias = v(xdut.xcore.xbias.source2) - v(xdut.xcore.xbias.rbottom)
-let isupply = -i(vdda)
-write supply.raw isupply vrbias v(enable) v(preset)
+let ianalog = -i(vdda)
+let ilogic = -i(vddd)
+write supply.raw ianalog ilogic vrbias v(clk) v(wake) v(enable) v(preset) v(track) v(ready)
 .endc
 .end

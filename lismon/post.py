@@ -17,9 +17,10 @@ BIAS_RESISTOR_TYP = 56e3
 RHIGH_SHEET = {"typ": 1360.0, "wcs": 1700.0, "bcs": 1020.0}
 RHIGH_TC1 = -2300e-6
 
-# supply bench windows: settle phase of the wake, and sleep after wake has fallen
-ACTIVE_WINDOW = (3.5e-6, 5.5e-6)
-SLEEP_WINDOW = (11e-6, 14e-6)
+# supply bench: time allowed after the amplifier is powered down before a sleep window opens,
+# and the shortest window in clock periods
+SLEEP_DELAY = 1.5e-6
+LEAST_PERIODS = 10
 
 PHOTOCURRENT = 3e-6
 REFERENCE = 0.30
@@ -95,26 +96,96 @@ def loop():
     print(f"start_phase_margin_deg = {loop_margin(folder, 3):.4g}")
 
 
-def average(data, name, start, stop):
-    keep = (data["axis"] >= start) & (data["axis"] <= stop)
-    if not np.any(keep):
-        raise MeasureError(f"no samples of {name} between {start:g} and {stop:g} s")
-    return float(np.mean(data[name][keep])), keep
+def time_average(time, values, start, stop):
+    """Mean of a waveform over [start, stop], weighted by time, since ngspice crowds its points
+    at the clock edges."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not start < stop:
+        raise MeasureError(f"empty window from {start:g} to {stop:g} s")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the record does not cover {start:g} to {stop:g} s")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    level = np.interp(grid, time, values)
+    return float(np.sum((level[1:] + level[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def rising_edges(time, values, level):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    index = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def clock_window(edges, start, stop, name):
+    """The whole clock periods within [start, stop]."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < LEAST_PERIODS + 1:
+        raise MeasureError(f"the {name} window from {start * 1e6:.4g} to {stop * 1e6:.4g} us "
+                           f"holds fewer than {LEAST_PERIODS} clock periods")
+    return float(inside[0]), float(inside[-1])
+
+
+def require_levels(data, window, levels, high, name):
+    keep = (data["axis"] >= window[0]) & (data["axis"] <= window[1])
+    for trace, wanted in levels.items():
+        seen = data[trace][keep] > high
+        if not np.all(seen == wanted):
+            raise MeasureError(f"{trace} is not {'high' if wanted else 'low'} through the {name} window")
+
+
+def supply_figures(data, high):
+    """Currents of both supplies in Settle, in Ready after the amplifier is powered down, and in
+    Sleep after the wake (window after), with the windows read from the sequence. Returns the figures and the mean
+    drop across Rbias in Settle."""
+    time = data["axis"]
+    edges = rising_edges(time, data["v(clk)"], high)
+    wake_rise = measure.crossing(time, data["v(wake)"], high, rising=True)
+    release = measure.crossing(time, data["v(preset)"], high, rising=False, after=wake_rise)
+    hold = measure.crossing(time, data["v(track)"], high, rising=False, after=release)
+    ready_rise = measure.crossing(time, data["v(ready)"], high, rising=True, after=hold)
+    wake_fall = measure.crossing(time, data["v(wake)"], high, rising=False, after=ready_rise)
+    ready_fall = measure.crossing(time, data["v(ready)"], high, rising=False, after=wake_fall)
+
+    # second half of Settle, amplifier on
+    windows = {
+        "active": clock_window(edges, (release + hold) / 2, hold, "active"),
+        "ready": clock_window(edges, ready_rise + SLEEP_DELAY, wake_fall, "ready"),
+        "after": clock_window(edges, ready_fall + SLEEP_DELAY, time[-1], "after"),
+    }
+    require_levels(data, windows["active"], {"v(enable)": True, "v(preset)": False, "v(track)": True}, high, "active")
+    require_levels(data, windows["ready"], {"v(enable)": False, "v(preset)": True, "v(ready)": True}, high, "ready")
+    require_levels(data, windows["after"], {"v(enable)": False, "v(preset)": True, "v(ready)": False}, high, "after")
+
+    current = {}
+    for name, window in windows.items():
+        for supply in ("analog", "logic"):
+            current[name, supply] = time_average(time, data[f"i{supply}"], *window)
+    asleep = max(("ready", "after"), key=lambda name: current[name, "analog"] + current[name, "logic"])
+
+    figures = {
+        "iactive_ua": (current["active", "analog"] + current["active", "logic"]) * 1e6,
+        "iactive_vdda_ua": current["active", "analog"] * 1e6,
+        "iactive_vddd_ua": current["active", "logic"] * 1e6,
+        "isleep_na": (current[asleep, "analog"] + current[asleep, "logic"]) * 1e9,
+        "isleep_vdda_na": current[asleep, "analog"] * 1e9,
+        "isleep_vddd_na": current[asleep, "logic"] * 1e9,
+    }
+    for name in ("ready", "after"):
+        figures[f"i{name}_vdda_na"] = current[name, "analog"] * 1e9
+        figures[f"i{name}_vddd_na"] = current[name, "logic"] * 1e9
+    return figures, time_average(time, data["vrbias"], *windows["active"])
 
 
 def supply():
     folder = run_folder()
-    data = measure.read_raw(folder / "supply.raw", ["isupply", "vrbias", "v(enable)", "v(preset)"])
-    high = float(os.environ["SIGNOFF_VDDD"]) / 2
-    active, keep = average(data, "isupply", *ACTIVE_WINDOW)
-    if np.any(data["v(enable)"][keep] < high):
-        raise MeasureError("the amplifier is not enabled through the active window")
-    check_bias(average(data, "vrbias", *ACTIVE_WINDOW)[0])
-    asleep, keep = average(data, "isupply", *SLEEP_WINDOW)
-    if np.any(data["v(enable)"][keep] > high) or np.any(data["v(preset)"][keep] < high):
-        raise MeasureError("the receiver is not asleep through the sleep window")
-    print(f"iactive_ua = {active * 1e6:.4g}")
-    print(f"isleep_na = {asleep * 1e9:.4g}")
+    traces = ["ianalog", "ilogic", "vrbias", "v(clk)", "v(wake)", "v(enable)", "v(preset)", "v(track)", "v(ready)"]
+    data = measure.read_raw(folder / "supply.raw", traces)
+    figures, resistor_voltage = supply_figures(data, float(os.environ["SIGNOFF_VDDD"]) / 2)
+    check_bias(resistor_voltage)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
 
 
 BENCHES = {"noise": noise, "offset": offset, "loop": loop, "supply": supply}

@@ -1,0 +1,212 @@
+import json
+
+import numpy as np
+import pytest
+
+from lismon import kit_cells, post
+from lismon.kit_cells import KitCellError
+from lismon.measure import MeasureError
+
+HIGH = 0.6
+PERIOD = 100e-9
+
+
+def levels(time, edges, start_high=False):
+    """A logic level that toggles at each edge, with 2 ns ramps."""
+    level = np.full_like(time, 1.2 if start_high else 0.0)
+    for index, edge in enumerate(edges):
+        rising = (index % 2 == 0) != start_high
+        ramp = np.clip((time - edge) / 2e-9, 0, 1)
+        level = level + (1.2 * ramp if rising else -1.2 * ramp)
+    return level
+
+
+def sequence(after_analog=40e-9):
+    """One wake with known currents: 20 uA and 2 uA while enabled, 30 nA and 300 nA in Ready,
+    after_analog and 250 nA after the wake, and a 10 fC spike on vddd at every rising clk edge
+    (100 nA averaged over whole periods)."""
+    time = np.arange(0, 12e-6 + 0.5e-9, 1e-9)
+    rising = np.arange(50e-9, 12e-6, PERIOD)
+    clock_edges = np.sort(np.concatenate([rising, rising + 50e-9]))
+    data = {
+        "axis": time,
+        "v(clk)": levels(time, clock_edges),
+        "v(wake)": levels(time, [0.6e-6, 8.5e-6]),
+        "v(enable)": levels(time, [0.8e-6, 5.4e-6]),
+        "v(preset)": levels(time, [1.8e-6, 5.4e-6], start_high=True),
+        "v(track)": levels(time, [0.8e-6, 5.3e-6]),
+        "v(ready)": levels(time, [5.4e-6, 8.7e-6]),
+        "vrbias": np.full_like(time, 0.05),
+    }
+    enabled = data["v(enable)"] > HIGH
+    ready = data["v(ready)"] > HIGH
+    data["ianalog"] = np.where(enabled, 20e-6, np.where(ready, 30e-9, after_analog))
+    spikes = np.zeros_like(time)
+    for edge in rising:
+        spikes += np.clip(10e-6 * (1 - np.abs(time - edge) / 1e-9), 0, None)
+    data["ilogic"] = np.where(enabled, 2e-6, np.where(ready, 300e-9, 250e-9)) + spikes
+    return data
+
+
+# time average
+
+def test_time_average_weights_by_time():
+    time = np.concatenate([np.linspace(0, 1e-9, 1001), np.linspace(2e-9, 100e-9, 50)])
+    current = np.where(time <= 1e-9, 1e-3, 10e-9)
+    current[1000] = 1e-3
+    expected = (1e-3 * 1e-9 + 10e-9 * 98e-9 + (1e-3 + 10e-9) / 2 * 1e-9) / 100e-9
+    assert post.time_average(time, current, 0, 100e-9) == pytest.approx(expected, rel=1e-9)
+    assert np.mean(current) > 10 * expected
+
+
+def test_time_average_rejects_window_outside_record():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        post.time_average(time, np.ones(11), 0.5e-6, 2e-6)
+    with pytest.raises(MeasureError):
+        post.time_average(time, np.ones(11), 0.5e-6, 0.5e-6)
+
+
+# supply figures
+
+def test_supply_figures_of_known_sequence():
+    figures, resistor_voltage = post.supply_figures(sequence(), HIGH)
+    assert figures["iactive_ua"] == pytest.approx(22.1, rel=1e-3)
+    assert figures["iactive_vddd_ua"] == pytest.approx(2.1, rel=1e-3)
+    assert figures["iactive_vdda_ua"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["iready_vdda_na"] == pytest.approx(30.0, rel=1e-3)
+    assert figures["iready_vddd_na"] == pytest.approx(400.0, rel=1e-3)
+    assert figures["iafter_vdda_na"] == pytest.approx(40.0, rel=1e-3)
+    assert figures["iafter_vddd_na"] == pytest.approx(350.0, rel=1e-3)
+    assert figures["isleep_na"] == pytest.approx(430.0, rel=1e-3)
+    assert figures["isleep_vddd_na"] == pytest.approx(400.0, rel=1e-3)
+    assert resistor_voltage == pytest.approx(0.05)
+
+
+def test_supply_figures_take_the_worse_sleep_window_in_both_orders():
+    figures, _ = post.supply_figures(sequence(after_analog=200e-9), HIGH)
+    assert figures["isleep_na"] == pytest.approx(550.0, rel=1e-3)
+    assert figures["isleep_vddd_na"] == pytest.approx(350.0, rel=1e-3)
+    figures, _ = post.supply_figures(sequence(after_analog=10e-9), HIGH)
+    assert figures["isleep_na"] == pytest.approx(430.0, rel=1e-3)
+
+
+def test_supply_figures_need_a_return_to_sleep():
+    data = sequence()
+    data["v(ready)"] = levels(data["axis"], [5.4e-6])
+    with pytest.raises(MeasureError):
+        post.supply_figures(data, HIGH)
+
+
+def test_supply_figures_need_the_amplifier_on_in_settle():
+    data = sequence()
+    data["v(enable)"] = levels(data["axis"], [0.8e-6, 4.0e-6])
+    with pytest.raises(MeasureError):
+        post.supply_figures(data, HIGH)
+
+
+def test_supply_figures_reject_a_short_window():
+    data = sequence()
+    data["v(wake)"] = levels(data["axis"], [0.6e-6, 7.2e-6])
+    with pytest.raises(MeasureError):
+        post.supply_figures(data, HIGH)
+
+
+def test_supply_without_raw_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    with pytest.raises(MeasureError):
+        post.supply()
+    (tmp_path / "supply.raw").write_bytes(b"Title: garbled\nNo. Points: 10\n\x00\x01")
+    with pytest.raises(MeasureError):
+        post.supply()
+
+
+# kit cells
+
+KIT_VERILOG = """
+`timescale 1ns/10ps
+module sg13g2_inv_1 (Y, A);
+	output Y;
+	input A;
+	not (Y, A);
+	specify
+		ifnone
+			(posedge A => (Y : A)) = (0.0,0.0);
+		(A => Y) = (0.0,0.0);
+	endspecify
+endmodule
+
+module sg13g2_or2_1 (X, A, B);
+	output X;
+	input A, B;
+	or (X, A, B);
+endmodule
+"""
+
+PINS = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"],
+        "sg13g2_dfrbpq_1": ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]}
+
+
+def netlist(connections=None):
+    return {"modules": {"top": {
+        "ports": {"clk": {"direction": "input", "bits": [2]},
+                  "rst_n": {"direction": "input", "bits": [3]},
+                  "q": {"direction": "output", "bits": [4]}},
+        "cells": {"$flop": {"type": "sg13g2_dfrbpq_1",
+                            "connections": connections or {"Q": [4], "CLK": [2], "D": [5], "RESET_B": [3]}},
+                  "$inverter": {"type": "sg13g2_inv_1", "connections": {"Y": [5], "A": [4]}}},
+        "netnames": {"q": {"hide_name": 0, "bits": [4]}, "state": {"hide_name": 0, "bits": [4, 5]},
+                     "$abc$1": {"hide_name": 1, "bits": [5]}},
+    }}}
+
+
+def test_verilog_models_keep_the_named_cells_without_ifnone():
+    text = kit_cells.verilog_models(["sg13g2_inv_1"], KIT_VERILOG)
+    assert "module sg13g2_inv_1 (Y, A);" in text
+    assert "sg13g2_or2_1" not in text
+    assert "ifnone" not in text
+    assert "(A => Y) = (0.0,0.0);" in text
+
+
+def test_verilog_models_reject_an_unknown_cell():
+    with pytest.raises(KitCellError):
+        kit_cells.verilog_models(["sg13g2_nokit_1"], KIT_VERILOG)
+
+
+def test_instantiated_cells_of_a_source():
+    source = "    sg13g2_or2_1 clock_gate (\n        .X(gated_clk),\n"
+    assert kit_cells.instantiated_cells(source) == ["sg13g2_or2_1"]
+
+
+def test_spice_subcircuit_follows_the_kit_pin_order():
+    lines = kit_cells.spice_subcircuit(netlist(), "top", PINS, "top.json").splitlines()
+    assert lines[1] == ".subckt top clk rst_n q vdd vss"
+    assert "x2 state_1 q vdd vss sg13g2_inv_1" in lines
+    assert "x1 q clk state_1 rst_n vdd vss sg13g2_dfrbpq_1" in lines
+    assert "xcw_q q vss cparasitic c=2f" in lines
+    assert lines[-1] == ".ends top"
+
+
+def test_spice_subcircuit_rejects_constants_and_unknown_cells():
+    with pytest.raises(KitCellError):
+        kit_cells.spice_subcircuit(netlist({"Q": [4], "CLK": [2], "D": ["1"], "RESET_B": [3]}),
+                                   "top", PINS, "top.json")
+    with pytest.raises(KitCellError):
+        kit_cells.spice_subcircuit(netlist(), "top", {"sg13g2_inv_1": PINS["sg13g2_inv_1"]}, "top.json")
+    with pytest.raises(KitCellError):
+        kit_cells.spice_subcircuit(netlist(), "other", PINS, "top.json")
+
+
+def test_spice_pins_need_subcircuits():
+    assert kit_cells.spice_pins(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n") == {
+        "sg13g2_inv_1": ["Y", "A", "VDD", "VSS"]}
+    with pytest.raises(KitCellError):
+        kit_cells.spice_pins("* nothing here\n")
+
+
+def test_garbled_netlist_fails(tmp_path):
+    garbled = tmp_path / "top.json"
+    garbled.write_text(json.dumps(netlist())[:40])
+    assert kit_cells.main(["kit_cells", "spice", str(garbled), "top", str(tmp_path / "out.spice")]) == 1
+    assert not (tmp_path / "out.spice").exists()
