@@ -74,6 +74,113 @@ The operating point left the open hold node below ground, so the first Start beg
 unphysical charge share. The sequenced benches start the hold and ADC capacitors at 0 V, as after
 power-up.
 
+Sequencer clock gate
+--------------------
+
+Every flop of the sequencer runs on one gated clock, ``gated_clk``, the output of a kit OR
+(sg13g2_or2_1) of ``clk`` and the flop ``idle``. While ``idle`` is high the OR's output stays high, so
+in Sleep, and in Ready while wake stays high, ``clk`` reaches that one gate and no flop. The gate
+opens at once, through the asynchronous reset of ``idle``, whenever wake differs from the first
+wake synchroniser stage or the reset synchroniser is not full. It closes only on an edge of
+``gated_clk`` at which every other flop had D equal to Q. ``idle`` then rises just after that edge
+while ``clk`` is high, so the OR's output stays high and passes no partial edge. The closing edge
+itself changes nothing, and after it every flop, ``idle`` included, holds D equal to Q until wake
+moves. The five output flops hold the phase (codes of the phase table), so the sequencer has 16
+flops: two in each synchroniser, five outputs, six counter bits and ``idle``.
+
+The argument for each group of flops on the gated clock is as follows.
+
+Reset synchroniser
+   rst_n clears both stages at once, and reset_n low opens the gate, so the two release edges come
+   from a running clock. The gate cannot close before both stages hold 1.
+
+Wake synchroniser
+   The first stage's D is wake itself, so a change of wake opens the gate before the next edge. The
+   gate stays open until both stages equal wake. A wake withdrawn before any edge leaves
+   ``idle`` low until the next edge, which samples it. A wake withdrawn after the first stage took
+   it keeps the gate open, because that stage now differs from wake, so the sample passes through
+   the second stage and Start aborts on the following edge. The first stage may go metastable
+   when wake moves near an edge, as any synchroniser's first stage can. Either value it settles to
+   keeps the gate open until both stages agree with wake, and the second stage still gets a whole
+   period to sample it.
+
+Phase
+   Only Sleep with the request low and Ready with the request high keep the phase. Every other
+   phase changes the phase or the count at every edge, so the gate stays open through Start,
+   Settle and Hold, and closes one edge after Sleep or Ready is reached.
+
+Counter
+   The count is zero in Sleep and Ready, and the gate closes only on a zero count, so no count is
+   left behind a closed gate.
+
+A gate closed on the raw wake level instead (design review, V4) lets a wake low of one or two cycles
+in Ready reach the first synchroniser stage only, and ready stays high on the old sample. The
+sequencer testbench drives wake pulses and gaps of 0.5, 1, 1.5 and 2.5 clock periods in Sleep and in
+Ready with both edges stepped across one period in 15 steps. Independently of its model of the
+phases, it checks that ready is high after an edge exactly when wake was sampled high at the
+47 rising edges of clk up to two edges before, that every output is at its Sleep level two edges
+after wake was sampled low, that ``gated_clk`` never rises while ``clk`` is low, and that it never
+rises once the sequencer has settled in Sleep, or in Ready with wake high. A copy of the sequencer
+with the gate closed on the raw wake level counted 1826 failures in the testbench, and the present
+one counts none (``python3 tb/sequencer.py``).
+
+The supply bench runs the synthesised sequencer (16 flops and 51 other cells of the typical
+Liberty, with estimated wire loads) at transistor level beside the receiver, with clk at 10 MHz and
+2 ns edges throughout. Only the ff_hot run has figures so far (``signoff sim signoff/lismon.toml
+supply --corner ff_hot``, schematic, sequencer as kit cells at transistor level). The tt and
+ss_cold runs stop before the first window (see the next note).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ff_hot
+     - vdda
+     - vddd (sequencer)
+     - Sum
+   * - Settle, amplifier on
+     - 42.67 uA
+     - 6.641 uA
+     - 49.31 uA
+   * - Ready, wake held high
+     - 40.72 nA
+     - 369.6 nA
+     - 410.3 nA
+   * - Sleep after the wake
+     - 40.46 nA
+     - 344.6 nA
+     - 385.1 nA
+
+The power-down current at ff_hot is the Ready figure, 410.3 nA against the specification's 500 nA,
+so the row is met there and its 50 nA stretch is not. The sequencer takes 90% of it, more than the
+300 nA aimed at, because its 16 flops leak about 16 nA each (design review, V1). The active current
+binds at tt alone, where there is no figure yet.
+
+Kit Verilog models rejected by Icarus
+-------------------------------------
+
+Icarus 13 stops on the conditional ``ifnone`` edge paths in the kit's standard-cell Verilog, so the
+RTL with its kit OR did not compile for the testbenches or the d_cosim image. At build time
+lismon/kit_cells.py copies the kit's modules of the cells that the RTL instantiates into
+build/seq/kit_models.v without those paths, which carry zero delays, and the kit's primitives are
+read from the PDK as they are.
+
+Supply bench stalls with the sequencer as transistors
+-----------------------------------------------------
+
+With the 67 synthesised kit cells at transistor level beside the receiver, the supply bench stops
+with timestep too small at tt and at ss_cold, always within 1 ns of a clk edge while the gate is
+open (in reset, in Start or in Settle). The node that ngspice names moves from run to run (clk, the
+internal node of the bench's clock or reset buffer, vref, iin, vddd), and so does the edge. The
+sequencer alone with its clock buffer fails the same way. Each of these moved the stall but did
+not remove it, on the whole bench at tt or on the sequencer alone: reltol 1e-3, abstol 10 pA or
+100 pA, vntol 10 uV, up to 100 iterations a step, backward-Euler or trapezoidal integration, trtol
+1000, a 2 ns or 20 ns longest step, 1 fF on every node (cshunt), 1 POhm from every node (rshunt),
+KLU, wire loads on the sequencer's nets, the clock straight from its source or through 1 kOhm or
+200 Ohm with 20 fF, and clock, reset and wake as smooth sources with no breakpoints. At ff_hot the
+bench as committed (backward Euler, reltol 1e-3, abstol 100 pA, vntol 10 uV, 100 iterations a step)
+ran through. A run takes about 17 minutes, nearly all of it in the kit's MOS model, which costs
+about 8 ms of device evaluation an iteration for the whole sequencer. The cause is not found.
+
 Open observations
 -----------------
 

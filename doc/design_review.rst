@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirement and the
-plan and worked failing cases through it by hand. A second reading of the plan added S1 to S3. Every
-finding that held is below, with the test or run that now covers it. The figures of the failing
-cases are the reviewers' hand figures for the plan, from no simulation. Every other figure is from
-the schematic in ``signoff run signoff/lismon.toml`` unless its row names another run.
+plan and worked failing cases through it by hand. A second reading of the plan added S1 to S3. The
+first circuit was reviewed in turn, with the sequencer synthesised onto the kit's cells and run at
+transistor level on benches kept apart from the project's, which added V1, V4 and V5. Every finding
+that held is below, with the test or run that now covers it. The figures of the failing cases of R
+and S are the reviewers' hand figures for the plan, and those of V come from the reviewers' own runs.
+Every other figure is from the schematic in ``signoff run signoff/lismon.toml`` unless its row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -103,6 +106,31 @@ the schematic in ``signoff run signoff/lismon.toml`` unless its row names anothe
        request and to keep it until it samples. The bench connects it with track, a little later,
        which is the harder case.
      - pin table in the README, wake bench
+   * - V1
+     - The supply rows left out the sequencer. Synthesised onto kit cells it drew 2.1 uA from vddd
+       at tt in Sleep, because twelve flops were clocked there, and leaked 368 nA at ff_hot with
+       the clock stopped, while the supply bench measured vdda alone.
+     - serious
+     - No flop is clocked in Sleep, nor in Ready while wake stays high. The supply bench runs the
+       sequencer as kit cells at transistor level and sums vdda and vddd. The phase is held in
+       the five output flops, so 16 flops remain.
+     - supply bench at every corner (figures in the design notes)
+   * - V4
+     - A clock gate closed on the raw wake level freezes a half-synchronised state, so ready can
+       stay high across a wake low that the synchroniser saw.
+     - serious
+     - The gate opens asynchronously on wake and closes only on an edge at which every flop had
+       D equal to Q.
+     - sequencer testbench: wake pulses and gaps of 0.5 to 2.5 periods in Sleep and Ready, edges
+       stepped across a period, checks of ready and Sleep against the sampled wake (logic_bench)
+   * - V5
+     - A closed latch clock gate on the running clock still switches its own clock inverters,
+       417 nA at ff_hot.
+     - serious
+     - clk reaches only a kit OR of clk and ``idle``, whose output stays high while the gate is
+       closed. No latch gate is used.
+     - supply bench at ff_hot, and the testbench's check that the gated clock never rises in
+       settled Sleep or Ready
 
 The R6 crossing was run once with ``make crossing-vddd`` (``signoff sim signoff/lismon.toml supply
 --corner ff_hot --at vddd=1.27``, schematic). The power-down current was 40.31 nA, the same figure as

@@ -11,8 +11,11 @@ by the method of Design and Comparative analysis of a Two-Stage Ultra-Low-Power 
 Operational Amplifier in 180nm, 90nm, and 45nm technology (Sections II.A and II.C). Its bias is a
 beta multiplier with an rhigh resistor and a start-up branch, after A Versatile Design of Low Power
 and High-Speed Operational Amplifier using Nano Scale Transistors (Section III.A). Every supply branch
-is switched off in sleep, and the receiver draws at most 40.31 nA between wakes (ff_hot, schematic,
-in the sign-off run of the results below).
+of the amplifier is switched off in sleep, and the sequencer's clock stops at one gate. With the
+sequencer included the receiver draws 410.3 nA between wakes at ff_hot, 369.6 nA of it in the
+sequencer's leakage (`signoff sim signoff/lismon.toml supply --corner ff_hot`, schematic, sequencer
+as kit cells at transistor level). That meets the 0.5 uA power-down limit but not its 50 nA
+stretch.
 
 ```
                  vdda                              clamp (Start only)
@@ -79,8 +82,9 @@ The sequencer counts 100 ns cycles of clk after wake has passed its two-stage sy
 In Start the clamp shorts Rf and Cf, so the OTA follows vref while the bias comes up, and the hold
 and ADC capacitors are precharged to vref. Releasing preset and clamp together leaves one step of
 100 kOhm times the photocurrent, which settles in the closed loop. A wake that falls before ready
-aborts to Sleep, and a wake held high after ready starts nothing until it has fallen. The counter's
-clock is gated in Sleep.
+aborts to Sleep, and a wake held high after ready starts nothing until it has fallen. The
+sequencer's flops are clocked only while one of them is to change. In Sleep, and in Ready while
+wake stays high, clk stops at one kit OR gate (design notes, Sequencer clock gate).
 
 ## Results
 
@@ -99,16 +103,27 @@ linearity runs (codes 6, 0 and 15 at tt, ss_cold and ff_hot).
 | Phase margin, 0, 3 and 6 uA | at least 55 deg | 85.82 deg | ss_cold | schematic |
 | Input offset sigma, 30 fixed-seed samples | at most 2 mV | 1.002 mV | tt | schematic |
 | Output noise, 1 Hz to 400 kHz, from .noise | at most 300 uVrms | 58.39 uVrms | tt | schematic |
-| Active supply current, zero photocurrent | at most 30 uA | 22.79 uA | tt | schematic |
-| Power-down supply current | at most 500 nA | 40.31 nA | ff_hot | schematic |
+| Active supply current, zero photocurrent | at most 30 uA | no figure | tt | schematic, sequencer as kit cells |
+| Power-down supply current | at most 500 nA | 410.3 nA at ff_hot, no figure at tt and ss_cold | ff_hot | schematic, sequencer as kit cells |
 | Bias start-up to within 5% | at most 2 us | 0.2708 us | ss_cold | schematic |
 | Sequencer testbench failures | 0 | 0 | RTL | Icarus |
 | Unknown outputs after reset | 0 | 0 | RTL | Icarus |
 
-The stretch goals are met on the schematic in the same run: wake time 4.837 us against 5 us, and
-power-down current 40.31 nA against 50 nA at ff_hot. The project's own rows for the Start phase hold
-as well: at least 171.6 mV of headroom on every node (ss_cold), the follower within 2.612 mV of vref
-(ss_cold), and 91.12 deg of phase margin in the follower (ff_hot).
+The supply rows sum vdda and vddd, with the sequencer synthesised onto the kit's cells and simulated
+at transistor level beside the receiver. Their figures come from `signoff sim signoff/lismon.toml
+supply --corner C`, not from a whole sign-off run. At ff_hot the bench gave 49.31 uA active (6.641 uA
+of it from vddd) and 410.3 nA asleep in Ready with wake held high (369.6 nA from vddd), against
+385.1 nA after the return to Sleep. At tt and ss_cold ngspice stops with timestep too small at a
+clock edge before the first window, so neither row has a figure there (design notes, Supply bench
+stalls with the sequencer as transistors). The earlier figures, 22.79 uA active at tt and 40.31 nA
+asleep at ff_hot in the sign-off run, measured vdda alone with the sequencer co-simulated in Icarus,
+so they leave the sequencer out (design review, V1).
+
+The wake-time stretch goal is met on the schematic in the sign-off run, 4.837 us against 5 us. The
+power-down stretch goal of 50 nA at ff_hot is not met, since the sequencer's flops alone leak more.
+The project's own rows for the Start phase hold as well: at least 171.6 mV of headroom on every
+node (ss_cold), the follower within 2.612 mV of vref (ss_cold), and 91.12 deg of phase margin in the
+follower (ff_hot).
 
 The drawn and extracted core, the Verilog-A model, the sequencer's OpenROAD flow and the datasheet
 are not built yet. They are listed in signoff/pending with every other open item, and the run
