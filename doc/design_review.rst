@@ -133,7 +133,10 @@ another run.
        settled Sleep or Ready
 
 The R6 crossing was run once with ``make crossing-vddd`` (``signoff sim signoff/lismon.toml supply
---corner ff_hot --at vddd=1.27``, schematic). The power-down current was 40.31 nA, the same figure as
-with vddd equal to vdda in ``signoff run signoff/lismon.toml``, so the sleep row holds with vddd 50 mV
-low. The same run printed 42.68 uA of active current at ff_hot. The specification binds active
-current at typical alone, so the make target's non-zero exit on that figure is expected.
+--corner ff_hot --at vddd=1.27``, schematic) while the supply bench still measured vdda alone with
+the sequencer co-simulated. The power-down current was 40.31 nA, the same figure as with vddd equal
+to vdda in ``signoff run signoff/lismon.toml``. The same run printed 42.68 uA of active current at
+ff_hot. The specification binds active current at typical alone, so the make target's non-zero exit
+on that figure is expected. With the sequencer as kit cells at transistor level (V1) the same target
+stopped with timestep too small at 1.75 us, before the first window, so the crossing has no figure
+with the sequencer included yet.
