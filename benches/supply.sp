@@ -16,14 +16,12 @@ cref vref 0 10p
 ipd iin 0 0
 cpd iin 0 5p
 
-* clock, reset and wake, each through a kit buffer on the bench's own supply
+* clock, reset and wake (lismon/clock.py), each through a kit buffer on the bench's own supply
 * wake is held high for 3 us in Ready, where the amplifier is asleep, then falls.
 vbench vbench 0 {vddd}
-vclk clk_src 0 pulse(0 {vddd} 50n 2n 2n 48n 100n)
+.include ../build/seq/clock.spice
 xclk clk clk_src vbench 0 sg13g2_buf_1
-vrst rst_src 0 pwl(0 0 333n 0 335n {vddd})
 xrst rst_n rst_src vbench 0 sg13g2_buf_1
-vwake wake_src 0 pwl(0 0 0.617u 0 0.619u {vddd} 8.517u {vddd} 8.519u 0)
 xwake wake wake_src vbench 0 sg13g2_buf_1
 
 * trim code
@@ -42,17 +40,20 @@ xdut vdda 0 iin vref vout enable preset clamp track rtrim3 rtrim2 rtrim1 rtrim0 
 
 .ic v(vout)=0 v(adc)=0
 
-* With the sequencer's cells as transistors the transient stalls at clock edges with timestep
-* too small under the project's tolerances, so this bench integrates by backward Euler and
-* converges to 0.1%, 100 pA and 10 uV with up to 100 iterations a step. Its figures are means over
-* whole clock periods of settled states.
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5 itl4=100 maxord=1
+* The kit's cells as transistors stall the transient at clock edges (timestep too small): the
+* charge truncation test rejects every step down to the minimum. A 1 pC charge floor turns that
+* test off, and the clock's corners every 0.1 ns on each edge keep the steps short where the
+* flops switch, so the sequence stays exact (design notes, supply bench).
+.option chgtol=1e-12
+
+* Rbias is probed by the extracted core's flat names (xbias_source2), because signoff renames
+* inner nodes only below a drawn cell that the deck instantiates itself.
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(clk) v(wake) v(enable) v(preset) v(track) v(ready) v(xdut.xcore.xbias.source2) v(xdut.xcore.xbias.rbottom)
+save i(vdda) i(vddd) v(clk) v(wake) v(enable) v(preset) v(track) v(ready) v(xdut.xcore.xbias_source2) v(xdut.xcore.xbias_rbottom)
 tran 10n 12u
-let vrbias = v(xdut.xcore.xbias.source2) - v(xdut.xcore.xbias.rbottom)
+let vrbias = v(xdut.xcore.xbias_source2) - v(xdut.xcore.xbias_rbottom)
 let ianalog = -i(vdda)
 let ilogic = -i(vddd)
 write supply.raw ianalog ilogic vrbias v(clk) v(wake) v(enable) v(preset) v(track) v(ready)

@@ -323,8 +323,9 @@ Mismatch of the wake
 --------------------
 
 The wake bench was run at typical with 30 fixed-seed mismatch samples by ``make mismatch``
-(``signoff sim signoff/lismon.toml wake --corner tt --samples 30``, schematic, run started
-2026-12-25 12:57 UTC). Each sample trims Rf and then wakes on the same draw.
+(``signoff sim signoff/lismon.toml wake --corner tt --samples 30``, extracted core with the
+feedback network and the track-and-hold as schematics, run started 2026-12-25 14:50 UTC). Each
+sample trims Rf and then wakes on the same draw.
 ``python3 -m lismon.mismatch`` summarises the samples. The error of the held output is taken against
 0.30 V + 100 kOhm x 3 uA = 0.600 V, and sigma is the sample standard deviation.
 
@@ -333,38 +334,38 @@ The wake bench was run at typical with 30 fixed-seed mismatch samples by ``make 
 
    * - Figure
      - 30 samples
-     - Typical, no mismatch
+     - Typical, no mismatch (schematic)
    * - Held output error, mean
-     - -2.283 mV
+     - -3.095 mV
      - +2.67 mV
    * - Held output error, sigma
-     - 3.643 mV
+     - 3.484 mV
      -
    * - Held output error, worst
-     - -6.8 mV (0.5932 V)
+     - -7.59 mV (0.59241 V)
      -
    * - Settling time, mean and sigma
-     - 2.851 us, 0.030 us
+     - 2.848 us, 0.028 us
      - 2.889 us
    * - Settling time, least and greatest
-     - 2.795 us, 2.914 us
+     - 2.801 us, 2.908 us
      -
    * - Ready margin, worst
-     - 1.922 us
+     - 1.929 us
      - 1.948 us
    * - Wake time, worst
      - 4.837 us
      - 4.837 us
    * - Trim code
-     - 5 in 23 samples, 6 in 7
+     - 5 in 25 samples, 6 in 5
      - 6
 
 The trim steps Rf by 3.5% of its value, which is about 10.6 mV of held output at 3 uA, so the trim
-alone leaves up to about 5.3 mV of error either way. Two samples lie outside 1% of 0.600 V (-6.8 mV
-and +6.12 mV). The held_output_tt row holds the typical corner without mismatch to that band, and the
+alone leaves up to about 5.3 mV of error either way. Five samples lie below 0.594 V, 1% under
+0.600 V, and the highest is 0.60449 V. The held_output_tt row holds the typical corner without mismatch to that band, and the
 specification does not bind the absolute transimpedance, so no row is missed. The datasheet's spread
-of absolute transimpedance should include this figure. Settling moves by 0.12 us over the samples
-against at least 1.922 us of ready margin, and no sample needs a code near 0 or 15 at typical.
+of absolute transimpedance should include this figure. Settling moves by 0.11 us over the samples
+against at least 1.929 us of ready margin, and no sample needs a code near 0 or 15 at typical.
 
 The trim and the wake first ran on different draws. Mismatch is drawn instance by instance in netlist
 order, and the trim deck placed four control buffers ahead of the receiver while the wake deck placed
@@ -374,7 +375,8 @@ without mismatch are unchanged (the typical wake figures above are the same as b
 
 The kit's rhigh mismatch model draws resistors high on average. In resistors_mod_mismatch.lib the
 number of standard deviations is nsmm_rsh = gauss(1, 1, 1), whose mean is 1 and not 0. Over the 30
-samples Rf at code 8 read 109.43 kOhm on average (sigma 0.66 kOhm) against 108.13 kOhm without
-mismatch, 1.2% high. The trim runs on the same draw and absorbs the shift, which is why most samples
-pick code 5 where the typical corner picks 6. Mismatch figures of any rhigh resistor, Rbias
-included, should be read with this offset in mind.
+samples of an earlier run on the schematic core (started 2026-12-25 12:57 UTC), Rf at code 8 read
+109.43 kOhm on average (sigma 0.66 kOhm) against 108.13 kOhm without mismatch, 1.2% high. The trim
+runs on the same draw and absorbs the shift, which is why most samples pick code 5 where the typical
+corner picks 6. Mismatch figures of any rhigh resistor, Rbias included, should be read with this
+offset in mind.

@@ -22,6 +22,10 @@ HEADER = ["Crossing", "Conditions", "Start-up (us)", "Phase margin at 0, 3, 6 uA
           "Active and sleep current", "Rows missed"]
 
 
+DRAWN_CELL = "lismon_core"
+SCHEMATIC_LINE = re.compile(r"Schematic of ([^;]*); runs in")
+
+
 def load_config(path, root):
     """The corners that a signoff configuration adds itself, and the rows of it and its includes."""
     path = Path(path)
@@ -75,7 +79,11 @@ def read_run(runs, corner, bench, rows):
     figures = read_figures(spec / bench / corner)
     statuses = read_statuses(spec / "table.md") if (spec / "table.md").is_file() else {}
     netlists = set()
-    if (spec / "values.csv").is_file():
+    drawn = SCHEMATIC_LINE.search(text)
+    if drawn:
+        schematic = {cell.strip() for cell in drawn.group(1).split(",")}
+        netlists.add("schematic" if DRAWN_CELL in schematic else f"{DRAWN_CELL} extracted, other blocks schematic")
+    elif (spec / "values.csv").is_file():
         with open(spec / "values.csv", newline="") as handle:
             netlists = {line["netlist"] for line in csv.DictReader(handle)}
     results = {}

@@ -8,7 +8,7 @@ SEQ_IVERILOG ?= iverilog
 
 .PHONY: seq seq-bench seq-lint seq-synth
 
-seq: $(SEQ_BUILD)/lismon_seq_cosim.vvp $(SEQ_BUILD)/lismon_seq_cells.spice
+seq: $(SEQ_BUILD)/lismon_seq_cosim.vvp $(SEQ_BUILD)/lismon_seq_cells.spice $(SEQ_BUILD)/clock.spice
 
 # kit models of the cells that the RTL instantiates
 $(SEQ_BUILD)/kit_models.v: $(SEQ_RTL) lismon/kit_cells.py
@@ -26,6 +26,10 @@ $(SEQ_BUILD)/lismon_seq.json: $(SEQ_RTL) mk/seq_synth.tcl
 
 $(SEQ_BUILD)/lismon_seq_cells.spice: $(SEQ_BUILD)/lismon_seq.json lismon/kit_cells.py
 	python3 -m lismon.kit_cells spice $< lismon_seq $@
+
+$(SEQ_BUILD)/clock.spice: lismon/clock.py
+	mkdir -p $(@D)
+	python3 -m lismon.clock $@
 
 seq-bench:
 	python3 tb/sequencer.py

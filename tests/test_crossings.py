@@ -181,3 +181,11 @@ def test_document_without_markers_fails(tmp_path):
     document.write_text("Crossings\n=========\n")
     with pytest.raises(MeasureError):
         crossings.replace_section(document, "table")
+
+
+def test_caption_names_the_extracted_core(project):
+    write_case(project, "ss_low_hot", "loop", {"phase_margin_6ua_deg": 85.9}, [])
+    log = project / "runs" / "ss_low_hot" / "loop.log"
+    log.write_text(log.read_text() + "Not a sign-off. Schematic of sg13g2_buf_1, lismon_feedback, lismon_th; runs in x\n")
+    text, _ = build(project)
+    assert "(lismon_core extracted, other blocks schematic)" in " ".join(text.splitlines())
