@@ -42,8 +42,8 @@ xdut vdda 0 iin vref vout enable preset clamp track rtrim3 rtrim2 rtrim1 rtrim0 
 
 * The kit's cells as transistors stall the transient at clock edges (timestep too small): the
 * charge truncation test rejects every step down to the minimum. A 1 pC charge floor turns that
-* test off, and the clock's corners every 0.1 ns on each edge keep the steps short where the
-* flops switch, so the sequence stays exact (design notes, supply bench).
+* test off, and corners every 0.1 ns on the clock, reset and wake edges keep the steps at or
+* below 0.1 ns where the flops switch (design notes, supply bench).
 .option chgtol=1e-12
 
 * Rbias is probed by the extracted core's flat names (xbias_source2), because signoff renames

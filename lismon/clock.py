@@ -30,7 +30,7 @@ def points():
 
 
 def source(name, node, supply="vddd"):
-    corners = " ".join(f"{time * 1e9:.1f}n {{{supply}*{level:.2f}}}" for time, level in points())
+    corners = " ".join(f"{time * 1e9:.2f}n {{{supply}*{level:.2f}}}" for time, level in points())
     return f"{name} {node} 0 pwl({corners}) r=0\n"
 
 
@@ -46,7 +46,7 @@ def level_source(name, node, edges, supply="vddd"):
             fraction = min(1.0, index * STEP / EDGE)
             corners.append((start + index * STEP, level + (target - level) * fraction))
         level = target
-    text = " ".join(f"{time * 1e9:.1f}n {{{supply}*{value:.2f}}}" for time, value in corners)
+    text = " ".join(f"{time * 1e9:.2f}n {{{supply}*{value:.2f}}}" for time, value in corners)
     return f"{name} {node} 0 pwl({text})\n"
 
 

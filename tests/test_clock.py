@@ -36,15 +36,15 @@ def test_corners_every_tenth_of_a_nanosecond_on_both_edges():
 
 def test_source_line_repeats_and_scales_by_supply():
     line = clock.source("vclk", "clk_src")
-    assert line.startswith("vclk clk_src 0 pwl(0.0n {vddd*1.00} ")
+    assert line.startswith("vclk clk_src 0 pwl(0.00n {vddd*1.00} 0.10n {vddd*0.95} ")
     assert line.rstrip().endswith(") r=0")
 
 
 def test_level_source_toggles_on_combed_edges():
     line = clock.level_source("vwake", "wake_src", [617e-9, 8517e-9])
-    assert line.startswith("vwake wake_src 0 pwl(0.0n {vddd*0.00} 617.0n {vddd*0.00} 617.1n {vddd*0.05} ")
-    assert "619.0n {vddd*1.00}" in line
-    assert "8519.0n {vddd*0.00}" in line
+    assert line.startswith("vwake wake_src 0 pwl(0.00n {vddd*0.00} 617.00n {vddd*0.00} 617.10n {vddd*0.05} ")
+    assert "619.00n {vddd*1.00}" in line
+    assert "8519.00n {vddd*0.00}" in line
 
 
 def test_level_source_refuses_overlapping_edges():
