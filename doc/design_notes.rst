@@ -167,19 +167,28 @@ read from the PDK as they are.
 Supply bench stalls with the sequencer as transistors
 -----------------------------------------------------
 
-With the 67 synthesised kit cells at transistor level beside the receiver, the supply bench stops
-with timestep too small at tt and at ss_cold, always within 1 ns of a clk edge while the gate is
-open (in reset, in Start or in Settle). The node that ngspice names moves from run to run (clk, the
-internal node of the bench's clock or reset buffer, vref, iin, vddd), and so does the edge. The
-sequencer alone with its clock buffer fails the same way. Each of these moved the stall but did
-not remove it, on the whole bench at tt or on the sequencer alone: reltol 1e-3, abstol 10 pA or
-100 pA, vntol 10 uV, up to 100 iterations a step, backward-Euler or trapezoidal integration, trtol
-1000, a 2 ns or 20 ns longest step, 1 fF on every node (cshunt), 1 POhm from every node (rshunt),
-KLU, wire loads on the sequencer's nets, the clock straight from its source or through 1 kOhm or
-200 Ohm with 20 fF, and clock, reset and wake as smooth sources with no breakpoints. At ff_hot the
-bench as committed (backward Euler, reltol 1e-3, abstol 100 pA, vntol 10 uV, 100 iterations a step)
-ran through. A run takes about 17 minutes, nearly all of it in the kit's MOS model, which costs
-about 8 ms of device evaluation an iteration for the whole sequencer. The cause is not found.
+With the 67 synthesised kit cells at transistor level beside the receiver, the supply bench stopped
+with timestep too small, a few tenths of a nanosecond after a corner of the clock, reset or wake
+source, at tt and ss_cold and in the vddd crossing. A given netlist and set of options stops at the
+same instant every time, and the node that ngspice names (clk, vref, iin, the bench buffers'
+internal nodes) changes with the options. The sequencer alone stops the same way, and so does a
+clock buffer, two inverters and one kit flop at reltol 1e-3. None of these removed the stall: reltol
+1e-3 or 1e-5, abstol 10 pA to 100 pA, vntol 10 uV, up to 100 iterations a step, backward-Euler or
+trapezoidal integration, trtol 20 to 1000, charge tolerances of 0.1 pC and below, a 1 to 20 ns
+longest step, cshunt, rshunt, gmin 10 pS, KLU, wire loads on the sequencer's nets, other clock
+source impedances and sources with no corners. The ff_hot run of the first bench (backward Euler,
+reltol 1e-3) ran through in 17 minutes.
+
+A charge tolerance of 1 pC removed the stall on the sequencer alone, which points at the charge
+truncation test, but on its own it let single steps of 1.4 ns cross a clock edge, and the gate-level
+sequence came out wrong (Sleep went straight to Hold). The bench now keeps the 1 pC floor and gives
+the clock, reset and wake sources a corner every 0.1 ns along each 2 ns edge and for 2.5 ns after it
+(lismon/clock.py), so ngspice's breakpoints keep the step at 0.1 ns or less wherever the flops
+switch. On the sequencer alone at tt this gave the same sequence as a run with the project's
+tolerances and a 0.2 ns longest step (enable at 0.852 us, preset low at 1.852 us, track low at
+5.352 us, ready at 5.452 us), and a vddd current in Sleep of 13.2 nA against 12.3 nA. Corners every
+0.25 ns were tried as well and stalled again at tt and ff_hot. A whole supply run takes about 25
+minutes of one core, so the bench is allowed an hour.
 
 Open observations
 -----------------
