@@ -126,34 +126,47 @@ one counts none (``python3 tb/sequencer.py``).
 
 The supply bench runs the synthesised sequencer (16 flops and 51 other cells of the typical
 Liberty, with estimated wire loads) at transistor level beside the receiver, with clk at 10 MHz and
-2 ns edges throughout. Only the ff_hot run has figures so far (``signoff sim signoff/lismon.toml
-supply --corner ff_hot``, schematic, sequencer as kit cells at transistor level). The tt and
-ss_cold runs stop before the first window (see the next note).
+2 ns edges throughout. The figures below come from the sign-off run of ``bash .ci/run`` on a clean
+clone on 2026-12-25 (``signoff run signoff/lismon.toml``, extracted core, sequencer as kit cells at
+transistor level).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at ff_hot
-     - vdda
-     - vddd (sequencer)
-     - Sum
-   * - Settle, amplifier on
+   * - Corner
+     - Settle, vdda
+     - Settle, vddd
+     - Ready with wake high, vdda
+     - Ready with wake high, vddd
+     - Sleep after the wake, vdda
+     - Sleep after the wake, vddd
+   * - tt
+     - 22.79 uA
+     - 4.642 uA
+     - 3.074 nA
+     - 13.75 nA
+     - 2.306 nA
+     - 13.16 nA
+   * - ss_cold
+     - 13.89 uA
+     - 3.926 uA
+     - 1.035 nA
+     - 1.417 nA
+     - 0.611 nA
+     - 1.300 nA
+   * - ff_hot
      - 42.67 uA
-     - 6.641 uA
-     - 49.31 uA
-   * - Ready, wake held high
-     - 40.72 nA
-     - 369.6 nA
-     - 410.3 nA
-   * - Sleep after the wake
-     - 40.46 nA
-     - 344.6 nA
-     - 385.1 nA
+     - 6.395 uA
+     - 41.67 nA
+     - 368.8 nA
+     - 40.55 nA
+     - 343.9 nA
 
-The power-down current at ff_hot is the Ready figure, 410.3 nA against the specification's 500 nA,
-so the row is met there and its 50 nA stretch is not. The sequencer takes 90% of it, more than the
-300 nA aimed at, because its 16 flops leak about 16 nA each (design review, V1). The active current
-binds at tt alone, where there is no figure yet.
+The power-down current is the Ready figure at every corner, 410.5 nA at ff_hot against the
+specification's 500 nA, so the row is met and its 50 nA stretch is not. The sequencer takes 90% of
+it there, more than the 300 nA aimed at, because its 16 flops leak about 16 nA each (design review,
+V1). A header switch on the sequencer's supply would be needed for the stretch. The active current
+at tt is 27.44 uA, of which the clocked sequencer draws 4.642 uA in Settle.
 
 Kit Verilog models rejected by Icarus
 -------------------------------------
@@ -189,6 +202,17 @@ tolerances and a 0.2 ns longest step (enable at 0.852 us, preset low at 1.852 us
 5.352 us, ready at 5.452 us), and a vddd current in Sleep of 13.2 nA against 12.3 nA. Corners every
 0.25 ns were tried as well and stalled again at tt and ff_hot. A whole supply run takes about 25
 minutes of one core, so the bench is allowed an hour.
+
+Start-up fault lost on the extracted core
+-----------------------------------------
+
+The planted start-up slip (the injector's gate on vbp) patched the bias schematic alone. Once
+lismon_core was simulated from its layout, the patched schematic no longer matched the drawn core,
+the start-up bench could not find Rbias's nodes and the run gave no figure, which is no catch
+(``bash .ci/run`` on a clean clone, faults check). A designer's slip in a drawn block is in the
+layout too, so the patch now changes the layout script in the same way and the fault is rebuilt
+with ``make gds``. On the extracted core with the slip the bias stays off at ss_cold and the bench
+prints 39 us (``signoff sim signoff/lismon.toml startup --corner ss_cold`` on a patched copy).
 
 Open observations
 -----------------
@@ -325,8 +349,7 @@ Inner nodes of the extracted core. On the extracted core the wake, offset and no
 with "no writable vector found", because the flat netlist names Rbias's ends xbias_source2 and
 xbias_rbottom, and signoff renames probes only below a drawn cell that the deck itself instantiates
 (the benches reach the core through the lismon subcircuit). The wake bench now picks the names from
-the netlist it is given, and the offset and noise decks use the flat names. The supply deck needs the
-same change.
+the netlist it is given, and the offset, noise and supply decks use the flat names.
 
 Mismatch of the wake
 --------------------

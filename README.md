@@ -12,10 +12,9 @@ Operational Amplifier in 180nm, 90nm, and 45nm technology (Sections II.A and II.
 beta multiplier with an rhigh resistor and a start-up branch, after A Versatile Design of Low Power
 and High-Speed Operational Amplifier using Nano Scale Transistors (Section III.A). Every supply branch
 of the amplifier is switched off in sleep, and the sequencer's clock stops at one gate. With the
-sequencer included the receiver draws 410.3 nA between wakes at ff_hot, 369.6 nA of it in the
-sequencer's leakage (`signoff sim signoff/lismon.toml supply --corner ff_hot`, schematic, sequencer
-as kit cells at transistor level). That meets the 0.5 uA power-down limit but not its 50 nA
-stretch.
+sequencer included the receiver draws 410.5 nA between wakes at ff_hot, 368.8 nA of it in the
+sequencer's leakage (extracted core, sequencer as kit cells at transistor level, in the sign-off run
+of the results below). That meets the 0.5 uA power-down limit but not its 50 nA stretch.
 
 ```
                  vdda                              clamp (Start only)
@@ -88,46 +87,52 @@ wake stays high, clk stops at one kit OR gate (design notes, Sequencer clock gat
 
 ## Results
 
-All figures come from the schematic, with junction areas and estimated wire loads, in
-`signoff run signoff/lismon.toml` as run by `make test` on a clean clone. Each is the worst over
-the typical (tt, 1.2 V, 27 C), slow (ss_cold, 1.08 V, 0 C) and fast (ff_hot, 1.32 V, 70 C) corners
-unless the row binds at typical alone. Rf is trimmed at each corner's process before the wake and
-linearity runs (codes 6, 0 and 15 at tt, ss_cold and ff_hot).
+Every figure below comes from `signoff run signoff/lismon.toml` and `signoff run
+signoff/lismon_core.toml`, run by `bash .ci/run` on a clean clone on 2026-12-25. lismon_core is
+simulated as extracted from its layout (Magic, capacitance only) and the feedback network, the
+track-and-hold and the sequencer as schematics, so every row's source is the extracted core with
+schematic blocks around it. Each figure is the worst over the typical (tt, 1.2 V, 27 C), slow
+(ss_cold, 1.08 V, 0 C) and fast (ff_hot, 1.32 V, 70 C) corners unless the row binds at typical
+alone. Rf is trimmed at each corner's process before the wake, linearity, loop and noise runs
+(codes 6, 0 and 15 at tt, ss_cold and ff_hot).
 
-| Parameter | Limit | Result | Corner | Source |
-|---|---|---|---|---|
-| Wake time, request to settled and held, 3 uA | at most 10 us | 4.837 us | every corner | schematic |
-| Ready after settling (margin) | at least 0 us | 1.737 us | ss_cold | schematic |
-| Held output at 3 uA | 0.594 V to 0.606 V | 0.60267 V | tt | schematic |
-| Nonlinearity, 60 nA to 6 uA | at most 0.2% of full scale | 0.009229% | ss_cold | schematic |
-| Phase margin, 0, 3 and 6 uA | at least 55 deg | 85.82 deg | ss_cold | schematic |
-| Input offset sigma, 30 fixed-seed samples | at most 2 mV | 1.002 mV | tt | schematic |
-| Output noise, 1 Hz to 400 kHz, from .noise | at most 300 uVrms | 58.39 uVrms | tt | schematic |
-| Active supply current, zero photocurrent | at most 30 uA | no figure | tt | schematic, sequencer as kit cells |
-| Power-down supply current | at most 500 nA | 410.3 nA at ff_hot, no figure at tt and ss_cold | ff_hot | schematic, sequencer as kit cells |
-| Bias start-up to within 5% | at most 2 us | 0.2708 us | ss_cold | schematic |
-| Sequencer testbench failures | 0 | 0 | RTL | Icarus |
-| Unknown outputs after reset | 0 | 0 | RTL | Icarus |
+| Parameter | Limit | Result | Corner |
+|---|---|---|---|
+| Wake time, request to settled and held, 3 uA | at most 10 us | 4.837 us | every corner |
+| Ready after settling (margin) | at least 0 us | 1.736 us | ss_cold |
+| Held output at 3 uA | 0.594 V to 0.606 V | 0.60267 V | tt |
+| Nonlinearity, 60 nA to 6 uA | at most 0.2% of full scale | 0.009345% | ss_cold |
+| Phase margin, 0, 3 and 6 uA | at least 55 deg | 80.77 deg | ss_cold |
+| Input offset sigma, 30 fixed-seed samples | at most 2 mV | 0.889 mV | tt |
+| Output noise, 1 Hz to 400 kHz, from .noise | at most 300 uVrms | 58.44 uVrms | tt |
+| Active supply current, zero photocurrent | at most 30 uA | 27.44 uA | tt |
+| Power-down supply current | at most 500 nA | 410.5 nA | ff_hot |
+| Bias start-up to within 5% | at most 2 us | 0.2879 us | ss_cold |
+| Bias start-up of the drawn core alone | at most 2 us | 0.2891 us | ss_cold |
+| Sequencer testbench failures | 0 | 0 | RTL, Icarus |
+| Unknown outputs after reset | 0 | 0 | RTL, Icarus |
 
-The supply rows sum vdda and vddd, with the sequencer synthesised onto the kit's cells and simulated
-at transistor level beside the receiver. Their figures come from `signoff sim signoff/lismon.toml
-supply --corner C`, not from a whole sign-off run. At ff_hot the bench gave 49.31 uA active (6.641 uA
-of it from vddd) and 410.3 nA asleep in Ready with wake held high (369.6 nA from vddd), against
-385.1 nA after the return to Sleep. At tt and ss_cold ngspice stops with timestep too small at a
-clock edge before the first window, so neither row has a figure there (design notes, Supply bench
-stalls with the sequencer as transistors). The earlier figures, 22.79 uA active at tt and 40.31 nA
-asleep at ff_hot in the sign-off run, measured vdda alone with the sequencer co-simulated in Icarus,
-so they leave the sequencer out (design review, V1).
+The supply rows sum vdda and vddd, with the sequencer synthesised onto the kit's cells (16 flops
+and 51 other cells) and simulated at transistor level beside the receiver through a whole wake.
+The active current is the mean over the second half of Settle, and the power-down current the worse
+of Ready with wake held high and Sleep after the wake.
 
-The wake-time stretch goal is met on the schematic in the sign-off run, 4.837 us against 5 us. The
-power-down stretch goal of 50 nA at ff_hot is not met, since the sequencer's flops alone leak more.
-The project's own rows for the Start phase hold as well: at least 171.6 mV of headroom on every
-node (ss_cold), the follower within 2.612 mV of vref (ss_cold), and 91.12 deg of phase margin in the
-follower (ff_hot).
+| Corner | Active, vdda | Active, vddd | Sequencer's share active | Power-down, vdda | Power-down, vddd | Sequencer's share asleep |
+|---|---|---|---|---|---|---|
+| tt | 22.79 uA | 4.642 uA | 17% | 3.074 nA | 13.75 nA | 82% |
+| ss_cold | 13.89 uA | 3.926 uA | 22% | 1.035 nA | 1.417 nA | 58% |
+| ff_hot | 42.67 uA | 6.395 uA | 13% | 41.67 nA | 368.8 nA | 90% |
 
-The drawn and extracted core, the Verilog-A model, the sequencer's OpenROAD flow and the datasheet
-are not built yet. They are listed in signoff/pending with every other open item, and the run
-prints them.
+The wake-time stretch goal is met, 4.837 us against 5 us. The power-down stretch goal of 50 nA at
+ff_hot is not, because the sequencer's 16 flops leak about 16 nA each there, and its leakage is
+above the 300 nA aimed at for the sequencer. The project's own rows for the Start phase hold as
+well: at least 171.5 mV of headroom on every node (ss_cold), the follower within 1.479 mV of vref
+(ss_cold), and 84.56 deg of phase margin in the follower (ff_hot).
+
+The drawn core measures 131.2 by 59.9 um (7861 um2), with 526.1 fF of extracted wiring, zero DRC
+errors and an LVS match. The Verilog-A model, the sequencer's OpenROAD flow and the datasheet are
+not built yet. They are listed in signoff/pending with every other open item, and the run prints
+them.
 
 ## Usage
 
