@@ -7,16 +7,17 @@ CORNER ?= tt
 all: wake
 
 include mk/seq.mk
+include mk/model.mk
 
 wake: seq gds
 	signoff sim signoff/lismon.toml wake --corner $(CORNER)
 
-test: seq gds rules pytest signoff
+test: seq gds model rules pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: seq gds
+signoff: seq gds model
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status

@@ -120,31 +120,39 @@ def start_figures(cycle, threshold, high):
             "start_vref_mv": reference * 1e3}
 
 
-def wake():
-    signoff = spice.Signoff()
-    code = trim(signoff)
+def wake_sources():
+    """The wake bench's request, long count and adc mode: a product cycle with the adc kept, one with
+    the adc opened at the hold edge, then the long cycle."""
     # the long count and the adc mode change only while both sequencers sleep
     edges = [WAKE_DELAY, CYCLE_LENGTH, CYCLE_LENGTH + WAKE_DELAY, 2 * CYCLE_LENGTH,
              LONG_START + WAKE_DELAY]
-    sources = "\n".join([
+    return "\n".join([
         f"ipd iin 0 {post.PHOTOCURRENT:g}",
         f"vwake wake 0 {level_steps(edges)}",
         f"vlong long_settle 0 {level_steps([LONG_START])}",
         f"vadc_mode adc_mode 0 {level_steps([CYCLE_LENGTH + SWITCH_DELAY, LONG_START])}",
     ])
-    output = spice.run(sequenced_deck(signoff, code, sources, STOP), signoff.folder, "wake")
-    check_sequencer(output, signoff)
-    data = measure.read_raw(signoff.folder / "wake.raw", WAKE_TRACES)
-    high = signoff.vdd
-    threshold = high / 2
 
-    # final: tracked value just before the hold edge of the long cycle
+
+def wake_final(data, threshold):
+    """The tracked value just before the hold edge of the long cycle."""
     long_cycle = window(data, LONG_START, STOP)
     hold_edge = measure.crossing(long_cycle["axis"], long_cycle["v(track)"], threshold, rising=False)
     before = (long_cycle["axis"] >= hold_edge - 60e-9) & (long_cycle["axis"] <= hold_edge - 10e-9)
     if not np.any(before):
         raise MeasureError("no samples before the hold edge of the long cycle")
-    final = float(np.mean(long_cycle["v(vout)"][before]))
+    return float(np.mean(long_cycle["v(vout)"][before]))
+
+
+def wake_cycles(signoff, code):
+    """The transistor wake: its final value and the figures of both product cycles, printed as they come."""
+    output = spice.run(sequenced_deck(signoff, code, wake_sources(), STOP), signoff.folder, "wake")
+    check_sequencer(output, signoff)
+    data = measure.read_raw(signoff.folder / "wake.raw", WAKE_TRACES)
+    high = signoff.vdd
+    threshold = high / 2
+
+    final = wake_final(data, threshold)
 
     # bias current while settling in the first cycle
     first = window(data, 0, CYCLE_LENGTH)
@@ -163,7 +171,13 @@ def wake():
         for key, value in figures.items():
             print(f"{key}_{name} = {value:.5g}")
         cycles.append(figures)
+    return final, cycles
 
+
+def wake():
+    signoff = spice.Signoff()
+    code = trim(signoff)
+    final, cycles = wake_cycles(signoff, code)
     print(f"final_v = {final:.5g}")
     print(f"start_follower_mv = {measure.worst([c['start_follower_mv'] for c in cycles], lowest=False):.4g}")
     print(f"start_headroom_mv = {measure.worst([c['start_headroom_mv'] for c in cycles]):.4g}")

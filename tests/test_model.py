@@ -1,0 +1,179 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lismon import model
+from lismon.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+AMPLIFIER = {"gm1": 22e-6, "g1": 0.35e-6, "c1": 0.45e-12, "gm2": 300e-6, "g2": 11e-6, "c2": 0.5e-12,
+             "rc": 85e3, "cc": 0.8e-12}
+LOAD = 1 / 100e3
+
+
+# amplifier fit
+
+def amplifier_nodes(frequency, values, vn, inject):
+    """Node voltages of the two-stage amplifier with a resistive load, solved at each frequency."""
+    first, out = [], []
+    for omega in 2 * np.pi * np.asarray(frequency):
+        miller = 1 / (values["rc"] + 1 / (1j * omega * values["cc"]))
+        matrix = np.array([
+            [values["g1"] + 1j * omega * values["c1"] + miller, -miller],
+            [values["gm2"] - miller, values["g2"] + 1j * omega * values["c2"] + miller + LOAD],
+        ])
+        solution = np.linalg.solve(matrix, [values["gm1"] * vn, inject])
+        first.append(solution[0])
+        out.append(solution[1])
+    first, out = np.array(first), np.array(out)
+    count = len(frequency)
+    return {"vp": np.zeros(count, complex), "vn": np.full(count, vn, complex), "first": first, "out": out,
+            "load": out * LOAD, "inject": np.full(count, inject, complex)}
+
+
+def fitted(values):
+    frequency = np.logspace(3, 7, 40)
+    experiments = [amplifier_nodes(frequency, values, 1.0, 0.0), amplifier_nodes(frequency, values, 0.0, 1.0)]
+    return model.two_stage(frequency, experiments, values["rc"], values["cc"])
+
+
+def test_two_stage_recovers_the_amplifier():
+    result = fitted(AMPLIFIER)
+    for name in ("gm1", "g1", "c1", "gm2", "g2", "c2"):
+        assert result[name] == pytest.approx(AMPLIFIER[name], rel=0.01), name
+
+
+def test_two_stage_follows_a_doubled_transconductance():
+    doubled = {**AMPLIFIER, "gm1": 2 * AMPLIFIER["gm1"]}
+    assert fitted(doubled)["gm1"] / fitted(AMPLIFIER)["gm1"] == pytest.approx(2, rel=0.01)
+
+
+def test_two_stage_rejects_an_inverted_input():
+    frequency = np.logspace(3, 7, 40)
+    experiments = [amplifier_nodes(frequency, AMPLIFIER, 1.0, 0.0), amplifier_nodes(frequency, AMPLIFIER, 0.0, 1.0)]
+    experiments[0]["vn"], experiments[0]["vp"] = experiments[0]["vp"], experiments[0]["vn"]
+    with pytest.raises(MeasureError):
+        model.two_stage(frequency, experiments, AMPLIFIER["rc"], AMPLIFIER["cc"])
+
+
+def test_two_stage_needs_every_trace():
+    frequency = np.logspace(3, 7, 40)
+    experiment = amplifier_nodes(frequency, AMPLIFIER, 1.0, 0.0)
+    del experiment["first"]
+    with pytest.raises(MeasureError):
+        model.two_stage(frequency, [experiment], AMPLIFIER["rc"], AMPLIFIER["cc"])
+
+
+def test_two_stage_rejects_a_truncated_trace():
+    frequency = np.logspace(3, 7, 40)
+    experiment = amplifier_nodes(frequency, AMPLIFIER, 1.0, 0.0)
+    experiment["out"] = experiment["out"][:-3]
+    with pytest.raises(MeasureError):
+        model.two_stage(frequency, [experiment], AMPLIFIER["rc"], AMPLIFIER["cc"])
+
+
+# start-up and slew
+
+def test_start_time_constant_of_an_exponential():
+    time = np.linspace(0, 5e-6, 50001)
+    tau = 0.1e-6
+    rise = np.where(time > 1e-6, 0.057 * (1 - np.exp(-(time - 1e-6) / tau)), 0.0)
+    assert model.start_time_constant(time, rise, 1e-6, 0.057, 5e-6) == pytest.approx(tau, rel=0.01)
+
+
+def test_start_time_constant_needs_a_positive_final():
+    time = np.linspace(0, 5e-6, 501)
+    with pytest.raises(MeasureError):
+        model.start_time_constant(time, np.zeros_like(time), 1e-6, 0.0, 5e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_slew_rate_of_a_ramp(sign):
+    time = np.linspace(0, 2e-6, 20001)
+    slope = sign * 2.5e6
+    ramp = 0.6 + np.clip(slope * (time - 0.5e-6), min(0, sign * 0.2), max(0, sign * 0.2))
+    assert model.slew_rate(time, ramp, 0.5e-6, 0.6, 0.6 + sign * 0.2) == pytest.approx(slope, rel=0.01)
+
+
+def test_slew_rate_rejects_a_step_that_never_arrives():
+    time = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(MeasureError):
+        model.slew_rate(time, np.full_like(time, 0.6), 0.5e-6, 0.6, 0.8)
+
+
+# nonlinearity
+
+def test_best_fit_nonlinearity_of_a_parabola():
+    currents = np.linspace(0, 6e-6, 601)
+    values = 0.3 + 0.1 * (currents / 6e-6) ** 2
+    # the least-squares line of x squared on [0, 1] is x - 1/6, so the largest error is 1/6 of the span
+    assert model.best_fit_nonlinearity_pct(currents, values) == pytest.approx(100 / 6, rel=0.01)
+
+
+def test_best_fit_is_below_end_point_for_a_bow():
+    from lismon import measure
+
+    currents = np.linspace(0, 6e-6, 61)
+    values = 0.3 + 1e5 * currents + 1e-3 * np.sin(np.pi * currents / 6e-6)
+    end_point = measure.nonlinearity_pct(currents, values)
+    best_fit = model.best_fit_nonlinearity_pct(currents, values)
+    assert end_point == pytest.approx(100 * 1e-3 / 0.6, rel=0.01)
+    assert best_fit < 0.7 * end_point
+
+
+def test_best_fit_ignores_the_order_of_points():
+    currents = np.linspace(0, 6e-6, 61)
+    values = 0.3 + 0.1 * (currents / 6e-6) ** 2
+    order = np.random.default_rng(1).permutation(len(currents))
+    assert model.best_fit_nonlinearity_pct(currents[order], values[order]) == pytest.approx(
+        model.best_fit_nonlinearity_pct(currents, values))
+
+
+@pytest.mark.parametrize("values", [[0.3, 0.6], [0.3, float("nan"), 0.9], [0.3, 0.3, 0.3]])
+def test_best_fit_rejects_bad_points(values):
+    with pytest.raises(MeasureError):
+        model.best_fit_nonlinearity_pct(np.linspace(0, 6e-6, len(values)), values)
+
+
+# agreement
+
+def test_settle_error_in_both_orders():
+    assert model.settle_error_pct(3.1, 2.9) == pytest.approx(100 * 0.2 / 2.9)
+    assert model.settle_error_pct(2.9, 3.1) == pytest.approx(100 * 0.2 / 3.1)
+
+
+def test_settle_error_needs_a_transistor_figure():
+    with pytest.raises(MeasureError):
+        model.settle_error_pct(2.9, 0.0)
+    with pytest.raises(MeasureError):
+        model.settle_error_pct(float("nan"), 2.9)
+
+
+# netlist reading
+
+def test_miller_devices_from_an_extracted_core():
+    text = (CASES / "core_miller.spice").read_text()
+    capacitor, resistor = model.miller_devices(text)
+    assert capacitor == "cap_cmim l=23u w=23u"
+    assert resistor == "rhigh l=26u w=0.5u b=0"
+
+
+def test_miller_devices_from_the_schematic():
+    text = (Path(__file__).parent.parent / "cells" / "lismon_ota.spice").read_text()
+    capacitor, resistor = model.miller_devices(text)
+    assert capacitor.startswith("cap_cmim ")
+    assert resistor.startswith("rhigh ")
+
+
+def test_miller_devices_missing_from_a_garbled_core():
+    text = (CASES / "core_miller.spice").read_text().replace("xota_ccmid", "xota_c")
+    with pytest.raises(MeasureError):
+        model.miller_devices(text)
+
+
+def test_model_card_lists_every_parameter():
+    card = model.model_card({"gm1": 22e-6, "cf": 4e-12})
+    assert card == ".model lismon_fit lismon_va gm1=2.2e-05 cf=4e-12"
