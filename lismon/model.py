@@ -19,6 +19,7 @@ CORE_STEP = 5e-6
 CORE_STEP_SIZE = 0.2
 CORE_STOP = 8e-6
 FIT_BAND = (1e3, 20e6)
+LOAD_CURRENTS = (3e-6, 0.0, 6e-6)
 
 # feedback bench: out at the 3 uA level, iin at vref
 FEEDBACK_OUT = 0.6
@@ -176,7 +177,7 @@ def core_bench(signoff):
     capacitor, resistor = miller_devices(signoff.netlist)
     low, high = post.REFERENCE, post.REFERENCE + CORE_STEP_SIZE
     circuit = f"""
-.param en0=1 lfb=1g cfb=1
+.param en0=1 lfb=1g cfb=1 shift={FEEDBACK_OUT - post.REFERENCE:g}
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 ven en_drive 0 dc {{vddd * en0}} pwl(0 {{vddd * en0}} {CORE_ENABLE:g} {{vddd * en0}} {CORE_ENABLE + 2e-9:g} {{vddd}})
@@ -184,14 +185,14 @@ xbuf_en enable en_drive vddd 0 sg13g2_buf_1
 vinp inp 0 dc {low} pwl(0 {low} {CORE_STEP:g} {low} {CORE_STEP + 2e-9:g} {high}) ac 0
 xcore vdda 0 inp inn out enable lismon_core
 
-* open loop for ac through a 1 GH and 1 F dc path, out sits 0.3 V above inn as at 3 uA
-vshift out shifted dc {FEEDBACK_OUT - post.REFERENCE:g}
+* open loop for ac through a 1 GH and 1 F dc path, out sits above inn by rf times the load current
+vshift out shifted dc {{shift}}
 lfb shifted inn {{lfb}}
 cfb inn drive {{cfb}}
 vdrive drive 0 dc 0 ac 0
 iinject 0 out dc 0 ac 0
 
-* the 3 uA that rf carries at this level
+* the current that rf carries at this level
 rload out load {post.TRANSIMPEDANCE:g}
 vload load 0 {post.REFERENCE}
 
@@ -202,6 +203,26 @@ xrc_alone rc_top 0 0 {resistor}
 vrc_alone rc_top 0 dc 0 ac 0
 """
     ac_traces = f"v(inp) v(inn) {first} v(out) iload idrive"
+    loads = "\n".join(f"""
+alterparam shift={current * post.TRANSIMPEDANCE:g}
+reset
+op
+let vrbias = {source2} - {rbottom}
+write core_op_{index}.raw vrbias
+
+alter vdrive acmag=1
+ac dec 20 {FIT_BAND[0]:g} {FIT_BAND[1]:g}
+let iload = i(vload)
+let idrive = i(vdrive)
+write core_ac_input_{index}.raw {ac_traces}
+
+alter vdrive acmag=0
+alter iinject acmag=1
+ac dec 20 {FIT_BAND[0]:g} {FIT_BAND[1]:g}
+let iload = i(vload)
+let idrive = i(vdrive)
+write core_ac_output_{index}.raw {ac_traces}
+""" for index, current in enumerate(LOAD_CURRENTS))
     control = f"""
 .control
 set num_threads=1
@@ -219,19 +240,8 @@ write core_miller.raw ycc yrc
 alter vcc_alone acmag=0
 alter vrc_alone acmag=0
 
-alter vdrive acmag=1
-ac dec 20 {FIT_BAND[0]:g} {FIT_BAND[1]:g}
-let iload = i(vload)
-let idrive = i(vdrive)
-write core_ac_input.raw {ac_traces}
-
-alter vdrive acmag=0
-alter iinject acmag=1
-ac dec 20 {FIT_BAND[0]:g} {FIT_BAND[1]:g}
-let iload = i(vload)
-let idrive = i(vdrive)
-write core_ac_output.raw {ac_traces}
-
+{loads}
+alterparam shift={FEEDBACK_OUT - post.REFERENCE:g}
 alterparam en0=0
 reset
 op
@@ -263,16 +273,24 @@ def core(signoff):
     cc = float(np.imag(miller["ycc"][-1])) / (2 * np.pi * miller["axis"][-1])
     rc = 1 / float(np.real(miller["yrc"][0]))
 
-    experiments = []
-    for name, injected in (("input", 0.0), ("output", 1.0)):
-        data = measure.read_raw(folder / f"core_ac_{name}.raw", ["v(inp)", "v(inn)", first, "v(out)", "iload"])
-        experiments.append({"vp": data["v(inp)"], "vn": data["v(inn)"], "first": data[first],
-                            "out": data["v(out)"], "load": data["iload"],
-                            "inject": np.full(len(data["axis"]), injected, dtype=complex)})
-    fitted = two_stage(data["axis"], experiments, rc, cc)
+    # the amplifier at each load, the first one the 3 uA operating point
+    amplifiers = []
+    for index in range(len(LOAD_CURRENTS)):
+        post.check_bias(measure.read_operating_point(folder / f"core_op_{index}.raw", ["vrbias"])["vrbias"])
+        experiments = []
+        for name, injected in (("input", 0.0), ("output", 1.0)):
+            data = measure.read_raw(folder / f"core_ac_{name}_{index}.raw",
+                                    ["v(inp)", "v(inn)", first, "v(out)", "iload"])
+            experiments.append({"vp": data["v(inp)"], "vn": data["v(inn)"], "first": data[first],
+                                "out": data["v(out)"], "load": data["iload"],
+                                "inject": np.full(len(data["axis"]), injected, dtype=complex)})
+        amplifiers.append(two_stage(data["axis"], experiments, rc, cc))
+    fitted = amplifiers[0]
+    span = LOAD_CURRENTS[2] - LOAD_CURRENTS[1]
+    slopes = {f"{name}_slope": (amplifiers[2][name] - amplifiers[1][name]) / span for name in ("gm2", "g2")}
 
     # input capacitance of inn, from the current through the 1 F coupling
-    drive = measure.read_raw(folder / "core_ac_input.raw", ["idrive", "v(inn)"])
+    drive = measure.read_raw(folder / "core_ac_input_0.raw", ["idrive", "v(inn)"])
     middle = np.argmin(np.abs(np.log(drive["axis"] / 1e6)))
     admittance = -drive["idrive"][middle] / drive["v(inn)"][middle]
     c_inn = max(float(np.imag(admittance)) / (2 * np.pi * drive["axis"][middle]), 0.0)
@@ -286,7 +304,7 @@ def core(signoff):
     tau_bias = start_time_constant(time, transient["vrbias"], CORE_ENABLE, vrbias, CORE_STEP)
     before = float(np.interp(CORE_STEP, time, transient["v(out)"]))
     rate = slew_rate(time, transient["v(out)"], CORE_STEP, before, before + CORE_STEP_SIZE)
-    return {**fitted, "c_inn": c_inn, "vos": operating["v(inn)"] - operating["v(inp)"],
+    return {**fitted, **slopes, "c_inn": c_inn, "vos": operating["v(inn)"] - operating["v(inp)"],
             "islew": abs(rate) * fitted["cc"], "vrbias": vrbias, "tau_bias": tau_bias,
             "i_core_active": operating["idd"], "i_core_sleep": sleep}
 
@@ -470,8 +488,9 @@ def parameters(signoff, code):
         "vrbias": amplifier["vrbias"], "tau_bias": amplifier["tau_bias"],
         "gm1": amplifier["gm1"], "g1": amplifier["g1"], "c1": amplifier["c1"], "islew": amplifier["islew"],
         "vos": amplifier["vos"], "rc": amplifier["rc"], "cc": amplifier["cc"], "gm2": amplifier["gm2"],
-        "g2": amplifier["g2"], "c2": amplifier["c2"], "c_inn": amplifier["c_inn"] + loads["iin"],
-        "vout_quiescent": FEEDBACK_OUT,
+        "g2": amplifier["g2"], "c2": amplifier["c2"], "gm2_slope": amplifier["gm2_slope"],
+        "g2_slope": amplifier["g2_slope"], "i_quiescent": LOAD_CURRENTS[0],
+        "c_inn": amplifier["c_inn"] + loads["iin"], "vout_quiescent": FEEDBACK_OUT,
         "rf_code0": network["rf_code0"], "rf_step": network["rf_step"], "cf": network["cf"],
         "c_iin": network["c_iin"], "c_out": network["c_out"] + loads["ota_out"],
         "r_preset": network["r_preset"], "r_clamp": network["r_clamp"],
@@ -492,21 +511,23 @@ MODEL_RECEIVER = ("ndut vdda 0 iin vref vout enable preset clamp track rtrim3 rt
                   "lismon_fit")
 
 
-def model_deck(signoff, code, values, sources, stop, traces=MODEL_TRACES, extra_saves=""):
+def model_deck(signoff, code, values, sources, stop, supply=False):
     if not MODEL_IMAGE.is_file():
         raise MeasureError(f"{MODEL_IMAGE} is missing: run make model")
     fixture = spice.bench_file("sequenced.spice").replace(
         "$ROOT/build/seq/lismon_seq_cosim.vvp", spice.sequencer_link(signoff.folder))
     _, fixture = sequenced.receiver_first(fixture)
-    names = " ".join(traces)
+    names = " ".join(MODEL_TRACES)
+    saves, current, written = ("i(vdda)", "let isupply = -i(vdda)", "isupply") if supply else ("", "", "")
     control = f"""
 .control
 pre_osdi {MODEL_IMAGE}
 set num_threads=1
-save {names} v(preset) {extra_saves}
+save {names} v(preset) {saves}
 tran 10n {stop:.6g}
 meas tran preset_sleep find v(preset) at=300n
-write model_wake.raw {names} {extra_saves}
+{current}
+write model_wake.raw {names} {written}
 .endc
 """
     return spice.deck("lismon model under its sequencer", signoff, MODEL_RECEIVER, model_card(values), fixture,
@@ -521,9 +542,25 @@ def model_wake(signoff, code, values):
     high = signoff.vdd
     final = sequenced.wake_final(data, high / 2)
     cycle = sequenced.window(data, 0, sequenced.CYCLE_LENGTH)
-    figures = measure.wake_figures(cycle["axis"], cycle["v(wake)"], cycle["v(ready)"], cycle["v(vout)"], final,
-                                   logic_high=high)
-    return final, figures
+    return final, bounded_wake_figures(cycle["axis"], cycle["v(wake)"], cycle["v(ready)"], cycle["v(vout)"], final,
+                                       high)
+
+
+def bounded_wake_figures(time, wake, ready, vout, final, high, band=0.005, hold_after_ready=2e-6):
+    """The wake figures, or, when the output is still outside the band at the end of the window, the end of
+    the window as the settling time. A held output does not move after the hold edge, so a model that has
+    not settled by then would otherwise give no figure at all."""
+    threshold = high / 2
+    request = measure.crossing(time, wake, threshold, rising=True)
+    first_ready = measure.crossing(time, ready, threshold, rising=True)
+    stop = first_ready + hold_after_ready
+    if stop > time[-1]:
+        raise MeasureError("the record ends before the end of the settling window")
+    if abs(float(np.interp(stop, time, vout)) - final) <= band * abs(final):
+        return {**measure.wake_figures(time, wake, ready, vout, final, logic_high=high, band=band,
+                                       hold_after_ready=hold_after_ready), "settled": 1}
+    return {"wake_us": (stop - request) * 1e6, "ready_margin_us": (first_ready - stop) * 1e6,
+            "settle_us": (stop - request) * 1e6, "settled": 0}
 
 
 def main_bench():
@@ -533,15 +570,23 @@ def main_bench():
     for name, value in values.items():
         print(f"model_{name} = {value:.6g}")
 
-    final_transistors, cycles = sequenced.wake_cycles(signoff, code)
     final_model, figures = model_wake(signoff, code, values)
-    transistors = cycles[0]["settle_us"]
-    print(f"final_v_transistors = {final_transistors:.5g}")
     print(f"final_v_model = {final_model:.5g}")
-    print(f"settle_us_transistors = {transistors:.4g}")
     print(f"settle_us_model = {figures['settle_us']:.4g}")
     print(f"wake_us_model = {figures['wake_us']:.4g}")
     print(f"ready_margin_us_model = {figures['ready_margin_us']:.4g}")
+    print(f"settled_in_window_model = {figures['settled']}")
+
+    # a transistor output that never settles gives no comparison, but the model's own figures stand
+    data = sequenced.wake_data(signoff, code)
+    try:
+        final_transistors, cycles = sequenced.wake_cycles(signoff, data)
+    except MeasureError as error:
+        print(f"no transistor settling, so no settle_error_pct: {error}", file=sys.stderr)
+        return
+    transistors = cycles[0]["settle_us"]
+    print(f"final_v_transistors = {final_transistors:.5g}")
+    print(f"settle_us_transistors = {transistors:.4g}")
     print(f"settle_error_pct = {settle_error_pct(figures['settle_us'], transistors):.3g}")
 
 

@@ -144,11 +144,15 @@ def wake_final(data, threshold):
     return float(np.mean(long_cycle["v(vout)"][before]))
 
 
-def wake_cycles(signoff, code):
-    """The transistor wake: its final value and the figures of both product cycles, printed as they come."""
+def wake_data(signoff, code):
+    """The transistor wake's waveforms."""
     output = spice.run(sequenced_deck(signoff, code, wake_sources(), STOP), signoff.folder, "wake")
     check_sequencer(output, signoff)
-    data = measure.read_raw(signoff.folder / "wake.raw", WAKE_TRACES)
+    return measure.read_raw(signoff.folder / "wake.raw", WAKE_TRACES)
+
+
+def wake_cycles(signoff, data):
+    """The transistor wake's final value and the figures of both product cycles, printed as they come."""
     high = signoff.vdd
     threshold = high / 2
 
@@ -177,7 +181,7 @@ def wake_cycles(signoff, code):
 def wake():
     signoff = spice.Signoff()
     code = trim(signoff)
-    final, cycles = wake_cycles(signoff, code)
+    final, cycles = wake_cycles(signoff, wake_data(signoff, code))
     print(f"final_v = {final:.5g}")
     print(f"start_follower_mv = {measure.worst([c['start_follower_mv'] for c in cycles], lowest=False):.4g}")
     print(f"start_headroom_mv = {measure.worst([c['start_headroom_mv'] for c in cycles]):.4g}")

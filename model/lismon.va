@@ -21,6 +21,9 @@ module lismon_va(vdda, vssa, iin, vref, vout, enable, preset, clamp, track, rtri
     parameter real gm2 = 250e-6 from (0:inf);
     parameter real g2 = 1e-6 from (0:inf);
     parameter real c2 = 0.1e-12 from [0:inf);
+    parameter real gm2_slope = 0;
+    parameter real g2_slope = 0;
+    parameter real i_quiescent = 3e-6;
     parameter real c_inn = 0.05e-12 from [0:inf);
     parameter real vout_quiescent = 0.6;
 
@@ -50,7 +53,7 @@ module lismon_va(vdda, vssa, iin, vref, vout, enable, preset, clamp, track, rtri
     parameter real v_swing = 0.03 from (0:inf);
     parameter real g_off = 1e-15 from [0:inf);
 
-    real supply, on, preset_on, clamp_on, track_on, code, rf, level, differential;
+    real supply, on, preset_on, clamp_on, track_on, code, rf, level, differential, load, gm2_load, g2_load;
 
     analog function real asserted;
         input v, high, swing;
@@ -85,12 +88,17 @@ module lismon_va(vdda, vssa, iin, vref, vout, enable, preset, clamp, track, rtri
         I(ccmid, ota_out) <+ cc * ddt(V(ccmid, ota_out));
 
         // second stage
-        I(ota_out, vssa) <+ level * (gm2 * V(first, vssa) + g2 * (V(ota_out, vssa) - vout_quiescent));
+        // The output current through rf is taken from the second stage's nmos, so its gm and output
+        // conductance follow that current. This carries the loop-gain part of the nonlinearity.
+        rf = rf_code0 + code * rf_step;
+        load = V(ota_out, iin) / rf;
+        gm2_load = max(gm2 + gm2_slope * (load - i_quiescent), 0.1 * gm2);
+        g2_load = max(g2 + g2_slope * (load - i_quiescent), 0.1 * g2);
+        I(ota_out, vssa) <+ level * (gm2_load * V(first, vssa) + g2_load * (V(ota_out, vssa) - vout_quiescent));
         I(ota_out, vssa) <+ g_off * V(ota_out, vssa);
         I(ota_out, vssa) <+ (c2 + c_out) * ddt(V(ota_out, vssa));
 
         // feedback
-        rf = rf_code0 + code * rf_step;
         I(ota_out, iin) <+ V(ota_out, iin) / rf;
         I(ota_out, iin) <+ cf * ddt(V(ota_out, iin));
         I(iin, vssa) <+ c_iin * ddt(V(iin, vssa));

@@ -177,3 +177,36 @@ def test_miller_devices_missing_from_a_garbled_core():
 def test_model_card_lists_every_parameter():
     card = model.model_card({"gm1": 22e-6, "cf": 4e-12})
     assert card == ".model lismon_fit lismon_va gm1=2.2e-05 cf=4e-12"
+
+
+# wake figures of the model
+
+def model_cycle(tau, ready_at=4.8e-6, hold_at=4.7e-6):
+    time = np.linspace(0, 9e-6, 90001)
+    wake = np.where(time > 0.5e-6, 1.2, 0.0)
+    ready = np.where(time > ready_at, 1.2, 0.0)
+    vout = 0.3 + 0.3 * np.where(time > 1.5e-6, 1 - np.exp(-(np.minimum(time, hold_at) - 1.5e-6) / tau), 0.0)
+    return time, wake, ready, vout
+
+
+def test_bounded_wake_figures_of_a_settled_output():
+    time, wake, ready, vout = model_cycle(0.4e-6)
+    figures = model.bounded_wake_figures(time, wake, ready, vout, 0.6, 1.2)
+    # the band is 3 mV, 1% of the 0.3 V step, so settling takes tau ln(100) after the release at 1.5 us
+    assert figures["settle_us"] == pytest.approx(1.0 + 0.4 * math.log(100), rel=0.01)
+    assert figures["ready_margin_us"] == pytest.approx(4.3 - 1.0 - 0.4 * math.log(100), rel=0.01)
+    assert figures["settled"] == 1
+
+
+def test_bounded_wake_figures_of_a_held_unsettled_output():
+    time, wake, ready, vout = model_cycle(2.4e-6)
+    figures = model.bounded_wake_figures(time, wake, ready, vout, 0.6, 1.2)
+    assert figures["settled"] == 0
+    assert figures["ready_margin_us"] == pytest.approx(-2.0)
+    assert figures["settle_us"] == pytest.approx(6.3)
+
+
+def test_bounded_wake_figures_need_the_whole_window():
+    time, wake, ready, vout = model_cycle(0.4e-6, ready_at=8e-6)
+    with pytest.raises(MeasureError):
+        model.bounded_wake_figures(time, wake, ready, vout, 0.6, 1.2)
