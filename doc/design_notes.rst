@@ -412,3 +412,51 @@ samples of an earlier run on the schematic core (started 2026-12-25 12:57 UTC), 
 runs on the same draw and absorbs the shift, which is why most samples pick code 5 where the typical
 corner picks 6. Mismatch figures of any rhigh resistor, Rbias included, should be read with this
 offset in mind.
+
+Verilog-A model
+---------------
+
+The model testbench fits the model of model/lismon.va to block simulations at each corner and wakes
+it beside the transistors. The failures met while it was built follow, each with its cause and fix.
+"First cut" figures come from ``signoff sim signoff/lismon.toml model --corner tt`` with the testbench
+as it then was, on the extracted core.
+
+The amplifier fit first solved for Rc and Cc together with the other six elements of the two-stage
+amplifier from the node voltages of two AC runs. The node between Rc and Cc fixes only their
+product, and the fit returned gm1 = 6.43 uS, Cc = 0.323 pF and Rc = 292 kOhm against 25 uS, 0.8 pF
+and 78 kOhm in the amplifier's sizing. Rc and Cc are now simulated alone, as the core's netlist
+draws them, and only the remaining elements are fitted. The same run then gives gm1 = 22.18 uS, Cc =
+0.797 pF and Rc = 84.51 kOhm.
+
+In the first model wake every node of the model sat near -1e9 V. The operating point is taken before
+the sequencer leaves reset, so every switch of the model was open and the photocurrent had no path
+but the model's minimum conductance. The transistors' switches have junctions that hold the nodes
+near the rails, and the model now has junction diodes at iin, ota_out and vout.
+
+The bias start-up time constant came out as 1.39 ns, because the drop across Rbias overshoots to
+96 mV on the start-up kick before it settles at 57 mV, so the 63% point falls at once. The time
+constant is now the time until the drop stays within 5% of its settled value, divided by ln 20
+(69.0 ns at tt).
+
+With the first-stage tanh as its only nonlinearity the model gave 0.0002988% of full scale end-point
+nonlinearity with the ss_cold parameters, against 0.009345% for the transistors in the sign-off run's
+linearity testbench at ss_cold. The output current through Rf is taken from the second stage's NMOS,
+so the loop gain falls with the photocurrent. The testbench now fits the amplifier at 0, 3 and 6 uA
+of load, and the model's gm2 and output conductance follow the current in Rf. With it the model
+gives 0.01547% at ss_cold (``make model-records``).
+
+The planted Cf slip (tests/faults/cf_without_two_pi.patch) first gave no figure at all, because the
+held output of both the transistors and the model was still settling at the hold edge, and a held
+output does not move afterwards. The model's wake figures now take the end of the window as the
+settling time when the output is outside the band there, and an unsettled transistor wake leaves
+out only settle_error_pct. With the slip the testbench prints ready_margin_us_model = -2 us at tt,
+ss_cold and ff_hot (patched copy). The production trim of the slipped circuit picks code 15 at tt, because
+the transimpedance step has not settled when the trim reads it.
+
+The records script first ran ngspice without the kit's device models, because it is not started by
+``signoff``. It now uses the start-up file that signoff wrote for the model testbench's run.
+
+The fitted slew current, Cc times the mean slope of the follower's output between 20% and 60% of a
+0.2 V step, is 1.331 uA at ss_cold, close to the tail current there, but 6.301 uA at tt and 11.19 uA
+at ff_hot. At those corners the step is not slew-limited over that part of its height. This is left
+open, because the settling part of the wake holds within 0.4% of the transistors' at every corner.

@@ -210,3 +210,51 @@ def test_bounded_wake_figures_need_the_whole_window():
     time, wake, ready, vout = model_cycle(0.4e-6, ready_at=8e-6)
     with pytest.raises(MeasureError):
         model.bounded_wake_figures(time, wake, ready, vout, 0.6, 1.2)
+
+
+# records
+
+def model_run(tmp_path, text):
+    folder = tmp_path / "model_tt" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+    (folder / "header.spice").write_text("* tt\n.temp 27\n.param vdd=1.2\n")
+    (tmp_path / "model_tt" / "spice").mkdir()
+    (tmp_path / "model_tt" / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    return folder
+
+
+def test_records_read_the_printed_parameters(tmp_path):
+    from lismon import records
+
+    run = records.Run("tt", model_run(tmp_path, (CASES / "model_command.log").read_text()))
+    assert run.code == 6
+    assert run.vdd == 1.2
+    assert run.values["cf"] == pytest.approx(3.99523e-12)
+    assert set(run.values) == set(records.PARAMETERS)
+
+
+def test_records_refuse_a_missing_parameter(tmp_path):
+    from lismon import records
+
+    text = "\n".join(line for line in (CASES / "model_command.log").read_text().splitlines()
+                     if not line.startswith("model_cf "))
+    with pytest.raises(MeasureError):
+        records.Run("tt", model_run(tmp_path, text))
+
+
+def test_records_refuse_a_garbled_parameter(tmp_path):
+    from lismon import records
+
+    text = (CASES / "model_command.log").read_text().replace("model_cf = 3.99523e-12", "model_cf = 3.99x")
+    with pytest.raises(MeasureError):
+        records.Run("tt", model_run(tmp_path, text))
+
+
+def test_record_rates_reach_one_wake_a_period():
+    from lismon import records
+
+    rates = records.rates()
+    assert rates[0] == pytest.approx(1.0)
+    assert rates[-1] == pytest.approx(1 / records.PERIOD)
+    assert np.all(np.diff(rates) > 0)
