@@ -1,7 +1,7 @@
-lismon supply current of vdda and vddd, sequencer as kit cells, active at zero photocurrent and asleep
+lismon supply current of vdda and vddd, routed sequencer as kit cells, active at zero photocurrent and asleep
 .param code=8
 .include ../cells/lismon.spice
-.include ../build/seq/lismon_seq_cells.spice
+.include ../build/seq/lismon_seq_routed.spice
 
 * supplies
 vdda vdda 0 {vdd}

@@ -1,4 +1,4 @@
-"""The kit's standard cells around the sequencer: Verilog models for Icarus, and the synthesised
+"""The kit's standard cells around the sequencer: Verilog models for Icarus, and the routed
 netlist as a SPICE subcircuit of kit cells."""
 
 import json
@@ -10,9 +10,7 @@ from pathlib import Path
 SUPPLIES = ("VDD", "VSS")
 SUPPLY_NETS = {"VDD": "vdd", "VSS": "vss"}
 
-# estimated wire load of a net in the sequencer: a short route plus a share for each cell pin on it
-WIRE_BASE_F = 1e-15
-WIRE_PIN_F = 0.5e-15
+SPEF_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9}
 
 
 class KitCellError(ValueError):
@@ -62,7 +60,10 @@ def spice_pins(kit_spice):
 
 
 def spice_name(name):
-    return re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_").lower()
+    """A node name of letters, digits and underscores. OpenROAD's nets _01_ and so on would lose their
+    underscores and read as numbers, so those get a leading n."""
+    node = re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_").lower()
+    return node if node[:1].isalpha() else f"n{node}"
 
 
 def _net_names(module):
@@ -80,9 +81,34 @@ def _net_names(module):
     return names
 
 
-def spice_subcircuit(netlist, top, pins, origin):
-    """The module top of a Yosys JSON netlist as a subcircuit whose ports are the module's, then
-    vdd and vss."""
+def spef_capacitance(text):
+    """{net: farads}, the total capacitance of every net of a SPEF file."""
+    unit = re.search(r"^\*C_UNIT\s+([0-9.eE+-]+)\s+(\w+)", text, re.MULTILINE)
+    if unit is None or unit.group(2).upper() not in SPEF_UNITS:
+        raise KitCellError("the SPEF file has no capacitance unit")
+    scale = float(unit.group(1)) * SPEF_UNITS[unit.group(2).upper()]
+    names = {}
+    if "*NAME_MAP" in text:
+        table = text.split("*NAME_MAP", 1)[1].split("*PORTS", 1)[0]
+        names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", table, re.MULTILINE))
+    capacitance = {}
+    for name, value in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, re.MULTILINE):
+        if name.startswith("*"):
+            if name not in names:
+                raise KitCellError(f"net {name} is missing from the name map")
+            name = names[name]
+        try:
+            capacitance[name.replace("\\", "")] = float(value) * scale
+        except ValueError:
+            raise KitCellError(f"net {name} has the capacitance {value!r}") from None
+    if not capacitance:
+        raise KitCellError("the SPEF file has no net")
+    return capacitance
+
+
+def spice_subcircuit(netlist, top, pins, origin, ports, wires):
+    """The module top of a Yosys JSON netlist as a subcircuit with the given ports, then vdd and
+    vss, and the routed capacitance of each net (wires, by net name) to vss."""
     module = netlist.get("modules", {}).get(top)
     if module is None:
         raise KitCellError(f"the netlist has no module {top}")
@@ -93,15 +119,17 @@ def spice_subcircuit(netlist, top, pins, origin):
             raise KitCellError(f"{where} is tied to the constant {bit!r}, which needs a tie cell")
         return names.get(bit, f"net{bit}")
 
-    ports = []
-    for name, port in module["ports"].items():
-        for bit in port["bits"]:
-            ports.append(net(bit, f"port {name}"))
-    if len(set(ports)) != len(ports):
+    if sorted(ports) != sorted(module["ports"]):
+        raise KitCellError(f"the ports {sorted(module['ports'])} of {top} are not {sorted(ports)}")
+    nodes_of_ports = []
+    for name in ports:
+        for bit in module["ports"][name]["bits"]:
+            nodes_of_ports.append(net(bit, f"port {name}"))
+    if len(set(nodes_of_ports)) != len(nodes_of_ports):
         raise KitCellError(f"ports of {top} share a net")
 
     lines = [f"* {top} as kit standard cells, written by lismon/kit_cells.py from {origin}",
-             f".subckt {top} {' '.join(ports)} vdd vss"]
+             f".subckt {top} {' '.join(nodes_of_ports)} vdd vss"]
     for index, (name, cell) in enumerate(sorted(module["cells"].items()), start=1):
         kind = cell["type"]
         if kind not in pins:
@@ -120,15 +148,16 @@ def spice_subcircuit(netlist, top, pins, origin):
         if unknown:
             raise KitCellError(f"{name} ({kind}) has pins {sorted(unknown)} that the kit's subcircuit lacks")
         lines.append(f"x{index} {' '.join(nodes)} {kind}")
-    pin_count = {}
-    for line in lines[2:]:
-        for node in line.split()[1:-1]:
-            if node not in SUPPLY_NETS.values():
-                pin_count[node] = pin_count.get(node, 0) + 1
-    lines.append("* estimated wire loads")
-    for node, count in sorted(pin_count.items()):
-        farads = WIRE_BASE_F + WIRE_PIN_F * count
-        lines.append(f"xcw_{node} {node} vss cparasitic c={farads * 1e15:.3g}f")
+
+    bits_of = {name: port["bits"] for name, port in module.get("netnames", {}).items()}
+    bits_of.update({name: port["bits"] for name, port in module["ports"].items()})
+    lines.append("* routed wire capacitance")
+    for name, farads in sorted(wires.items()):
+        bits = bits_of.get(name)
+        if bits is None or len(bits) != 1:
+            raise KitCellError(f"the routed net {name} is not a net of {top}")
+        node = net(bits[0], f"net {name}")
+        lines.append(f"xcw_{node} {node} vss cparasitic c={farads * 1e15:.4g}f")
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
 
@@ -139,13 +168,15 @@ def main(argv):
             source = Path(argv[2]).read_text()
             kit_source = (library() / "verilog" / "sg13g2_stdcell.v").read_text()
             text = verilog_models(instantiated_cells(source), kit_source)
-        elif len(argv) == 5 and argv[1] == "spice":
+        elif len(argv) == 7 and argv[1] == "spice":
             netlist = json.loads(Path(argv[2]).read_text())
+            wires = spef_capacitance(Path(argv[3]).read_text())
             pins = spice_pins((library() / "spice" / "sg13g2_stdcell.spice").read_text())
-            text = spice_subcircuit(netlist, argv[3], pins, argv[2])
+            text = spice_subcircuit(netlist, argv[4], pins, argv[2], argv[5].split(","), wires)
         else:
             print("usage: python3 -m lismon.kit_cells verilog SOURCE OUT\n"
-                  "       python3 -m lismon.kit_cells spice NETLIST.json TOP OUT", file=sys.stderr)
+                  "       python3 -m lismon.kit_cells spice NETLIST.json NETLIST.spef TOP PORT,PORT,... OUT",
+                  file=sys.stderr)
             return 2
     except (KitCellError, OSError, json.JSONDecodeError, KeyError) as error:
         print(f"kit cells: {error}", file=sys.stderr)

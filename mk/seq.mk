@@ -1,14 +1,19 @@
 SEQ_RTL   := rtl/lismon_seq.sv
 SEQ_BUILD := build/seq
 SEQ_KIT   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SEQ_FLOW  := build/flow
+SEQ_FINAL := $(SEQ_FLOW)/results/ihp-sg13g2/lismon_seq/base
+
+# subcircuit pins, as the supply bench connects them
+SEQ_PINS  := clk,rst_n,wake,enable,preset,clamp,track,ready
 
 # ngspice loads the libvvp of Icarus 13.0, which refuses images from other
 # releases, so the image must come from the iverilog of that release.
 SEQ_IVERILOG ?= iverilog
 
-.PHONY: seq seq-bench seq-lint seq-synth
+.PHONY: seq seq-bench seq-lint seq-flow
 
-seq: $(SEQ_BUILD)/lismon_seq_cosim.vvp $(SEQ_BUILD)/lismon_seq_cells.spice $(SEQ_BUILD)/clock.spice
+seq: $(SEQ_BUILD)/lismon_seq_cosim.vvp $(SEQ_BUILD)/lismon_seq_routed.spice $(SEQ_BUILD)/clock.spice
 
 # kit models of the cells that the RTL instantiates
 $(SEQ_BUILD)/kit_models.v: $(SEQ_RTL) lismon/kit_cells.py
@@ -18,14 +23,20 @@ $(SEQ_BUILD)/kit_models.v: $(SEQ_RTL) lismon/kit_cells.py
 $(SEQ_BUILD)/lismon_seq_cosim.vvp: $(SEQ_RTL) tb/lismon_seq_cosim.sv $(SEQ_BUILD)/kit_models.v
 	$(SEQ_IVERILOG) -g2012 -Wall -Wno-timescale -o $@ -s lismon_seq_cosim $^ $(SEQ_KIT)/verilog/sg13g2_udp.v
 
-# gate-level netlist on the typical Liberty, and the same as a SPICE subcircuit of kit cells
-$(SEQ_BUILD)/lismon_seq.json: $(SEQ_RTL) mk/seq_synth.tcl
-	mkdir -p $(@D)
-	SEQ_LIBERTY=$(SEQ_KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib SEQ_RTL=$(SEQ_RTL) SEQ_JSON=$@ \
-		SEQ_NETLIST=$(SEQ_BUILD)/lismon_seq_cells.v yosys -q -l $(SEQ_BUILD)/synth.log -c mk/seq_synth.tcl
+# routed netlist from the OpenROAD flow, as a SPICE subcircuit of kit cells with the extracted wire
+# capacitance. The final netlist leaves out the fill cells, which have no devices.
+$(SEQ_FINAL)/6_final.v: $(SEQ_RTL) flow/run.sh flow/config.mk flow/lismon_seq.sdc flow/make_tracks.tcl flow/fastroute.tcl
+	rm -rf $(SEQ_FLOW)
+	flow/run.sh $(SEQ_FLOW) > $(SEQ_FLOW).log 2>&1 || { tail -40 $(SEQ_FLOW).log; exit 1; }
 
-$(SEQ_BUILD)/lismon_seq_cells.spice: $(SEQ_BUILD)/lismon_seq.json lismon/kit_cells.py
-	python3 -m lismon.kit_cells spice $< lismon_seq $@
+$(SEQ_FINAL)/6_final.spef: $(SEQ_FINAL)/6_final.v
+
+$(SEQ_BUILD)/lismon_seq_routed.json: $(SEQ_FINAL)/6_final.v
+	mkdir -p $(@D)
+	yosys -q -p "read_liberty -lib $(SEQ_KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_verilog $<; hierarchy -check -top lismon_seq; write_json $@"
+
+$(SEQ_BUILD)/lismon_seq_routed.spice: $(SEQ_BUILD)/lismon_seq_routed.json $(SEQ_FINAL)/6_final.spef lismon/kit_cells.py
+	python3 -m lismon.kit_cells spice $< $(SEQ_FINAL)/6_final.spef lismon_seq $(SEQ_PINS) $@
 
 $(SEQ_BUILD)/clock.spice: lismon/clock.py
 	mkdir -p $(@D)
@@ -38,4 +49,4 @@ seq-lint: $(SEQ_BUILD)/kit_models.v
 	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-SPECIFYIGN --top-module lismon_seq $(SEQ_RTL) $(SEQ_BUILD)/kit_models.v
 	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-SPECIFYIGN --top-module lismon_seq_cosim $(SEQ_RTL) tb/lismon_seq_cosim.sv $(SEQ_BUILD)/kit_models.v
 
-seq-synth: $(SEQ_BUILD)/lismon_seq_cells.spice
+seq-flow: $(SEQ_BUILD)/lismon_seq_routed.spice

@@ -179,23 +179,63 @@ def test_instantiated_cells_of_a_source():
     assert kit_cells.instantiated_cells(source) == ["sg13g2_or2_1"]
 
 
-def test_spice_subcircuit_follows_the_kit_pin_order():
-    lines = kit_cells.spice_subcircuit(netlist(), "top", PINS, "top.json").splitlines()
-    assert lines[1] == ".subckt top clk rst_n q vdd vss"
+SPEF = """*SPEF "ieee 1481-1999"
+*C_UNIT 1 PF
+*NAME_MAP
+*1 q
+*2 state\\[1\\]
+*PORTS
+q O
+*D_NET *1 0.002
+*END
+*D_NET *2 0.0005
+*END
+"""
+
+
+def test_spef_capacitance_of_each_net():
+    assert kit_cells.spef_capacitance(SPEF) == pytest.approx({"q": 2e-15, "state[1]": 0.5e-15})
+
+
+def test_spef_capacitance_rejects_garbled_files():
+    with pytest.raises(KitCellError):
+        kit_cells.spef_capacitance(SPEF.replace("*C_UNIT 1 PF\n", ""))
+    with pytest.raises(KitCellError):
+        kit_cells.spef_capacitance(SPEF.replace("*2 state", "*3 state"))
+    with pytest.raises(KitCellError):
+        kit_cells.spef_capacitance(SPEF.replace("0.0005", "lots"))
+    with pytest.raises(KitCellError):
+        kit_cells.spef_capacitance("*C_UNIT 1 PF\n")
+
+
+def test_spice_subcircuit_follows_the_given_ports_and_the_kit_pin_order():
+    lines = kit_cells.spice_subcircuit(netlist(), "top", PINS, "top.json", ["q", "clk", "rst_n"],
+                                       {"q": 2e-15}).splitlines()
+    assert lines[1] == ".subckt top q clk rst_n vdd vss"
     assert "x2 state_1 q vdd vss sg13g2_inv_1" in lines
     assert "x1 q clk state_1 rst_n vdd vss sg13g2_dfrbpq_1" in lines
     assert "xcw_q q vss cparasitic c=2f" in lines
     assert lines[-1] == ".ends top"
 
 
-def test_spice_subcircuit_rejects_constants_and_unknown_cells():
+def test_spice_names_never_start_with_a_digit():
+    assert kit_cells.spice_name("_01_") == "n01"
+    assert kit_cells.spice_name("reset_sync[1]") == "reset_sync_1"
+
+
+def test_spice_subcircuit_rejects_constants_unknown_cells_ports_and_nets():
+    ports = ["clk", "rst_n", "q"]
     with pytest.raises(KitCellError):
         kit_cells.spice_subcircuit(netlist({"Q": [4], "CLK": [2], "D": ["1"], "RESET_B": [3]}),
-                                   "top", PINS, "top.json")
+                                   "top", PINS, "top.json", ports, {})
     with pytest.raises(KitCellError):
-        kit_cells.spice_subcircuit(netlist(), "top", {"sg13g2_inv_1": PINS["sg13g2_inv_1"]}, "top.json")
+        kit_cells.spice_subcircuit(netlist(), "top", {"sg13g2_inv_1": PINS["sg13g2_inv_1"]}, "top.json", ports, {})
     with pytest.raises(KitCellError):
-        kit_cells.spice_subcircuit(netlist(), "other", PINS, "top.json")
+        kit_cells.spice_subcircuit(netlist(), "other", PINS, "top.json", ports, {})
+    with pytest.raises(KitCellError):
+        kit_cells.spice_subcircuit(netlist(), "top", PINS, "top.json", ["clk", "q"], {})
+    with pytest.raises(KitCellError):
+        kit_cells.spice_subcircuit(netlist(), "top", PINS, "top.json", ports, {"nowhere": 1e-15})
 
 
 def test_spice_pins_need_subcircuits():
@@ -208,5 +248,8 @@ def test_spice_pins_need_subcircuits():
 def test_garbled_netlist_fails(tmp_path):
     garbled = tmp_path / "top.json"
     garbled.write_text(json.dumps(netlist())[:40])
-    assert kit_cells.main(["kit_cells", "spice", str(garbled), "top", str(tmp_path / "out.spice")]) == 1
+    spef = tmp_path / "top.spef"
+    spef.write_text(SPEF)
+    command = ["kit_cells", "spice", str(garbled), str(spef), "top", "clk,rst_n,q", str(tmp_path / "out.spice")]
+    assert kit_cells.main(command) == 1
     assert not (tmp_path / "out.spice").exists()
