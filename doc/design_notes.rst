@@ -412,3 +412,86 @@ samples of an earlier run on the schematic core (started 2026-12-25 12:57 UTC), 
 runs on the same draw and absorbs the shift, which is why most samples pick code 5 where the typical
 corner picks 6. Mismatch figures of any rhigh resistor, Rbias included, should be read with this
 offset in mind.
+
+Sequencer through the OpenROAD flow
+-----------------------------------
+
+The sequencer is placed and routed by the stock OpenROAD flow scripts for ihp-sg13g2 (flow/run.sh
+with flow/config.mk and flow/lismon_seq.sdc). Yosys reads the RTL through read_slang, and the kit
+OR ``clock_gate`` stays an instance of sg13g2_or2_1 throughout. The flow repairs and reports the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% early and late derate and
+a hold margin of 0.1 ns. The flow's ``make lvs`` fails as installed, so the run stops at the final
+report and LVS is not run.
+
+The constraints give clk a 100 ns period and keep five exceptions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Constraint
+     - Reason
+   * - idle to the OR's B pin
+     - at most 40 ns, at least 0 ns
+     - idle must settle while clk is still high after the edge that launched it. OpenSTA infers no
+       gating check on an OR, so the window is given as a path delay.
+   * - wake to the first wake synchroniser stage
+     - at most 10 ns, no hold check
+     - The two-flop synchroniser takes the asynchronous wake.
+   * - wake through call_n to idle's reset
+     - at most 10 ns, no removal check
+     - The gate opens asynchronously, and the synchroniser's first stage releases it.
+   * - wake through busy to idle's D input
+     - at most 10 ns, no hold check
+     - While wake differs from the first stage, call_n holds idle in reset.
+   * - rst_n to the reset synchroniser
+     - at most 10 ns, no removal check
+     - The two-flop reset synchroniser takes the release.
+
+``clock_gate`` is marked dont_touch. In the final netlist the clk port drives the OR's A pin and
+nothing else: the flow buffers rst_n, wake and the five outputs, but not clk, and the clock tree (a
+root and four leaf sg13g2_buf_2) hangs from the OR's output. In Sleep the OR is therefore the only
+cell on the running clock that switches. The flow testbench fails if the clk port reaches any other
+pin.
+
+The flow testbench (``signoff sim signoff/lismon.toml flow --out build/sim/flow``) runs the flow
+from scratch and times the final layout with the flow's own extraction at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack
+     - 9.199 ns
+     - 9.683 ns
+   * - Worst hold slack
+     - 0.3157 ns
+     - 0.1315 ns
+
+The worst setup slack is the 10 ns bound of the wake paths. Between flops the worst setup slack is
+78.81 ns at the slow corner (the flow's final report). Detailed routing ended with no violation.
+The routed sequencer has 82 cells with 1408 um² of cell area (16 flops, the OR, 46 other logic
+cells, 4 inverters, 5 clock buffers, 9 data buffers of which 7 are on ports, and a tie cell) in a
+die of 101 by 101 um. The fill cells (sg13g2_fill_1 and sg13g2_fill_2) contain no devices and are left out of
+the final netlist. The flow took 88 s on one core in that run, and about 75 s on its own.
+
+.. figure:: lismon_seq.png
+
+   The routed sequencer, written by doc/seq_layout_png.py from the flow's final GDS.
+
+Failures met in the flow
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Pin order of the routed netlist. OpenROAD writes the ports of 6_final.v in alphabetical order, so a
+subcircuit in the netlist's order would have swapped clk, wake and the outputs in the supply bench.
+lismon/kit_cells.py now takes the pin order from mk/seq.mk and rejects a netlist whose ports differ
+from it.
+
+Numeric node names. OpenROAD's nets ``_01_`` and so on became SPICE nodes 01, 07 and so on, which
+ngspice may read as numbers. Such names now get a leading n.
+
+No check on the clock gate's enable. OpenSTA reported no path into the OR's B pin, so idle was
+untimed. A path delay from idle's clock pin to the B pin now bounds it (the table above). OpenSTA
+warns that the B pin is no valid endpoint (STA-1551) but reports the path.
