@@ -495,3 +495,9 @@ ngspice may read as numbers. Such names now get a leading n.
 No check on the clock gate's enable. OpenSTA reported no path into the OR's B pin, so idle was
 untimed. A path delay from idle's clock pin to the B pin now bounds it (the table above). OpenSTA
 warns that the B pin is no valid endpoint (STA-1551) but reports the path.
+
+Clock gate without supply connections. With ``clock_gate`` marked dont_touch, the flow's
+global_connect skipped it (ODB-0383), and the final database had its VDD and VSS pins on no net,
+although the cell abuts the rails. A step after the power grid (flow/connect_clock_gate.tcl) now
+lifts the mark, connects the supplies and sets the mark again. The netlist and the extracted
+capacitance came out the same as before.

@@ -13,6 +13,7 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # floorplan
+export POST_PDN_TCL = $(LISMON_ROOT)/flow/connect_clock_gate.tcl
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 

@@ -25,7 +25,7 @@ $(SEQ_BUILD)/lismon_seq_cosim.vvp: $(SEQ_RTL) tb/lismon_seq_cosim.sv $(SEQ_BUILD
 
 # routed netlist from the OpenROAD flow, as a SPICE subcircuit of kit cells with the extracted wire
 # capacitance. The final netlist leaves out the fill cells, which have no devices.
-$(SEQ_FINAL)/6_final.v: $(SEQ_RTL) flow/run.sh flow/config.mk flow/lismon_seq.sdc flow/make_tracks.tcl flow/fastroute.tcl
+$(SEQ_FINAL)/6_final.v: $(SEQ_RTL) flow/run.sh flow/config.mk flow/lismon_seq.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/connect_clock_gate.tcl
 	rm -rf $(SEQ_FLOW)
 	flow/run.sh $(SEQ_FLOW) > $(SEQ_FLOW).log 2>&1 || { tail -40 $(SEQ_FLOW).log; exit 1; }
 
