@@ -448,9 +448,10 @@ The constraints give clk a 100 ns period and keep five exceptions:
      - at most 10 ns, no removal check
      - The two-flop reset synchroniser takes the release.
 
-``clock_gate`` is marked dont_touch. In the final netlist the clk port drives the OR's A pin and
-nothing else: the flow buffers rst_n, wake and the five outputs, but not clk, and the clock tree (a
-root and four leaf sg13g2_buf_2) hangs from the OR's output. In Sleep the OR is therefore the only
+``clock_gate`` is marked dont_touch. The ports get no buffers, because every cell leaks into the
+sleep current, the outputs drive the receiver's switches beside the sequencer, and the inputs come
+from buffers of the chip's logic. In the final netlist the clk port drives the OR's A pin and
+nothing else, and the clock tree (a root and four leaf sg13g2_buf_1) hangs from the OR's output. In Sleep the OR is therefore the only
 cell on the running clock that switches. The flow testbench fails if the clk port reaches any other
 pin.
 
@@ -464,18 +465,19 @@ from scratch and times the final layout with the flow's own extraction at each c
      - Slow
      - Fast
    * - Worst setup slack
-     - 9.199 ns
-     - 9.683 ns
+     - 9.286 ns
+     - 9.719 ns
    * - Worst hold slack
-     - 0.3157 ns
-     - 0.1315 ns
+     - 0.3288 ns
+     - 0.1360 ns
 
 The worst setup slack is the 10 ns bound of the wake paths. Between flops the worst setup slack is
-78.81 ns at the slow corner (the flow's final report). Detailed routing ended with no violation.
-The routed sequencer has 82 cells with 1408 um² of cell area (16 flops, the OR, 46 other logic
-cells, 4 inverters, 5 clock buffers, 9 data buffers of which 7 are on ports, and a tie cell) in a
-die of 101 by 101 um. The fill cells (sg13g2_fill_1 and sg13g2_fill_2) contain no devices and are left out of
-the final netlist. The flow took 88 s on one core in that run, and about 75 s on its own.
+78.84 ns at the slow corner (the flow's final report). Detailed routing ended with no violation.
+The routed sequencer has 75 cells with 1348 um² of cell area (16 flops, the OR, 46 other logic
+cells, 4 inverters, 5 clock buffers, 2 buffers added by placement and a tie cell) in a die of 101
+by 101 um, with 1704 um of routing on Metal2 to Metal4. The fill cells (sg13g2_fill_1 and sg13g2_fill_2) contain no devices and are left out of
+the final netlist. The flow took 104 s on one core in that run, beside three supply simulations, of which its steps
+took 55 s.
 
 .. figure:: lismon_seq.png
 

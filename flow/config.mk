@@ -24,6 +24,11 @@ export FASTROUTE_TCL = $(LISMON_ROOT)/flow/fastroute.tcl
 # Liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_1
+
+# Every cell leaks into the sleep current. The outputs drive the receiver's switches next to the
+# sequencer and the inputs come from buffers of the chip's logic, so the ports get no buffers.
+export DONT_BUFFER_PORTS = 1
 
 # Decap cells sit on vddd and would add their gate leakage to the sleep current.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -88,22 +88,22 @@ wake stays high, clk stops at one kit OR gate (design notes, Sequencer clock gat
 ## Sequencer layout
 
 `make seq` takes rtl/lismon_seq.sv through the stock OpenROAD flow scripts for ihp-sg13g2 (flow/run.sh,
-one core, about 75 s) into build/flow, and writes the final netlist with its extracted wire
+one core, under two minutes) into build/flow, and writes the final netlist with its extracted wire
 capacitance as a subcircuit of kit cells for the supply testbench. The flow repairs and times the
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. clk reaches only the
 kit OR, which the flow leaves untouched, and the clock tree lies behind it. The flow's `make lvs`
 fails as installed, so LVS of the sequencer is not run.
 
-The flow testbench (`signoff sim signoff/lismon.toml flow`) runs the flow from scratch and gives the
-following, from the final layout with the flow's own extraction.
+The flow testbench runs the flow from scratch and gives the following, from the final layout with
+the flow's own extraction (`signoff sim signoff/lismon.toml flow --out build/sim/flow`).
 
 | Figure | Limit | Result |
 |---|---|---|
-| Worst setup slack, slow and fast | at least 0 ns | 9.199 ns (slow) |
-| Worst hold slack, slow and fast | at least 0 ns | 0.1315 ns (fast) |
+| Worst setup slack, slow and fast | at least 0 ns | 9.286 ns (slow) |
+| Worst hold slack, slow and fast | at least 0 ns | 0.1360 ns (fast) |
 | Detailed-route violations | 0 | 0 |
-| Cells, fill left out | | 82 |
-| Cell area | | 1408 um² |
+| Cells, fill left out | | 75 |
+| Cell area | | 1348 um² |
 
 The setup figure is the 10 ns bound on the asynchronous wake paths. The constraints and the
 layout are described in the design notes (Sequencer through the OpenROAD flow).
