@@ -124,11 +124,11 @@ rises once the sequencer has settled in Sleep, or in Ready with wake high. A cop
 with the gate closed on the raw wake level counted 1826 failures in the testbench, and the present
 one counts none (``python3 tb/sequencer.py``).
 
-The supply bench runs the synthesised sequencer (16 flops and 51 other cells of the typical
-Liberty, with estimated wire loads) at transistor level beside the receiver, with clk at 10 MHz and
-2 ns edges throughout. The figures below come from the sign-off run of ``bash .ci/run`` on a clean
-clone on 2026-12-25 (``signoff run signoff/lismon.toml``, extracted core, sequencer as kit cells at
-transistor level).
+The supply bench runs the routed sequencer (the final netlist of its OpenROAD flow, 75 cells with
+the wire capacitance of the flow's extraction) at transistor level beside the extracted core, with
+clk at 10 MHz and 2 ns edges throughout. The figures below come from
+``signoff sim signoff/lismon.toml supply --corner X --out build/sim/supply_X`` at each corner, run on
+2026-12-25 from 18:38 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -141,32 +141,38 @@ transistor level).
      - Sleep after the wake, vdda
      - Sleep after the wake, vddd
    * - tt
-     - 22.79 uA
-     - 4.642 uA
-     - 3.074 nA
-     - 13.75 nA
-     - 2.306 nA
-     - 13.16 nA
+     - 22.80 uA
+     - 5.751 uA
+     - 3.223 nA
+     - 15.21 nA
+     - 2.454 nA
+     - 14.47 nA
    * - ss_cold
      - 13.89 uA
-     - 3.926 uA
-     - 1.035 nA
-     - 1.417 nA
-     - 0.611 nA
-     - 1.300 nA
+     - 5.089 uA
+     - 1.172 nA
+     - 1.605 nA
+     - 0.748 nA
+     - 1.450 nA
    * - ff_hot
      - 42.67 uA
-     - 6.395 uA
+     - 7.660 uA
      - 41.67 nA
-     - 368.8 nA
+     - 404.2 nA
      - 40.55 nA
-     - 343.9 nA
+     - 372.2 nA
 
-The power-down current is the Ready figure at every corner, 410.5 nA at ff_hot against the
-specification's 500 nA, so the row is met and its 50 nA stretch is not. The sequencer takes 90% of
+The power-down current is the Ready figure at every corner, 445.9 nA at ff_hot against the
+specification's 500 nA, so the row is met and its 50 nA stretch is not. The sequencer takes 91% of
 it there, more than the 300 nA aimed at, because its 16 flops leak about 16 nA each (design review,
 V1). A header switch on the sequencer's supply would be needed for the stretch. The active current
-at tt is 27.44 uA, of which the clocked sequencer draws 4.642 uA in Settle.
+at tt is 28.55 uA, of which the clocked sequencer draws 5.751 uA in Settle.
+
+Sleep current of the first routed netlist. With the flow's port buffers and a clock tree of
+sg13g2_buf_2 the routed sequencer had 82 cells and the receiver drew 477.5 nA in Ready at ff_hot
+(435.6 nA of it from vddd), against 410.5 nA with the 67 synthesised cells and estimated wire loads,
+and 28.85 uA active at tt (the same supply runs on that netlist). The seven port buffers were
+dropped and the clock tree is now built of sg13g2_buf_1, which gave the figures above.
 
 Kit Verilog models rejected by Icarus
 -------------------------------------

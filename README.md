@@ -12,9 +12,9 @@ Operational Amplifier in 180nm, 90nm, and 45nm technology (Sections II.A and II.
 beta multiplier with an rhigh resistor and a start-up branch, after A Versatile Design of Low Power
 and High-Speed Operational Amplifier using Nano Scale Transistors (Section III.A). Every supply branch
 of the amplifier is switched off in sleep, and the sequencer's clock stops at one gate. With the
-sequencer included the receiver draws 410.5 nA between wakes at ff_hot, 368.8 nA of it in the
-sequencer's leakage (extracted core, sequencer as kit cells at transistor level, in the sign-off run
-of the results below). That meets the 0.5 uA power-down limit but not its 50 nA stretch.
+sequencer included the receiver draws 445.9 nA between wakes at ff_hot, 404.2 nA of it in the
+sequencer's leakage (extracted core, routed sequencer as kit cells at transistor level, in the supply
+runs of the results below). That meets the 0.5 uA power-down limit but not its 50 nA stretch.
 
 ```
                  vdda                              clamp (Start only)
@@ -111,9 +111,10 @@ layout are described in the design notes (Sequencer through the OpenROAD flow).
 ## Results
 
 Every figure below comes from `signoff run signoff/lismon.toml` and `signoff run
-signoff/lismon_core.toml`, run by `bash .ci/run` on a clean clone on 2026-12-25. lismon_core is
-simulated as extracted from its layout (Magic, capacitance only) and the feedback network, the
-track-and-hold and the sequencer as schematics, so every row's source is the extracted core with
+signoff/lismon_core.toml`, run by `bash .ci/run` on a clean clone on 2026-12-25, except the two
+supply rows, whose runs are named under the table. lismon_core is simulated as extracted from its
+layout (Magic, capacitance only), the feedback network and the track-and-hold as schematics, and the
+sequencer as kit cells at transistor level, so every row's source is the extracted core with
 schematic blocks around it. Each figure is the worst over the typical (tt, 1.2 V, 27 C), slow
 (ss_cold, 1.08 V, 0 C) and fast (ff_hot, 1.32 V, 70 C) corners unless the row binds at typical
 alone. Rf is trimmed at each corner's process before the wake, linearity, loop and noise runs
@@ -128,23 +129,25 @@ alone. Rf is trimmed at each corner's process before the wake, linearity, loop a
 | Phase margin, 0, 3 and 6 uA | at least 55 deg | 80.77 deg | ss_cold |
 | Input offset sigma, 30 fixed-seed samples | at most 2 mV | 0.889 mV | tt |
 | Output noise, 1 Hz to 400 kHz, from .noise | at most 300 uVrms | 58.44 uVrms | tt |
-| Active supply current, zero photocurrent | at most 30 uA | 27.44 uA | tt |
-| Power-down supply current | at most 500 nA | 410.5 nA | ff_hot |
+| Active supply current, zero photocurrent | at most 30 uA | 28.55 uA | tt |
+| Power-down supply current | at most 500 nA | 445.9 nA | ff_hot |
 | Bias start-up to within 5% | at most 2 us | 0.2879 us | ss_cold |
 | Bias start-up of the drawn core alone | at most 2 us | 0.2891 us | ss_cold |
 | Sequencer testbench failures | 0 | 0 | RTL, Icarus |
 | Unknown outputs after reset | 0 | 0 | RTL, Icarus |
 
-The supply rows sum vdda and vddd, with the sequencer synthesised onto the kit's cells (16 flops
-and 51 other cells) and simulated at transistor level beside the receiver through a whole wake.
-The active current is the mean over the second half of Settle, and the power-down current the worse
-of Ready with wake held high and Sleep after the wake.
+The supply rows sum vdda and vddd, with the routed sequencer (the final netlist of its OpenROAD
+flow, 16 flops and 59 other cells with the flow's extracted wire capacitance) at transistor level
+beside the extracted lismon_core through a whole wake. They come from `signoff sim
+signoff/lismon.toml supply --corner X` at each corner, run on 2026-12-25 from 18:38 UTC, and not from
+the sign-off run. The active current is the mean over the second half of Settle, and the power-down
+current the worse of Ready with wake held high and Sleep after the wake.
 
 | Corner | Active, vdda | Active, vddd | Sequencer's share active | Power-down, vdda | Power-down, vddd | Sequencer's share asleep |
 |---|---|---|---|---|---|---|
-| tt | 22.79 uA | 4.642 uA | 17% | 3.074 nA | 13.75 nA | 82% |
-| ss_cold | 13.89 uA | 3.926 uA | 22% | 1.035 nA | 1.417 nA | 58% |
-| ff_hot | 42.67 uA | 6.395 uA | 13% | 41.67 nA | 368.8 nA | 90% |
+| tt | 22.80 uA | 5.751 uA | 20% | 3.223 nA | 15.21 nA | 83% |
+| ss_cold | 13.89 uA | 5.089 uA | 27% | 1.172 nA | 1.605 nA | 58% |
+| ff_hot | 42.67 uA | 7.660 uA | 15% | 41.67 nA | 404.2 nA | 91% |
 
 The wake-time stretch goal is met, 4.837 us against 5 us. The power-down stretch goal of 50 nA at
 ff_hot is not, because the sequencer's 16 flops leak about 16 nA each there, and its leakage is
