@@ -482,8 +482,8 @@ The worst setup slack is the 10 ns bound of the wake paths. Between flops the wo
 The routed sequencer has 75 cells with 1348 um² of cell area (16 flops, the OR, 46 other logic
 cells, 4 inverters, 5 clock buffers, 2 buffers added by placement and a tie cell) in a die of 101
 by 101 um, with 1704 um of routing on Metal2 to Metal4. The fill cells (sg13g2_fill_1 and sg13g2_fill_2) contain no devices and are left out of
-the final netlist. The flow took 104 s on one core in that run, beside three supply simulations, of which its steps
-took 55 s.
+the final netlist. The flow took 104 s of one core in that run and 106 s in a run of flow/run.sh alone, of which
+the steps that the flow logs took 56 s.
 
 .. figure:: lismon_seq.png
 
