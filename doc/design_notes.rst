@@ -446,7 +446,8 @@ The constraints give clk a 100 ns period and keep five exceptions:
      - The two-flop synchroniser takes the asynchronous wake.
    * - wake through call_n to idle's reset
      - at most 10 ns, no removal check
-     - The gate opens asynchronously, and the synchroniser's first stage releases it.
+     - The gate opens asynchronously, and wake can release the reset at any time. A release
+       near an edge is harmless, because every other flop then has D equal to Q.
    * - wake through busy to idle's D input
      - at most 10 ns, no hold check
      - While wake differs from the first stage, call_n holds idle in reset.

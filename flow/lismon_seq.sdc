@@ -37,8 +37,9 @@ set rst_n [get_ports rst_n]
 set_max_delay 10 -ignore_clock_latency -from $wake -to [get_pins {wake_sync[0]$*/D}]
 set_false_path -hold -from $wake -to [get_pins {wake_sync[0]$*/D}]
 
-# wake opens the gate through call_n into idle's reset at any time, and the synchroniser's first
-# stage releases it, so the path keeps a bound but no removal check.
+# wake pulls idle's reset through call_n at any time and can release it at any time, so the path
+# keeps a bound but no removal check. A release near an edge is harmless, because every other flop
+# then has D equal to Q.
 set_max_delay 10 -ignore_clock_latency -from $wake -through [get_pins -of_objects $idle_flop -filter "name == RESET_B"]
 set_false_path -hold -from $wake -through [get_pins -of_objects $idle_flop -filter "name == RESET_B"]
 
