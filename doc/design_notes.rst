@@ -124,11 +124,11 @@ rises once the sequencer has settled in Sleep, or in Ready with wake high. A cop
 with the gate closed on the raw wake level counted 1826 failures in the testbench, and the present
 one counts none (``python3 tb/sequencer.py``).
 
-The supply bench runs the synthesised sequencer (16 flops and 51 other cells of the typical
-Liberty, with estimated wire loads) at transistor level beside the receiver, with clk at 10 MHz and
-2 ns edges throughout. The figures below come from the sign-off run of ``bash .ci/run`` on a clean
-clone on 2026-12-25 (``signoff run signoff/lismon.toml``, extracted core, sequencer as kit cells at
-transistor level).
+The supply bench runs the routed sequencer (the final netlist of its OpenROAD flow, 75 cells with
+the wire capacitance of the flow's extraction) at transistor level beside the extracted core, with
+clk at 10 MHz and 2 ns edges throughout. The figures below come from
+``signoff sim signoff/lismon.toml supply --corner X --out build/sim/supply_X`` at each corner, run on
+2026-12-25 from 18:38 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -141,32 +141,38 @@ transistor level).
      - Sleep after the wake, vdda
      - Sleep after the wake, vddd
    * - tt
-     - 22.79 uA
-     - 4.642 uA
-     - 3.074 nA
-     - 13.75 nA
-     - 2.306 nA
-     - 13.16 nA
+     - 22.80 uA
+     - 5.751 uA
+     - 3.223 nA
+     - 15.21 nA
+     - 2.454 nA
+     - 14.47 nA
    * - ss_cold
      - 13.89 uA
-     - 3.926 uA
-     - 1.035 nA
-     - 1.417 nA
-     - 0.611 nA
-     - 1.300 nA
+     - 5.089 uA
+     - 1.172 nA
+     - 1.605 nA
+     - 0.748 nA
+     - 1.450 nA
    * - ff_hot
      - 42.67 uA
-     - 6.395 uA
+     - 7.660 uA
      - 41.67 nA
-     - 368.8 nA
+     - 404.2 nA
      - 40.55 nA
-     - 343.9 nA
+     - 372.2 nA
 
-The power-down current is the Ready figure at every corner, 410.5 nA at ff_hot against the
-specification's 500 nA, so the row is met and its 50 nA stretch is not. The sequencer takes 90% of
+The power-down current is the Ready figure at every corner, 445.9 nA at ff_hot against the
+specification's 500 nA, so the row is met and its 50 nA stretch is not. The sequencer takes 91% of
 it there, more than the 300 nA aimed at, because its 16 flops leak about 16 nA each (design review,
 V1). A header switch on the sequencer's supply would be needed for the stretch. The active current
-at tt is 27.44 uA, of which the clocked sequencer draws 4.642 uA in Settle.
+at tt is 28.55 uA, of which the clocked sequencer draws 5.751 uA in Settle.
+
+Sleep current of the first routed netlist. With the flow's port buffers and a clock tree of
+sg13g2_buf_2 the routed sequencer had 82 cells and the receiver drew 477.5 nA in Ready at ff_hot
+(435.6 nA of it from vddd), against 410.5 nA with the 67 synthesised cells and estimated wire loads,
+and 28.85 uA active at tt (the same supply runs on that netlist). The seven port buffers were
+dropped and the clock tree is now built of sg13g2_buf_1, which gave the figures above.
 
 Kit Verilog models rejected by Icarus
 -------------------------------------
@@ -460,3 +466,95 @@ The fitted slew current, Cc times the mean slope of the follower's output betwee
 0.2 V step, is 1.331 uA at ss_cold, close to the tail current there, but 6.301 uA at tt and 11.19 uA
 at ff_hot. At those corners the step is not slew-limited over that part of its height. This is left
 open, because the settling part of the wake holds within 0.4% of the transistors' at every corner.
+
+Sequencer through the OpenROAD flow
+-----------------------------------
+
+The sequencer is placed and routed by the stock OpenROAD flow scripts for ihp-sg13g2 (flow/run.sh
+with flow/config.mk and flow/lismon_seq.sdc). Yosys reads the RTL through read_slang, and the kit
+OR ``clock_gate`` stays an instance of sg13g2_or2_1 throughout. The flow repairs and reports the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% early and late derate and
+a hold margin of 0.1 ns. The flow's ``make lvs`` fails as installed, so the run stops at the final
+report and LVS is not run.
+
+The constraints give clk a 100 ns period and keep five exceptions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Constraint
+     - Reason
+   * - idle to the OR's B pin
+     - at most 40 ns, at least 0 ns
+     - idle must settle while clk is still high after the edge that launched it. OpenSTA infers no
+       gating check on an OR, so the window is given as a path delay.
+   * - wake to the first wake synchroniser stage
+     - at most 10 ns, no hold check
+     - The two-flop synchroniser takes the asynchronous wake.
+   * - wake through call_n to idle's reset
+     - at most 10 ns, no removal check
+     - The gate opens asynchronously, and wake can release the reset at any time. A release
+       near an edge is harmless, because every other flop then has D equal to Q.
+   * - wake through busy to idle's D input
+     - at most 10 ns, no hold check
+     - While wake differs from the first stage, call_n holds idle in reset.
+   * - rst_n to the reset synchroniser
+     - at most 10 ns, no removal check
+     - The two-flop reset synchroniser takes the release.
+
+``clock_gate`` is marked dont_touch. The ports get no buffers, because every cell leaks into the
+sleep current, the outputs drive the receiver's switches beside the sequencer, and the inputs come
+from buffers of the chip's logic. In the final netlist the clk port drives the OR's A pin and
+nothing else, and the clock tree (a root and four leaf sg13g2_buf_1) hangs from the OR's output. In Sleep the OR is therefore the only
+cell on the running clock that switches. The flow testbench fails if the clk port reaches any other
+pin.
+
+The flow testbench (``signoff sim signoff/lismon.toml flow --out build/sim/flow``) runs the flow
+from scratch and times the final layout with the flow's own extraction at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack
+     - 9.286 ns
+     - 9.719 ns
+   * - Worst hold slack
+     - 0.3288 ns
+     - 0.1360 ns
+
+The worst setup slack is the 10 ns bound of the wake paths. Between flops the worst setup slack is
+78.84 ns at the slow corner (the flow's final report). Detailed routing ended with no violation.
+The routed sequencer has 75 cells with 1348 um² of cell area (16 flops, the OR, 46 other logic
+cells, 4 inverters, 5 clock buffers, 2 buffers added by placement and a tie cell) in a die of 101
+by 101 um, with 1704 um of routing on Metal2 to Metal4. The fill cells (sg13g2_fill_1 and sg13g2_fill_2) contain no devices and are left out of
+the final netlist. The flow took 104 s of one core in that run and 106 s in a run of flow/run.sh alone, of which
+the steps that the flow logs took 56 s.
+
+.. figure:: lismon_seq.png
+
+   The routed sequencer, written by doc/seq_layout_png.py from the flow's final GDS.
+
+Failures met in the flow
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Pin order of the routed netlist. OpenROAD writes the ports of 6_final.v in alphabetical order, so a
+subcircuit in the netlist's order would have swapped clk, wake and the outputs in the supply bench.
+lismon/kit_cells.py now takes the pin order from mk/seq.mk and rejects a netlist whose ports differ
+from it.
+
+Numeric node names. OpenROAD's nets ``_01_`` and so on became SPICE nodes 01, 07 and so on, which
+ngspice may read as numbers. Such names now get a leading n.
+
+No check on the clock gate's enable. OpenSTA reported no path into the OR's B pin, so idle was
+untimed. A path delay from idle's clock pin to the B pin now bounds it (the table above). OpenSTA
+warns that the B pin is no valid endpoint (STA-1551) but reports the path.
+
+Clock gate without supply connections. With ``clock_gate`` marked dont_touch, the flow's
+global_connect skipped it (ODB-0383), and the final database had its VDD and VSS pins on no net,
+although the cell abuts the rails. A step after the power grid (flow/connect_clock_gate.tcl) now
+lifts the mark, connects the supplies and sets the mark again. The netlist and the extracted
+capacitance came out the same as before.
