@@ -49,10 +49,16 @@ def supply_rate():
     figure, axes = plt.subplots(figsize=(6.4, 3.8))
     for corner in CORNERS:
         header, rows = record("model_supply_rate", corner)
-        axes.loglog([float(row["rate_hz"]) for row in rows], [float(row["average_ua"]) for row in rows],
-                    label=f"{corner}: {header['charge_per_wake_pc']} pC a wake, {header['i_sleep_na']} nA asleep")
+        rate = [float(row["rate_hz"]) for row in rows]
+        sleep = float(header["i_sleep_na"]) + float(header["vddd_sleep_na"])
+        charge = float(header["charge_per_wake_pc"]) + float(header["vddd_charge_per_wake_pc"])
+        line, = axes.loglog(rate, [float(row["average_ua"]) for row in rows],
+                            label=f"{corner}: {charge:.4g} pC a wake, {sleep:.4g} nA asleep")
+        axes.loglog(rate, [float(row["vdda_ua"]) for row in rows], linestyle="--", color=line.get_color(),
+                    linewidth=0.8)
     axes.set_xlabel("sampling rate, one wake a sample (Hz)")
-    axes.set_ylabel("average vdda current (uA)")
+    axes.set_ylabel("average supply current (uA)")
+    axes.set_title("vdda and vddd (solid), vdda alone (dashed)", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.text(0.01, 0.01, NOTE.format("model_supply_rate"), fontsize=6)

@@ -112,11 +112,52 @@ def wake_charge(data, sleep_current):
     return (average - sleep_current) * PERIOD
 
 
+class SupplyRun:
+    """The corner's run of the supply bench: the sequencer's vddd current asleep and its charge a wake."""
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = Path(folder).resolve()
+        raw = self.folder / "supply.raw"
+        log = self.folder / "post.log"
+        for path in (raw, log):
+            if not path.is_file():
+                raise MeasureError(f"{path} is missing: run the supply bench at {corner} first")
+        self.sleep = spice.printed(log.read_text(), "isleep_vddd_na") * 1e-9
+        data = measure.read_raw(raw, ["ilogic", "v(wake)", "v(ready)"])
+        self.charge = sequencer_charge(data, self.sleep)
+
+
+def sequencer_charge(data, sleep_current):
+    """vddd charge above the sleep current from the wake edge until 1 us after ready, when the clock
+    has stopped again."""
+    time = data["axis"]
+    high = max(np.max(data["v(wake)"]), np.max(data["v(ready)"]))
+    request = measure.crossing(time, data["v(wake)"], high / 2, rising=True)
+    ready = measure.crossing(time, data["v(ready)"], high / 2, rising=True, after=request)
+    stop = ready + 1e-6
+    if stop > time[-1]:
+        raise MeasureError("the supply run ends less than 1 us after ready")
+    average = post.time_average(time, data["ilogic"], request, stop)
+    charge = (average - sleep_current) * (stop - request)
+    if charge <= 0:
+        raise MeasureError(f"the sequencer drew no charge over the wake ({charge:.3g} C)")
+    return charge
+
+
 def rates():
     fastest = 1 / PERIOD
     decades = np.log10(fastest / LEAST_RATE)
     count = int(np.ceil(decades * RATES_PER_DECADE)) + 1
     return np.logspace(np.log10(LEAST_RATE), np.log10(fastest), count)
+
+
+def supply_stamp(supply):
+    finished = datetime.datetime.fromtimestamp((supply.folder / "post.log").stat().st_mtime, datetime.timezone.utc)
+    out = supply.folder.parents[2].relative_to(spice.ROOT)
+    return [f"# vddd run = {finished:%Y-%m-%dT%H:%M:%SZ} signoff sim signoff/lismon.toml supply --corner {supply.corner}"
+            f" --out {out}",
+            "# vddd source = the routed sequencer as kit cells at transistor level beside the extracted lismon_core"]
 
 
 def stamp(run, command):
@@ -131,7 +172,7 @@ def stamp(run, command):
             f"# trim_code = {run.code}"]
 
 
-def write(run, command):
+def write(run, supply, command):
     data = simulate(run, run.folder / "records")
     held = held_values(data, run.vdd)
     end_point = measure.nonlinearity_pct(CURRENTS, held)
@@ -151,25 +192,31 @@ def write(run, command):
 
     sleep = run.values["i_sleep"]
     charge = wake_charge(data, sleep)
-    lines = stamp(run, command) + [
-        "# average current of vdda with one wake a sample, the sequencer's vddd not included",
+    lines = stamp(run, command) + supply_stamp(supply) + [
+        "# average current of vdda (model) and vddd (sequencer) with one wake a sample",
         f"# i_active_ua = {run.values['i_active'] * 1e6:.4g}",
         f"# i_sleep_na = {sleep * 1e9:.4g}",
         f"# charge_per_wake_pc = {charge * 1e12:.4g}",
+        f"# vddd_sleep_na = {supply.sleep * 1e9:.4g}",
+        f"# vddd_charge_per_wake_pc = {supply.charge * 1e12:.4g}",
         f"# fastest_rate_khz = {1e-3 / PERIOD:.4g} (one wake every {PERIOD * 1e6:.3g} us)",
-        "rate_hz,average_ua",
-    ] + [f"{rate:.5g},{(sleep + charge * rate) * 1e6:.5g}" for rate in rates()]
+        "rate_hz,vdda_ua,vddd_ua,average_ua",
+    ]
+    for rate in rates():
+        analog = sleep + charge * rate
+        logic = supply.sleep + supply.charge * rate
+        lines.append(f"{rate:.5g},{analog * 1e6:.5g},{logic * 1e6:.5g},{(analog + logic) * 1e6:.5g}")
     (RECORDS / f"model_supply_rate_{run.corner}.csv").write_text("\n".join(lines) + "\n")
     print(f"{run.corner}: inl_end_point_pct_fs = {end_point:.4g}, inl_best_fit_pct_fs = {best_fit:.4g}, "
           f"charge_per_wake_pc = {charge * 1e12:.4g}")
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m lismon.records CORNER MODEL_RUN_FOLDER", file=sys.stderr)
+    if len(argv) != 4:
+        print("usage: python3 -m lismon.records CORNER MODEL_RUN_FOLDER SUPPLY_RUN_FOLDER", file=sys.stderr)
         return 2
     try:
-        write(Run(argv[1], argv[2]), f"python3 -m lismon.records {argv[1]} {argv[2]}")
+        write(Run(argv[1], argv[2]), SupplyRun(argv[1], argv[3]), f"python3 -m lismon.records {' '.join(argv[1:])}")
     except MeasureError as error:
         print(f"no record: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
 MODEL_BUILD := build/model
 MODEL_CORNERS := tt ss_cold ff_hot
 
-.PHONY: model model-records
+.PHONY: model model-records model-runs
 
 model: $(MODEL_BUILD)/lismon.osdi
 
@@ -9,11 +9,21 @@ $(MODEL_BUILD)/lismon.osdi: model/lismon.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
-# the model bench at each corner, then the model's records from the parameters that run printed,
-# outside CI
+# the model bench and the supply bench at each corner, then the model's records from the parameters
+# that the model run printed and the sequencer's current of the supply run, outside CI
+MODEL_RUNS := $(foreach corner,$(MODEL_CORNERS),model-run/model/$(corner) model-run/supply/$(corner))
+
 model-records: seq gds model
+	$(MAKE) -j3 model-runs
 	for corner in $(MODEL_CORNERS); do \
-		signoff sim signoff/lismon.toml model --corner $$corner --out build/sim/model_$$corner -j1 || exit 1; \
-		python3 -m lismon.records $$corner build/sim/model_$$corner/spec/model/$$corner || exit 1; \
+		python3 -m lismon.records $$corner build/sim/model_$$corner/spec/model/$$corner \
+			build/sim/supply_$$corner/spec/supply/$$corner || exit 1; \
 	done
 	python3 doc/model_plots.py
+
+model-runs: $(MODEL_RUNS)
+
+.PHONY: $(MODEL_RUNS)
+$(MODEL_RUNS): model-run/%:
+	@bench=$(word 1,$(subst /, ,$*)); corner=$(word 2,$(subst /, ,$*)); \
+	signoff sim signoff/lismon.toml $$bench --corner $$corner --out build/sim/$${bench}_$$corner -j1

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lismon import model
+from lismon import model, records
 from lismon.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -258,3 +258,31 @@ def test_record_rates_reach_one_wake_a_period():
     assert rates[0] == pytest.approx(1.0)
     assert rates[-1] == pytest.approx(1 / records.PERIOD)
     assert np.all(np.diff(rates) > 0)
+
+
+# sequencer charge of a wake
+
+def supply_trace(current, awake):
+    """A 1 V wake at 1 us, ready at 1 us plus awake, and the logic current stepping with the wake."""
+    time = np.linspace(0, 10e-6, 10001)
+    ready_at = 1e-6 + awake
+    return {"axis": time, "v(wake)": np.where(time >= 1e-6, 1.0, 0.0),
+            "v(ready)": np.where(time >= ready_at, 1.0, 0.0),
+            "ilogic": np.where((time >= 1e-6) & (time < ready_at), current, 10e-9)}
+
+
+@pytest.mark.parametrize("current, awake", [(5e-6, 4.8e-6), (10e-6, 2.4e-6)])
+def test_sequencer_charge_of_a_step(current, awake):
+    charge = records.sequencer_charge(supply_trace(current, awake), 10e-9)
+    assert charge == pytest.approx((current - 10e-9) * awake, rel=0.01)
+
+
+def test_sequencer_charge_needs_a_second_after_ready():
+    data = supply_trace(5e-6, 8.5e-6)
+    with pytest.raises(MeasureError):
+        records.sequencer_charge(data, 10e-9)
+
+
+def test_sequencer_charge_rejects_a_supply_run_without_its_files(tmp_path):
+    with pytest.raises(MeasureError):
+        records.SupplyRun("tt", tmp_path)
