@@ -80,5 +80,38 @@ mismatch: seq gds
 		echo "exit = $$?" >> build/mismatch/wake.log
 	python3 -m lismon.mismatch build/mismatch/wake/spec/wake $(MISMATCH_SAMPLES)
 
+# datasheet runs and figures, outside CI
+# make datasheet-runs DATASHEET_RUNS=wake/tt re-runs one case.
+DATASHEET_CONFIG := characterisation/lismon_datasheet.toml
+DATASHEET_CORNERS := tt ss_cold ff_hot
+DATASHEET_SAMPLES := 30
+DATASHEET_RUNS ?= transimpedance/tt_mismatch $(foreach bench,linearity wake wake_6ua loop_load noise transimpedance,\
+	$(foreach corner,$(DATASHEET_CORNERS),$(bench)/$(corner))) offset/tt_mismatch
+
+.PHONY: datasheet datasheet-runs $(addprefix datasheet/,$(DATASHEET_RUNS))
+
+datasheet-runs: seq gds
+	$(MAKE) -j2 $(addprefix datasheet/,$(DATASHEET_RUNS))
+
+datasheet:
+	python3 -m pytest -q characterisation
+	python3 -m doc.datasheet_figures build/datasheet doc
+
+doc/lismon_core.png: build/gds/lismon_core.gds doc/layout_png.py
+	klayout -zz -r doc/layout_png.py
+
+# a run that misses a row still succeeds here, so that every case gets run, and the figures script
+# refuses a run that left no figure
+$(addprefix datasheet/,$(DATASHEET_RUNS)): datasheet/%:
+	@bench=$(word 1,$(subst /, ,$*)); case=$(word 2,$(subst /, ,$*)); corner=$${case%_mismatch}; \
+	options="--corner $$corner"; \
+	if [ "$$case" != "$$corner" ]; then options="$$options --samples $(DATASHEET_SAMPLES)"; fi; \
+	mkdir -p build/datasheet/$$bench; log=build/datasheet/$$bench/$$case.log; \
+	command="signoff sim $(DATASHEET_CONFIG) $$bench $$options"; \
+	echo "$$command"; \
+	echo "run = $$(date -u +%Y-%m-%dT%H:%M:%SZ) $$command" > $$log; \
+	$$command --out build/datasheet/$$bench/$$case -j1 >> $$log 2>&1; \
+	echo "exit = $$?" >> $$log
+
 clean:
 	rm -rf build

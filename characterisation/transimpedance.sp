@@ -1,0 +1,41 @@
+lismon absolute transimpedance while tracking, untrimmed and trimmed, and its drift from 0 to 70 C
+.include ../benches/static.spice
+.include ../cells/lismon.spice
+xdut vdda 0 iin vref vout enable preset clamp track rtrim3 rtrim2 rtrim1 rtrim0 lismon
+.include ../benches/trim_static.control
+
+* The trim leaves its code set and the corner's supply restored. A reset brings back the corner's
+* temperature, so every option temp below comes after its reset.
+.control
+set num_threads=1
+set trimmed = $&trim_code
+
+* transimpedance from 60 nA to 6 uA
+alterparam iph=60n
+alterparam iph2=6u
+alterparam tstep=4u
+
+* mid code and trimmed code at both ends of the temperature range and at the trim's
+foreach temperature 0 27 70
+  alterparam code=8
+  reset
+  option temp=$temperature
+  save v(vout)
+  tran 10n 9u
+  meas tran rf_low find v(vout) at=3.9u
+  meas tran rf_high find v(vout) at=8.9u
+  let rf_kohm = (rf_high - rf_low) / (6u - 60n) / 1k
+  echo "rf_untrimmed_{$temperature}c_kohm = $&rf_kohm"
+
+  alterparam code=$trimmed
+  reset
+  option temp=$temperature
+  save v(vout)
+  tran 10n 9u
+  meas tran rf_low find v(vout) at=3.9u
+  meas tran rf_high find v(vout) at=8.9u
+  let rf_kohm = (rf_high - rf_low) / (6u - 60n) / 1k
+  echo "rf_trimmed_{$temperature}c_kohm = $&rf_kohm"
+end
+.endc
+.end

@@ -1,0 +1,18 @@
+"""The wake bench of lismon.sequenced at another photocurrent, in amperes."""
+
+import sys
+
+from lismon import post, sequenced
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m characterisation.wake_at PHOTOCURRENT", file=sys.stderr)
+        return 2
+    # the wake bench and its ideal held value read the photocurrent from lismon.post when they run
+    post.PHOTOCURRENT = float(argv[1])
+    return sequenced.main(["wake", "wake"])
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
