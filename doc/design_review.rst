@@ -26,7 +26,8 @@ another run.
      - blocking
      - Rf has 16 taps from 0.80 to 1.33 times its drawn value, switched at iin. A production trim at
        27 C and 1.2 V picks the tap nearest 100 kOhm (code 0 at ss_cold).
-     - linearity and loop benches at ss_cold, each trimmed first
+     - rows nonlinearity and phase_margin at ss_cold in ``signoff run signoff/lismon.toml`` (linearity
+       and loop benches, each trimmed first), and the transimpedance bench of ``make datasheet-runs``
    * - R2
      - A start clamp from the output to vref opened the loop, so the amplifier's offset railed it
        before release.
@@ -34,26 +35,30 @@ another run.
      - The clamp shorts Rf and Cf, so the amplifier follows vref in Start. The preset switch, which
        stays closed in Start, is 0.5/0.5 um (5.19 kOhm at typical in ``signoff sim signoff/lismon.toml switches
        --corner tt``), so that the follower cannot push current into vref (see the design notes).
-     - project rows start_headroom and start_follower in the wake bench, start_stability in the loop
-       bench
+     - project rows start_headroom and start_follower (wake bench) and start_stability (loop bench)
+       in ``signoff run signoff/lismon.toml``
    * - R3
      - A twin instance on the same vref moved the final value at the hand-over.
      - serious
      - final is the tracked value just before the hold edge of a third wake cycle with a settle
        count of 120, in the same transient.
-     - wake bench, settling tests in tests/test_measure.py
+     - wake bench in ``signoff run signoff/lismon.toml`` (final_v), and test_settle_time_of_exponential
+       and test_wake_figures_swapped_edges_are_not_taken in ``make pytest``
    * - R4
      - The second pole and Rc were sized at the wrong current, leaving 48 to 54 degrees at 6 uA.
      - serious
      - Second stage of 20 uA, Rc from the phase-margin formula at full-scale current (78 kOhm by hand,
        since the real first-stage capacitance is small), Cc of 0.8 pF.
-     - loop bench at 0, 3 and 6 uA at every corner, worst printed
+     - row phase_margin (loop bench at 0, 3 and 6 uA at every corner) in ``signoff run
+       signoff/lismon.toml``, and the loop_load bench of ``make datasheet-runs`` (0 to 6 uA, ADC load of
+       none, 2 pF and 4 pF)
    * - R5
      - A bias stuck in its zero-current state passes the noise and start-up rows.
      - serious
      - Every bench that uses the bias prints its current and gives no figure below half of
        n VT ln(K) / Rbias. Start-up time is taken against the mean current of 30 to 40 us.
-     - planted fault startup_gate_on_vbp, which must fail bias_startup
+     - planted fault startup_gate_on_vbp in ``signoff run signoff/lismon.toml``, which must fail
+       bias_startup, and the bias check of every bench that uses the bias (lismon.post.check_bias)
    * - R6
      - vddd 0.24 V below vdda turns on the PMOS of the control inverters and breaks the sleep row.
      - serious
@@ -64,14 +69,16 @@ another run.
      - A 0.60 V full scale did not hold untrimmed at ff_hot, so the budget did not close.
      - minor
      - Full scale is the corner's measured span from 60 nA to 6 uA.
-     - linearity bench, nonlinearity tests
+     - row nonlinearity (linearity bench) in ``signoff run signoff/lismon.toml``, and
+       test_nonlinearity_is_relative_to_span in ``make pytest``
    * - R8
      - Fixed counts of 12 and 50 put ready at 6.6 us and gave the stretch away.
      - minor
      - Counts of 10 and 40 gave a wake time of 5.337 us with 2.237 us of settling margin at ss_cold
        in ``signoff run signoff/lismon.toml`` of that cut. The settle count is now 35, which gives
        4.837 us with 1.737 us of margin at ss_cold.
-     - wake_time_stretch, ready_after_settling
+     - rows wake_time_stretch and ready_after_settling (wake bench) in ``signoff run
+       signoff/lismon.toml``
    * - R9
      - The crossings missed passives against transistors.
      - minor
@@ -83,19 +90,21 @@ another run.
      - signoff runs the corners side by side. The whole of ``bash .ci/run`` on a clean clone took
        23 min 47 s on 8 cores, most of it the supply bench, which runs the sequencer as kit cells at
        transistor level for about 25 minutes a corner.
-     - the CI run's own time
+     - the time of ``bash .ci/run`` on a clean clone
    * - R11
      - The plan said the amplifier output floats in Ready. Rf and the closed preset pull it to vref.
      - minor
      - Text corrected. The selected tap switch stays on in sleep for this reason.
-     - droop in the wake bench at ff_hot
+     - row wake_time at ff_hot (vout within the band through 2 us after ready) in ``signoff run
+       signoff/lismon.toml``, and the droop at ff_hot in the wake runs of ``make datasheet-runs``
    * - S1
      - No bench runs the extracted core, so the binding wake-time row could pass on schematics
        alone.
      - serious
-     - Not built yet. The drawn core gets a configuration of kind analog with DRC, LVS and
-       extraction, and the wake bench runs on its extracted netlist at every corner.
-     - listed in signoff/pending (drawn_core, drawn_core_configuration, extracted_wake)
+     - The drawn core has a configuration of kind analog with DRC, LVS and extraction, and the wake
+       bench runs on its extracted netlist at every corner.
+     - ``signoff run signoff/lismon_core.toml`` (DRC, LVS, extraction), and row wake_time on the
+       extracted core in ``signoff run signoff/lismon.toml``
    * - S2
      - The wake bench held the sample on 4 pF, which halves the hold errors of the 2 pF capacitor.
      - serious
@@ -117,14 +126,18 @@ another run.
      - No flop is clocked in Sleep, nor in Ready while wake stays high. The supply bench runs the
        sequencer as kit cells at transistor level and sums vdda and vddd. The phase is held in
        the five output flops, so 16 flops remain.
-     - supply bench at every corner (figures in the design notes)
+     - rows active_current and sleep_current (supply bench, vdda and vddd summed, sequencer as kit
+       cells at transistor level) at every corner in ``signoff run signoff/lismon.toml``, and
+       test_supply_figures_of_known_sequence in ``make pytest``
    * - V2
      - The trim picks code 0 at ss_cold and code 15 at ff_hot, so mismatch or a crossing can run
        out of trim.
      - minor
      - The codes are recorded at every corner, crossing and mismatch sample, and every row holds
        at both end codes. The range was not widened.
-     - crossings table below, mismatch run of the wake in the design notes
+     - trim codes of ``make crossings`` (table below) and of ``make mismatch``, rows nonlinearity and
+       phase_margin at code 0 (ss_cold) and code 15 (ff_hot) in ``signoff run signoff/lismon.toml``,
+       and the transimpedance runs of ``make datasheet-runs`` (every corner and 30 mismatch samples)
    * - V3
      - With the start-up gate on vbp the bias never starts and the start-up bench printed no
        figure, so the planted fault was caught by a missing line.
@@ -132,22 +145,25 @@ another run.
      - The start-up bench prints the window's end, 39 us, as the start-up time when the bias stays
        below half its expected current. The bias current is read as the drop across Rbias, which
        the extracted core keeps by name.
-     - startup bench, planted fault startup_gate_on_vbp (bias_startup)
+     - planted fault startup_gate_on_vbp, which must fail bias_startup (startup bench), in ``signoff
+       run signoff/lismon.toml``
    * - V4
      - A clock gate closed on the raw wake level freezes a half-synchronised state, so ready can
        stay high across a wake low that the synchroniser saw.
      - serious
      - The gate opens asynchronously on wake and closes only on an edge at which every flop had
        D equal to Q.
-     - sequencer testbench: wake pulses and gaps of 0.5 to 2.5 periods in Sleep and Ready, edges
-       stepped across a period, checks of ready and Sleep against the sampled wake (logic_bench)
+     - row logic_bench (``python3 tb/sequencer.py``: wake pulses and gaps of 0.5 to 2.5 periods in
+       Sleep and Ready, edges stepped across a period, checks of ready and Sleep against the sampled
+       wake) in ``signoff run signoff/lismon.toml``
    * - V5
      - A closed latch clock gate on the running clock still switches its own clock inverters,
        417 nA at ff_hot.
      - serious
      - clk reaches only a kit OR of clk and ``idle``, whose output stays high while the gate is
        closed. No latch gate is used.
-     - supply bench at ff_hot, and the testbench's check that the gated clock never rises in
+     - row sleep_current at ff_hot (supply bench) in ``signoff run signoff/lismon.toml``, and the
+       check of ``python3 tb/sequencer.py`` (row logic_bench) that the gated clock never rises in
        settled Sleep or Ready
 
 The R6 crossing, vddd 50 mV below vdda at ff_hot, is the case ff_hot_vddd_low of the crossings
