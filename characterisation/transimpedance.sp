@@ -10,9 +10,9 @@ xdut vdda 0 iin vref vout enable preset clamp track rtrim3 rtrim2 rtrim1 rtrim0 
 set num_threads=1
 set trimmed = $&trim_code
 
-* transimpedance from 60 nA to 6 uA
+* 60 nA to 3 uA only, because the mid code at ss_cold takes vout to the rail at 6 uA
 alterparam iph=60n
-alterparam iph2=6u
+alterparam iph2=3u
 alterparam tstep=4u
 
 * mid code and trimmed code at both ends of the temperature range and at the trim's
@@ -24,7 +24,7 @@ foreach temperature 0 27 70
   tran 10n 9u
   meas tran rf_low find v(vout) at=3.9u
   meas tran rf_high find v(vout) at=8.9u
-  let rf_kohm = (rf_high - rf_low) / (6u - 60n) / 1k
+  let rf_kohm = (rf_high - rf_low) / (3u - 60n) / 1k
   echo "rf_untrimmed_{$temperature}c_kohm = $&rf_kohm"
 
   alterparam code=$trimmed
@@ -34,7 +34,7 @@ foreach temperature 0 27 70
   tran 10n 9u
   meas tran rf_low find v(vout) at=3.9u
   meas tran rf_high find v(vout) at=8.9u
-  let rf_kohm = (rf_high - rf_low) / (6u - 60n) / 1k
+  let rf_kohm = (rf_high - rf_low) / (3u - 60n) / 1k
   echo "rf_trimmed_{$temperature}c_kohm = $&rf_kohm"
 end
 .endc
