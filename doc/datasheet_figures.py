@@ -179,13 +179,14 @@ def worst_of(values):
 
 # tables
 
-def budget_table(wake, offset_sigma, inl, noise):
+def budget_table(wake, offset, inl, noise):
     rows = []
     sums = {}
     terms = {}
     for bench, current in PHOTOCURRENTS.items():
         held = post.REFERENCE + post.TRANSIMPEDANCE * current
-        entries = [("Offset, sigma of 30 samples", offset_sigma, "tt")]
+        entries = [("Offset, mean of 30 samples", offset["mean"] * 1e-3, "tt"),
+                   ("Offset, sigma of 30 samples", offset["sigma"] * 1e-3, "tt")]
         entries.append(("Nonlinearity, 60 nA to 6 uA",) + worst_of(inl))
         entries.append(("Noise, rms from .noise (estimate)",) + worst_of(noise))
         for name, label in (("settling", "Settling error at the hold edge"), ("pedestal", "Pedestal at ready"),
@@ -197,18 +198,18 @@ def budget_table(wake, offset_sigma, inl, noise):
             entries.append((label,) + worst_of(values))
         terms[bench] = entries
         magnitudes = np.array([abs(value) for _, value, _ in entries])
-        random = np.array([3.0 if label.startswith(("Offset", "Noise")) else 1.0 for label, _, _ in entries])
+        random = np.array([3.0 if label.startswith(("Offset, sigma", "Noise")) else 1.0 for label, _, _ in entries])
         sums[bench] = {"rss": float(np.sqrt(np.sum(magnitudes ** 2))), "worst": float(np.sum(magnitudes)),
                        "worst_3sigma": float(np.sum(magnitudes * random)), "band": BAND * held}
     for index, (label, _, _) in enumerate(terms["wake"]):
         row = [label]
         for bench in PHOTOCURRENTS:
             _, value, corner = terms[bench][index]
-            signed = label.startswith(("Settling", "Pedestal", "Droop"))
+            signed = label.startswith(("Offset, mean", "Settling", "Pedestal", "Droop"))
             row += [f"{value * 1e6:+.1f}" if signed else f"{value * 1e6:.1f}", corner]
         rows.append(row)
     for name, label in (("rss", "Root-sum-square"), ("worst", "Worst case (sum of magnitudes)"),
-                        ("worst_3sigma", "Worst case, offset and noise at 3 sigma"),
+                        ("worst_3sigma", "Worst case, random terms at 3 sigma"),
                         ("band", "0.5% of the held output")):
         rows.append([f"**{label}**"] + sum(([f"**{sums[bench][name] * 1e6:.0f}**", ""] for bench in PHOTOCURRENTS), []))
     header = ["Error", "3 uA (uV)", "Worst corner", "6 uA (uV)", "Worst corner"]
@@ -484,7 +485,7 @@ def main(argv):
         view = views.pop()
 
         inl = {corner: linearity[corner]["inl_v"] for corner in CORNERS}
-        budget, sums = budget_table(wake, offset["sigma"] * 1e-3, inl, noise)
+        budget, sums = budget_table(wake, offset, inl, noise)
         edges_text, edges = edge_table(wake["wake"]["tt"])
         all_wake = [run for runs in wake_runs.values() for run in runs.values()]
         blocks = {
