@@ -78,3 +78,17 @@ def test_block_is_replaced_between_markers():
     assert "new" in result and "old" not in result and result.startswith("a\n") and result.endswith("b\n")
     with pytest.raises(MeasureError):
         figures.replace_block("a\n", "wake table", "new")
+
+
+@pytest.mark.parametrize("check", ["", "ibias_ua = 0.1\nno figure: bias current 0.1 uA is below 0.5 uA\n"])
+def test_transimpedance_without_a_live_bias_fails(tmp_path, check):
+    (tmp_path / "run.log").write_text("trim_code = 6\n")
+    (tmp_path / "post.log").write_text(check)
+    with pytest.raises(MeasureError):
+        figures.transimpedance_figures(tmp_path, ["trim_code"])
+
+
+def test_transimpedance_with_a_live_bias(tmp_path):
+    (tmp_path / "run.log").write_text("trim_code = 6\n")
+    (tmp_path / "post.log").write_text("ibias_ua = 1.024\n")
+    assert figures.transimpedance_figures(tmp_path, ["trim_code"]) == {"trim_code": 6.0}

@@ -15,6 +15,15 @@ alterparam iph=60n
 alterparam iph2=3u
 alterparam tstep=4u
 
+* bias at the corner, read by the post script
+* Rbias is probed by the extracted core's flat names, as in the offset bench.
+alterparam code=$trimmed
+reset
+save v(xdut.xcore.xbias_source2) v(xdut.xcore.xbias_rbottom)
+tran 10n 3u
+let vrbias = v(xdut.xcore.xbias_source2) - v(xdut.xcore.xbias_rbottom)
+write transimpedance_bias.raw vrbias
+
 * mid code and trimmed code at both ends of the temperature range and at the trim's
 foreach temperature 0 27 70
   alterparam code=8

@@ -60,6 +60,15 @@ def printed(folder, log, names):
     return {name: spice.printed(text, name) for name in names}
 
 
+def transimpedance_figures(folder, names):
+    """The figures of one transimpedance run, refused unless its post script found the bias alive."""
+    check = folder / "post.log"
+    text = check.read_text() if check.is_file() else ""
+    if "no figure" in text or not re.search(r"^ibias_ua = ", text, re.MULTILINE):
+        raise MeasureError(f"{check}: the bias check did not pass")
+    return printed(folder, "run.log", names)
+
+
 def source(folder):
     """The netlist view of a run, from the cells that signoff wrote for it."""
     cells = (folder / "cells.spice").read_text()
@@ -289,11 +298,11 @@ def transimpedance_results(runs, mismatch_run):
     corners = {}
     for corner in CORNERS:
         folder = runs[corner].folder(corner)
-        figures = printed(folder, "run.log", names)
+        figures = transimpedance_figures(folder, names)
         figures["temperature"] = temperature(folder)
         figures["source"] = source(folder)
         corners[corner] = figures
-    samples = [printed(folder, "run.log", names) for folder in mismatch_run.samples("tt")]
+    samples = [transimpedance_figures(folder, names) for folder in mismatch_run.samples("tt")]
     return corners, samples
 
 
