@@ -24,7 +24,7 @@ LOOP_CURRENTS = {"0ua": 0, "1p5ua": 1.5, "3ua": 3, "4p5ua": 4.5, "6ua": 6}
 class Run:
     """One case of make datasheet-runs: its log line and the run folder of its bench."""
 
-    def __init__(self, root, bench, case, folder_bench=None):
+    def __init__(self, root, bench, case):
         log = root / bench / f"{case}.log"
         if not log.is_file():
             raise MeasureError(f"{log} is missing: run make datasheet-runs")
@@ -35,7 +35,7 @@ class Run:
         if not re.search(r"^exit = \d+$", text, re.MULTILINE):
             raise MeasureError(f"{log}: the run did not finish")
         self.date, self.command = match.group(1), match.group(2)
-        self.spec = root / bench / case / "spec" / (folder_bench or bench)
+        self.spec = root / bench / case / "spec" / bench
         if not self.spec.is_dir():
             raise MeasureError(f"{self.spec} is missing")
 
@@ -83,7 +83,7 @@ def temperature(folder):
     deck = next(folder.glob("*.sp"), None)
     match = re.search(r"^\.temp\s+(\S+)", deck.read_text() if deck else "", re.MULTILINE)
     if not match:
-        match = re.search(r"^\.temp\s+(\S+)", (folder / "header.spice").read_text(), re.MULTILINE)
+        raise MeasureError(f"{folder}: no .temp in the deck")
     return float(match.group(1))
 
 
