@@ -218,12 +218,12 @@ Untrimmed transimpedance clipped at ss_cold
 -------------------------------------------
 
 The first transimpedance bench of the datasheet stepped the photocurrent from 60 nA to 6 uA at the
-mid code 8. At ss_cold that code is about 135 kOhm at 27 C (trim_kohm_code8 of the same run), so
-6 uA asks for more than 1.1 V from the 1.08 V supply, and vout stopped at 1.054 V (that version of ``signoff sim
-characterisation/lismon_datasheet.toml transimpedance --corner ss_cold``). The untrimmed figure at
-0 C came out below the one at 27 C, which the negative temperature coefficient of rhigh rules out.
-This is the case of design review R1 without the trim. The bench now steps to 3 uA, which keeps vout
-below 0.75 V at the codes it uses.
+mid code 8. At ss_cold that code is about 135 kOhm at 27 C (trim_kohm_code8 of the same run), so 6
+uA asks for more than 1.1 V from the 1.08 V supply, and vout stopped at 1.054 V (that version of
+``signoff sim characterisation/lismon_datasheet.toml transimpedance --corner ss_cold``). The
+untrimmed figure at 0 C came out below the one at 27 C, which the negative temperature coefficient
+of rhigh rules out. This is the case of design review R1 without the trim. The bench now steps to 3
+uA, which keeps vout below 0.75 V at the codes it uses.
 
 Open observations
 -----------------
