@@ -95,7 +95,7 @@ datasheet-runs: seq gds
 	$(MAKE) -j2 $(addprefix datasheet/,$(DATASHEET_RUNS))
 
 datasheet:
-	python3 -m pytest -q characterisation
+	python3 -m pytest -q tests/test_datasheet_figures.py
 	python3 -m doc.datasheet_figures build/datasheet doc
 
 doc/lismon_core.png: build/gds/lismon_core.gds doc/layout_png.py

@@ -241,7 +241,8 @@ row of the specification bounds this, and the wake and held-output rows include 
 reference shared with other circuits would see the bump.
 
 The tap decoder stays powered in sleep, because the selected tap switch must stay on (R11 of the
-design review). How much of the 40.31 nA power-down current at ff_hot it draws was not measured.
+design review). It is part of the 41.67 nA that vdda draws in Ready at ff_hot (supply testbench with the
+routed sequencer), and its own share was not measured.
 
 Layout of lismon_core
 ---------------------
