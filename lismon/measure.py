@@ -142,11 +142,11 @@ def wake_figures(t, wake, ready, vout, final, logic_high, band=0.005, hold_after
 
 # transfer
 
-def nonlinearity_pct(currents, values):
-    """Largest distance from the end-point line, as a percentage of the span between the end points."""
+def transfer_points(currents, values):
+    """The transfer points sorted by photocurrent, and the span between the end points."""
     currents = np.asarray(currents, dtype=float)
     values = np.asarray(values, dtype=float)
-    if currents.shape != values.shape or len(currents) < 3:
+    if currents.shape != values.shape or currents.ndim != 1 or len(currents) < 3:
         raise MeasureError("need at least three points of equal count")
     if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(values))):
         raise MeasureError("non-finite transfer point")
@@ -157,8 +157,21 @@ def nonlinearity_pct(currents, values):
     span = values[-1] - values[0]
     if span == 0:
         raise MeasureError("zero span")
+    return currents, values, span
+
+
+def nonlinearity_pct(currents, values):
+    """Largest distance from the end-point line, as a percentage of the span between the end points."""
+    currents, values, span = transfer_points(currents, values)
     line = values[0] + span * (currents - currents[0]) / (currents[-1] - currents[0])
     return float(np.max(np.abs(values - line)) / abs(span) * 100)
+
+
+def best_fit_nonlinearity_pct(currents, values):
+    """Largest distance from the least-squares line, as a percentage of the span between the end points."""
+    currents, values, span = transfer_points(currents, values)
+    slope, offset = np.polyfit(currents, values, 1)
+    return float(np.max(np.abs(values - (offset + slope * currents))) / abs(span) * 100)
 
 
 # loop gain

@@ -126,25 +126,6 @@ def slew_rate(time, values, start, low, high, share=(0.2, 0.6)):
     return (share[1] - share[0]) * height / (second - first)
 
 
-def best_fit_nonlinearity_pct(currents, values):
-    """Largest distance from the least-squares line, as a percentage of the span between the end points."""
-    currents = np.asarray(currents, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if currents.shape != values.shape or currents.ndim != 1 or len(currents) < 3:
-        raise MeasureError("need at least three points of equal count")
-    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(values))):
-        raise MeasureError("non-finite transfer point")
-    order = np.argsort(currents)
-    currents, values = currents[order], values[order]
-    if np.any(np.diff(currents) <= 0):
-        raise MeasureError("repeated photocurrent")
-    span = values[-1] - values[0]
-    if span == 0:
-        raise MeasureError("zero span")
-    slope, offset = np.polyfit(currents, values, 1)
-    return float(np.max(np.abs(values - (offset + slope * currents))) / abs(span) * 100)
-
-
 def settle_error_pct(model, transistors):
     """|model - transistors| as a percentage of the transistors' settling time."""
     if not (math.isfinite(model) and math.isfinite(transistors)) or transistors <= 0:

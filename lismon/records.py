@@ -176,7 +176,7 @@ def write(run, supply, command):
     data = simulate(run, run.folder / "records")
     held = held_values(data, run.vdd)
     end_point = measure.nonlinearity_pct(CURRENTS, held)
-    best_fit = model.best_fit_nonlinearity_pct(CURRENTS, held)
+    best_fit = measure.best_fit_nonlinearity_pct(CURRENTS, held)
     slope, offset = np.polyfit(CURRENTS, held, 1)
     RECORDS.mkdir(parents=True, exist_ok=True)
 

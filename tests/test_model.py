@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lismon import model, records
+from lismon import measure, model, records
 from lismon.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -110,7 +110,7 @@ def test_best_fit_nonlinearity_of_a_parabola():
     currents = np.linspace(0, 6e-6, 601)
     values = 0.3 + 0.1 * (currents / 6e-6) ** 2
     # the least-squares line of x squared on [0, 1] is x - 1/6, so the largest error is 1/6 of the span
-    assert model.best_fit_nonlinearity_pct(currents, values) == pytest.approx(100 / 6, rel=0.01)
+    assert measure.best_fit_nonlinearity_pct(currents, values) == pytest.approx(100 / 6, rel=0.01)
 
 
 def test_best_fit_is_below_end_point_for_a_bow():
@@ -119,7 +119,7 @@ def test_best_fit_is_below_end_point_for_a_bow():
     currents = np.linspace(0, 6e-6, 61)
     values = 0.3 + 1e5 * currents + 1e-3 * np.sin(np.pi * currents / 6e-6)
     end_point = measure.nonlinearity_pct(currents, values)
-    best_fit = model.best_fit_nonlinearity_pct(currents, values)
+    best_fit = measure.best_fit_nonlinearity_pct(currents, values)
     assert end_point == pytest.approx(100 * 1e-3 / 0.6, rel=0.01)
     assert best_fit < 0.7 * end_point
 
@@ -128,14 +128,14 @@ def test_best_fit_ignores_the_order_of_points():
     currents = np.linspace(0, 6e-6, 61)
     values = 0.3 + 0.1 * (currents / 6e-6) ** 2
     order = np.random.default_rng(1).permutation(len(currents))
-    assert model.best_fit_nonlinearity_pct(currents[order], values[order]) == pytest.approx(
-        model.best_fit_nonlinearity_pct(currents, values))
+    assert measure.best_fit_nonlinearity_pct(currents[order], values[order]) == pytest.approx(
+        measure.best_fit_nonlinearity_pct(currents, values))
 
 
 @pytest.mark.parametrize("values", [[0.3, 0.6], [0.3, float("nan"), 0.9], [0.3, 0.3, 0.3]])
 def test_best_fit_rejects_bad_points(values):
     with pytest.raises(MeasureError):
-        model.best_fit_nonlinearity_pct(np.linspace(0, 6e-6, len(values)), values)
+        measure.best_fit_nonlinearity_pct(np.linspace(0, 6e-6, len(values)), values)
 
 
 # agreement
