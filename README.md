@@ -133,8 +133,12 @@ alone. Rf is trimmed at each corner's process before the wake, linearity, loop a
 | Power-down supply current | at most 500 nA | 445.9 nA | ff_hot |
 | Bias start-up to within 5% | at most 2 us | 0.2879 us | ss_cold |
 | Bias start-up of the drawn core alone | at most 2 us | 0.2891 us | ss_cold |
+| Model's settling against the transistors' | at most 10% | 0.392% | ss_cold |
 | Sequencer testbench failures | 0 | 0 | RTL, Icarus |
 | Unknown outputs after reset | 0 | 0 | RTL, Icarus |
+| Sequencer setup slack, slow and fast, 5% derate | at least 0 ns | 9.286 ns | slow Liberty |
+| Sequencer hold slack, slow and fast, 5% derate | at least 0 ns | 0.1360 ns | fast Liberty |
+| Sequencer detailed-route violations | 0 | 0 | routed layout |
 
 The supply rows sum vdda and vddd, with the routed sequencer (the final netlist of its OpenROAD
 flow, 16 flops and 59 other cells with the flow's extracted wire capacitance) at transistor level
@@ -156,9 +160,11 @@ well: at least 171.5 mV of headroom on every node (ss_cold), the follower within
 (ss_cold), and 84.56 deg of phase margin in the follower (ff_hot).
 
 The drawn core measures 131.2 by 59.9 um (7861 um2), with 526.1 fF of extracted wiring, zero DRC
-errors and an LVS match. The datasheet is
-not built yet. They are listed in signoff/pending with every other open item, and the run prints
-them.
+errors and an LVS match. The model row comes from `signoff sim signoff/lismon.toml model --corner X`
+at each corner (2026-12-25, 19:14 UTC; 0.11% at tt, 0.0735% at ff_hot) and the three sequencer rows
+from the flow testbench named under Sequencer layout, not from the sign-off run. doc/datasheet.rst
+gives the error budget and the characterisation behind these rows. signoff/pending holds only the
+second transimpedance range, which the specification puts later.
 
 ## Model
 
@@ -208,15 +214,18 @@ make test   # the layout's own rules and pytest, then signoff run on each config
 with vddd 50 mV below vdda. `make crossings` runs the startup, loop, linearity, switches and supply
 testbenches at the corners of crossings/lismon_crossings.toml and writes their table into the design
 review (`CROSSING=` and `BENCH=` pick cases). `make mismatch` runs the wake testbench at typical with
-30 mismatch samples and prints their summary. These are outside CI. `make gds` writes the core's
+30 mismatch samples and prints their summary. `make model-records` writes the model's records and
+plots (see Model). `make datasheet-runs` runs the characterisation testbenches of
+characterisation/lismon_datasheet.toml into build/datasheet, and `make datasheet` turns them into the
+generated tables and plots of doc/datasheet.rst. These are outside CI. `make gds` writes the core's
 layout to build/gds and `make rules` measures LU.b and the wide-metal spacing on it. `bash .ci/run`
 installs the Python packages of requirements.txt into build/venv and runs `make test`.
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, KLayout, Python 3,
+The project needs ngspice 45 with d_cosim and OSDI, OpenVAF, Icarus Verilog 13, Yosys with read_slang, KLayout, Python 3,
 OpenROAD with its flow scripts at FLOW_HOME, GNU make and `signoff`, the sign-off
 command installed on the design machine, together with the IHP SG13G2 PDK under PDK_ROOT. `signoff`
 judges every figure against the specification's limits. Only a last line of SIGNOFF PASS is signed
-off. The present run ends in SIGNOFF OPEN, because the items of signoff/pending fail.
+off. signoff/pending lists what is not built yet, the second transimpedance range.
 
 ## Layout of the repository
 
