@@ -87,9 +87,10 @@ another run.
    * - R10
      - The CPU budget left out most benches.
      - minor
-     - signoff runs the corners side by side. The whole of ``bash .ci/run`` on a clean clone took
-       23 min 47 s on 8 cores, most of it the supply bench, which runs the sequencer as kit cells at
-       transistor level for about 25 minutes a corner.
+     - signoff runs the corners side by side. The whole of ``bash .ci/run`` on a clean clone of
+       commit 5e92b3e took 30 min 10 s on 8 cores, just over the 30 minutes aimed at. Most of it is
+       the supply bench, which runs the routed sequencer as kit cells at transistor level for about
+       22 minutes a corner, and the flow adds about two minutes to the build.
      - the time of ``bash .ci/run`` on a clean clone
    * - R11
      - The plan said the amplifier output floats in Ready. Rf and the closed preset pull it to vref.

@@ -111,10 +111,10 @@ layout are described in the design notes (Sequencer through the OpenROAD flow).
 ## Results
 
 Every figure below comes from `signoff run signoff/lismon.toml` and `signoff run
-signoff/lismon_core.toml`, run by `bash .ci/run` on a clean clone on 2026-12-25, except the two
-supply rows, whose runs are named under the table. lismon_core is simulated as extracted from its
+signoff/lismon_core.toml`, run by `bash .ci/run` on a clean clone of commit 5e92b3e on 2026-12-25,
+where both ended in SIGNOFF PASS with every planted fault caught. lismon_core is simulated as extracted from its
 layout (Magic, capacitance only), the feedback network and the track-and-hold as schematics, and the
-sequencer as kit cells at transistor level, so every row's source is the extracted core with
+sequencer as the routed kit cells at transistor level in the supply testbench, so every row's source is the extracted core with
 schematic blocks around it. Each figure is the worst over the typical (tt, 1.2 V, 27 C), slow
 (ss_cold, 1.08 V, 0 C) and fast (ff_hot, 1.32 V, 70 C) corners unless the row binds at typical
 alone. Rf is trimmed at each corner's process before the wake, linearity, loop and noise runs
@@ -134,6 +134,7 @@ alone. Rf is trimmed at each corner's process before the wake, linearity, loop a
 | Bias start-up to within 5% | at most 2 us | 0.2879 us | ss_cold |
 | Bias start-up of the drawn core alone | at most 2 us | 0.2891 us | ss_cold |
 | Model's settling against the transistors' | at most 10% | 0.392% | ss_cold |
+| Model's settling ends before ready | at least 0 us | 1.749 us | ss_cold |
 | Sequencer testbench failures | 0 | 0 | RTL, Icarus |
 | Unknown outputs after reset | 0 | 0 | RTL, Icarus |
 | Sequencer setup slack, slow and fast, 5% derate | at least 0 ns | 9.286 ns | slow Liberty |
@@ -142,9 +143,8 @@ alone. Rf is trimmed at each corner's process before the wake, linearity, loop a
 
 The supply rows sum vdda and vddd, with the routed sequencer (the final netlist of its OpenROAD
 flow, 16 flops and 59 other cells with the flow's extracted wire capacitance) at transistor level
-beside the extracted lismon_core through a whole wake. They come from `signoff sim
-signoff/lismon.toml supply --corner X` at each corner, run on 2026-12-25 from 18:38 UTC, and not from
-the sign-off run. The active current is the mean over the second half of Settle, and the power-down
+beside the extracted lismon_core through a whole wake. The split below comes from the supply
+testbench of the same sign-off run. The active current is the mean over the second half of Settle, and the power-down
 current the worse of Ready with wake held high and Sleep after the wake.
 
 | Corner | Active, vdda | Active, vddd | Sequencer's share active | Power-down, vdda | Power-down, vddd | Sequencer's share asleep |
@@ -160,9 +160,8 @@ well: at least 171.5 mV of headroom on every node (ss_cold), the follower within
 (ss_cold), and 84.56 deg of phase margin in the follower (ff_hot).
 
 The drawn core measures 131.2 by 59.9 um (7861 um2), with 526.1 fF of extracted wiring, zero DRC
-errors and an LVS match. The model row comes from `signoff sim signoff/lismon.toml model --corner X`
-at each corner (2026-12-25, 19:14 UTC; 0.11% at tt, 0.0735% at ff_hot) and the three sequencer rows
-from the flow testbench named under Sequencer layout, not from the sign-off run. doc/datasheet.rst
+errors and an LVS match. The model's error is 0.11% at tt and 0.0735% at ff_hot, with its
+parameters fitted in the same run. doc/datasheet.rst
 gives the error budget and the characterisation behind these rows. signoff/pending holds only the
 second transimpedance range, which the specification puts later.
 
