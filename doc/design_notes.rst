@@ -369,6 +369,14 @@ xbias_rbottom, and signoff renames probes only below a drawn cell that the deck 
 (the benches reach the core through the lismon subcircuit). The wake bench now picks the names from
 the netlist it is given, and the offset, noise and supply decks use the flat names.
 
+Wide-metal check blind beside a wide neighbour. lismon/rules.py ran the separation check between the
+metal and its wide part shielded, so the wide part's own edge hid a neighbour that was wide too or
+part of the same polygon. Two 0.5 um Metal2 lines 0.22 um apart over 4 um gave 0 violations, and so
+did the same lines drawn in 0.8 um pieces and a U-shaped polygon with a 0.5 um and a 0.3 um arm. The
+check now runs unshielded and reports a violation found from both sides once. The three cases are
+caught at 0.23 um and pass at 0.24 um in the rules tests, and the drawn core still gives 0
+violations (``python3 -m lismon.rules build/gds/lismon_core.gds``).
+
 Mismatch of the wake
 --------------------
 

@@ -98,9 +98,18 @@ def wide_spacing(layout, top, layers):
         wide = metal.sized(-half).sized(half)
         if wide.is_empty():
             continue
+
+        # Unshielded, because in a shielded check the wide part's own edge hides a neighbour that is
+        # wide too or part of the same polygon. Between two wide lines each violation then comes
+        # twice, once from either side, and is kept once.
         pairs = metal.separation_check(wide, round(space / layout.dbu), metrics=db.Metrics.Projection,
-                                       min_projection=round(run / layout.dbu) + 1)
+                                       min_projection=round(run / layout.dbu) + 1, shielded=False)
+        seen = set()
         for pair in pairs.each():
+            key = (pair.bbox(), pair.distance())
+            if key in seen:
+                continue
+            seen.add(key)
             found.append(f"{name}: {pair.distance() * layout.dbu:.3f} um beside a line wider than {width:g} um "
                          f"over a run above {run:g} um at {box_text(pair.bbox(), layout.dbu)}, at least {space:g} um needed")
     return found

@@ -33,3 +33,20 @@ def spacing_case(path, layer, width, run, space, wide_left=True):
     if not wide_left:
         narrow, wide = (0.0, 0.3), (0.3 + space, 0.3 + space + width)
     return write(path, [(layer, *wide[:1], 0.0, wide[1], run), (layer, narrow[0], 0.0, narrow[1], run)])
+
+
+def wide_pair_case(path, layer, width, run, space, piece=None):
+    """Two lines of the given width side by side, each drawn in pieces piece um long if given."""
+    step = piece or run
+    starts = [index * step for index in range(round(run / step))]
+    shapes = []
+    for x0 in (0.0, width + space):
+        shapes += [(layer, x0, y0, x0 + width, min(y0 + step, run)) for y0 in starts]
+    return write(path, shapes)
+
+
+def u_case(path, layer, width, run, space):
+    """A U-shaped polygon whose arms, one of the given width and one of 0.3 um, run space um apart."""
+    right = width + space + 0.3
+    return write(path, [(layer, 0.0, 0.0, width, run), (layer, width + space, 0.0, right, run),
+                        (layer, 0.0, -0.3, right, 0.0)])
