@@ -2,22 +2,39 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all wake test pytest signoff sizing crossing-vddd crossings crossing-runs mismatch clean gds rules
+# python packages of requirements.txt
+VENV := build/venv
+VENV_STAMP := $(VENV)/installed
+PYTHON := $(VENV)/bin/python
+
+# signoff starts the Python benches as python3, so the venv goes first on PATH for every recipe.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv wake test pytest signoff sizing crossing-vddd crossings crossing-runs mismatch clean gds rules
 
 all: wake
+
+venv: $(VENV_STAMP)
+
+# Removed first, so that python3 below is never the venv's own.
+$(VENV_STAMP): requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 include mk/seq.mk
 include mk/model.mk
 
-wake: seq gds
+wake: seq gds venv
 	signoff sim signoff/lismon.toml wake --corner $(CORNER)
 
 test: seq gds model rules pytest signoff
 
-pytest:
-	python3 -m pytest -q tests
+pytest: venv
+	$(PYTHON) -m pytest -q tests
 
-signoff: seq gds model
+signoff: seq gds model venv
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
@@ -31,17 +48,17 @@ build/gds/lismon_devices.gds: layout/devices.py
 	mkdir -p $(@D)
 	$(KLAYOUT_PCELLS) -r layout/devices.py
 
-build/gds/lismon_core.gds: layout/lismon_core.py build/gds/lismon_devices.gds
-	python3 layout/lismon_core.py
+build/gds/lismon_core.gds: layout/lismon_core.py build/gds/lismon_devices.gds | $(VENV_STAMP)
+	$(PYTHON) layout/lismon_core.py
 
-rules: gds
-	python3 -m lismon.rules build/gds/lismon_core.gds
+rules: gds venv
+	$(PYTHON) -m lismon.rules build/gds/lismon_core.gds
 
-sizing:
-	python3 -m lismon.gmid
+sizing: venv
+	$(PYTHON) -m lismon.gmid
 
 # vddd 50 mV below vdda at ff_hot, outside CI
-crossing-vddd: seq gds
+crossing-vddd: seq gds venv
 	signoff sim signoff/lismon.toml supply --corner ff_hot --at vddd=1.27
 
 # crossings of the specification's ranges, outside CI
@@ -51,9 +68,9 @@ CROSSING ?= ss_low_hot ff_low_hot ff_high_cold ss_high_cold ss_bcs_low_hot ff_wc
 BENCH ?= startup loop linearity switches supply
 CROSSING_RUNS := $(foreach corner,$(CROSSING),$(foreach bench,$(BENCH),crossing/$(corner)/$(bench)))
 
-crossings: seq gds
+crossings: seq gds venv
 	$(MAKE) -j2 crossing-runs
-	python3 -m lismon.crossings $(CROSSING_CONFIG) build/crossings doc/design_review.rst
+	$(PYTHON) -m lismon.crossings $(CROSSING_CONFIG) build/crossings doc/design_review.rst
 
 crossing-runs: $(CROSSING_RUNS)
 
@@ -74,12 +91,12 @@ MISMATCH_SAMPLES := 30
 
 MISMATCH_COMMAND := signoff sim signoff/lismon.toml wake --corner tt --samples $(MISMATCH_SAMPLES)
 
-mismatch: seq gds
+mismatch: seq gds venv
 	@mkdir -p build/mismatch
 	echo "run = $$(date -u +%Y-%m-%dT%H:%M:%SZ) $(MISMATCH_COMMAND)" > build/mismatch/wake.log
 	$(MISMATCH_COMMAND) --out build/mismatch/wake -j2 >> build/mismatch/wake.log 2>&1; \
 		echo "exit = $$?" >> build/mismatch/wake.log
-	python3 -m lismon.mismatch build/mismatch/wake/spec/wake $(MISMATCH_SAMPLES)
+	$(PYTHON) -m lismon.mismatch build/mismatch/wake/spec/wake $(MISMATCH_SAMPLES)
 
 # datasheet runs and figures, outside CI
 # make datasheet-runs DATASHEET_RUNS=wake/tt re-runs one case.
@@ -91,12 +108,12 @@ DATASHEET_RUNS ?= transimpedance/tt_mismatch $(foreach bench,linearity wake wake
 
 .PHONY: datasheet datasheet-runs $(addprefix datasheet/,$(DATASHEET_RUNS))
 
-datasheet-runs: seq gds
+datasheet-runs: seq gds venv
 	$(MAKE) -j2 $(addprefix datasheet/,$(DATASHEET_RUNS))
 
-datasheet:
-	python3 -m pytest -q tests/test_datasheet_figures.py
-	python3 -m doc.datasheet_figures build/datasheet doc
+datasheet: venv
+	$(PYTHON) -m pytest -q tests/test_datasheet_figures.py
+	$(PYTHON) -m doc.datasheet_figures build/datasheet doc
 
 doc/lismon_core.png: build/gds/lismon_core.gds doc/layout_png.py
 	klayout -zz -r doc/layout_png.py

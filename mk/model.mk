@@ -13,17 +13,17 @@ $(MODEL_BUILD)/lismon.osdi: model/lismon.va
 # that the model run printed and the sequencer's current of the supply run, outside CI
 MODEL_RUNS := $(foreach corner,$(MODEL_CORNERS),model-run/model/$(corner) model-run/supply/$(corner))
 
-model-records: seq gds model
+model-records: seq gds model venv
 	$(MAKE) -j3 model-runs
 	for corner in $(MODEL_CORNERS); do \
-		python3 -m lismon.records $$corner build/sim/model_$$corner/spec/model/$$corner \
+		$(PYTHON) -m lismon.records $$corner build/sim/model_$$corner/spec/model/$$corner \
 			build/sim/supply_$$corner/spec/supply/$$corner || exit 1; \
 	done
-	python3 doc/model_plots.py
+	$(PYTHON) doc/model_plots.py
 
 model-runs: $(MODEL_RUNS)
 
 .PHONY: $(MODEL_RUNS)
-$(MODEL_RUNS): model-run/%:
+$(MODEL_RUNS): model-run/%: venv
 	@bench=$(word 1,$(subst /, ,$*)); corner=$(word 2,$(subst /, ,$*)); \
 	signoff sim signoff/lismon.toml $$bench --corner $$corner --out build/sim/$${bench}_$$corner -j1

@@ -16,9 +16,9 @@ SEQ_IVERILOG ?= iverilog
 seq: $(SEQ_BUILD)/lismon_seq_cosim.vvp $(SEQ_BUILD)/lismon_seq_routed.spice $(SEQ_BUILD)/clock.spice
 
 # kit models of the cells that the RTL instantiates
-$(SEQ_BUILD)/kit_models.v: $(SEQ_RTL) lismon/kit_cells.py
+$(SEQ_BUILD)/kit_models.v: $(SEQ_RTL) lismon/kit_cells.py | $(VENV_STAMP)
 	mkdir -p $(@D)
-	python3 -m lismon.kit_cells verilog $(SEQ_RTL) $@
+	$(PYTHON) -m lismon.kit_cells verilog $(SEQ_RTL) $@
 
 $(SEQ_BUILD)/lismon_seq_cosim.vvp: $(SEQ_RTL) tb/lismon_seq_cosim.sv $(SEQ_BUILD)/kit_models.v
 	$(SEQ_IVERILOG) -g2012 -Wall -Wno-timescale -o $@ -s lismon_seq_cosim $^ $(SEQ_KIT)/verilog/sg13g2_udp.v
@@ -35,15 +35,15 @@ $(SEQ_BUILD)/lismon_seq_routed.json: $(SEQ_FINAL)/6_final.v
 	mkdir -p $(@D)
 	yosys -q -p "read_liberty -lib $(SEQ_KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_verilog $<; hierarchy -check -top lismon_seq; write_json $@"
 
-$(SEQ_BUILD)/lismon_seq_routed.spice: $(SEQ_BUILD)/lismon_seq_routed.json $(SEQ_FINAL)/6_final.spef lismon/kit_cells.py
-	python3 -m lismon.kit_cells spice $< $(SEQ_FINAL)/6_final.spef lismon_seq $(SEQ_PINS) $@
+$(SEQ_BUILD)/lismon_seq_routed.spice: $(SEQ_BUILD)/lismon_seq_routed.json $(SEQ_FINAL)/6_final.spef lismon/kit_cells.py | $(VENV_STAMP)
+	$(PYTHON) -m lismon.kit_cells spice $< $(SEQ_FINAL)/6_final.spef lismon_seq $(SEQ_PINS) $@
 
-$(SEQ_BUILD)/clock.spice: lismon/clock.py
+$(SEQ_BUILD)/clock.spice: lismon/clock.py | $(VENV_STAMP)
 	mkdir -p $(@D)
-	python3 -m lismon.clock $@
+	$(PYTHON) -m lismon.clock $@
 
-seq-bench:
-	python3 tb/sequencer.py
+seq-bench: venv
+	$(PYTHON) tb/sequencer.py
 
 seq-lint: $(SEQ_BUILD)/kit_models.v
 	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-SPECIFYIGN --top-module lismon_seq $(SEQ_RTL) $(SEQ_BUILD)/kit_models.v
