@@ -209,6 +209,12 @@ make        # builds the sequencer and the core's layout, runs the wake testbenc
 make test   # the layout's own rules and pytest, then signoff run on each configuration in signoff/
 ```
 
+Either command works on a fresh clone. The first Python step makes build/venv and installs the
+packages of requirements.txt into it from the package index, again whenever requirements.txt
+changes (`make venv` does only that). Every Python step of the Makefile runs in that venv, and the
+Makefile puts build/venv/bin first on PATH, so the Python testbenches that `signoff` starts run in
+it as well. `make pytest` runs the Python tests alone.
+
 `make sizing` rewrites the gm/ID tables and `make crossing-vddd` runs the supply testbench at ff_hot
 with vddd 50 mV below vdda. `make crossings` runs the startup, loop, linearity, switches and supply
 testbenches at the corners of crossings/lismon_crossings.toml and writes their table into the design
@@ -218,7 +224,8 @@ plots (see Model). `make datasheet-runs` runs the characterisation testbenches o
 characterisation/lismon_datasheet.toml into build/datasheet, and `make datasheet` turns them into the
 generated tables and plots of doc/datasheet.rst. These are outside CI. `make gds` writes the core's
 layout to build/gds and `make rules` measures LU.b and the wide-metal spacing on it. `bash .ci/run`
-installs the Python packages of requirements.txt into build/venv and runs `make test`.
+installs GNU make and Python's venv module from the system's packages where they are missing, checks
+for the design tools, makes build/venv and runs `make test`.
 
 The project needs ngspice 45 with d_cosim and OSDI, OpenVAF, Icarus Verilog 13, Yosys with read_slang, KLayout, Python 3,
 OpenROAD with its flow scripts at FLOW_HOME, GNU make and `signoff`, the sign-off
