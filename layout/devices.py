@@ -8,7 +8,7 @@ DEVICES = {
     "pmos_source_switch": ("pmos", {"w": "10u", "l": "0.3u", "ng": "2"}),
     "pmos_small": ("pmos", {"w": "0.3u", "l": "0.5u", "ng": "1"}),
     "pmos_inject": ("pmos", {"w": "0.3u", "l": "2u", "ng": "1"}),
-    "nmos_load": ("nmos", {"w": "2.5u", "l": "8u", "ng": "1"}),
+    "nmos_load": ("nmos", {"w": "1.25u", "l": "8u", "ng": "1"}),
     "nmos_stage": ("nmos", {"w": "20u", "l": "1u", "ng": "4"}),
     "nmos_bias": ("nmos", {"w": "4u", "l": "2u", "ng": "1"}),
     "nmos_switch": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
