@@ -19,8 +19,8 @@ PITCH = 0.6
 GAP = 0.6
 LEFT = -1.2
 
-# tracks of each channel, bottom to top, from the cell's lower edge up; the channels
-# alternate with the rows bias, units, load and pair. Nets named in one slot lie apart along it.
+# metal3 tracks of the channels under each row and over the pair, bottom to top; nets that
+# share a slot lie apart along it
 CHANNELS = [
     ["vssa", "vbp", "source2", "source1", "vbn", "rbottom", "kick"],
     ["enable", "bias_enable_b", "ota_enable_b", "vbn", "vdda", "vbp", "kick", "inject",
@@ -30,6 +30,7 @@ CHANNELS = [
     ["inn", "inp"],
 ]
 BIAS, UNITS, LOAD, PAIR = range(4)
+UNDER_BIAS, BIAS_UNITS, UNITS_LOAD, LOAD_PAIR, OVER_PAIR = range(5)
 
 
 def snap(value):
@@ -207,7 +208,7 @@ class Core:
         raise KeyError(f"no track for {net} in channel {channel}")
 
     def row(self, index, groups):
-        """Places groups of items, each from its own x, with their lowest bound just clear of the channel below."""
+        """Places groups of items, each group from its own x, just clear of the channel below."""
         channel = CHANNELS[index]
         items = [item for _, group in groups for item in group]
         bottom = min(item.bounds[1] + item.lift for item in items)
@@ -296,7 +297,7 @@ def place(core):
     core.row(PAIR, [(pair_start, pair), (pair_start + width + 1.0, [rc])])
 
     # wells: the bias units and switches on vdda, the input pair on tail
-    for group, index in ((units, UNITS), (pair, PAIR)):
+    for group in (units, pair):
         x0 = min(item.origin[0] + item.bounds[0] for item in group)
         x1 = max(item.origin[0] + item.bounds[2] for item in group)
         y1 = max(item.origin[1] + max(b[3] for b in boxes(item.cell, NWELL)) for item in group)
@@ -304,115 +305,147 @@ def place(core):
 
     # Miller capacitor right of the load and Rc
     cap_x = max(core.end(stage), rc.origin[0] + rc.bounds[2]) + 3.0
-    cap_y = core.base[LOAD] + 0.6
+    cap_y = core.base[UNITS_LOAD] + 0.6
     core.top.add(gdstk.Reference(core.device["cmim_comp"], (cap_x, cap_y)))
     core.cap = (cap_x, cap_y)
     core.right = max(cap_x + 23.6, core.end(units), core.end(bias)) + 0.6
 
 
-def wires(core):
-    top = core.top
-    cap_x, cap_y = core.cap
+# nets, one function each
 
-    # first: load drains, pair drains, Rc and the second-stage gate on one track between load and pair,
-    # and a short stub under the load row to the power-down clamp
-    first_link = core.x("xmoff", "first") - 0.8
-    core.comb("first", 3, reach=[first_link])
-    core.comb("first", 2, reach=[first_link])
-    core.link("first", first_link, 2, 3)
+def first(core):
+    # load and pair drains, Rc and the stage's gate on one track, a stub down to the clamp
+    x = core.x("xmoff", "first") - 0.8
+    core.comb("first", LOAD_PAIR, reach=[x])
+    core.comb("first", UNITS_LOAD, reach=[x])
+    core.link("first", x, UNITS_LOAD, LOAD_PAIR)
 
-    # mirror: drains and gates of the load with the other pair drains, on the track next to the load
-    core.comb("mirror", 3)
 
-    # out: second-stage sources and the stage's drains, up to the capacitor's bottom plate
-    out_link = core.x("xmcs", "out")
-    core.comb("out", 1, reach=[out_link])
-    core.comb("out", 2, reach=[out_link, cap_x + 2.0, core.right - 0.2])
-    core.link("out", out_link, 1, 2)
-    y = core.track(2, "out")
-    low, high = sorted((y, cap_y + 2.0))
-    box(top, METAL4, cap_x + 2.0 - WIRE / 2, low - 0.2, cap_x + 2.0 + WIRE / 2, high + 0.2)
-    square(top, VIA3, cap_x + 2.0, y, VIA)
-    square(top, METAL4, cap_x + 2.0, cap_y + 2.0, 0.4)
-    square(top, VIA4, cap_x + 2.0, cap_y + 2.0, VIA)
-    core.port("out", 2, core.right)
+def mirror(core):
+    core.comb("mirror", LOAD_PAIR)
 
-    # ccmid: Rc's right end to a pad left of the capacitor, up to its top plate
-    pad = cap_x - 1.9
-    y = core.comb("ccmid", 3, reach=[pad])
-    square(top, VIA3, pad, y, VIA)
-    square(top, METAL4, pad, y, 0.4)
-    square(top, VIA4, pad, y, VIA)
-    square(top, METAL5, pad, y, 0.62)
-    square(top, TOPVIA1, pad, y, 0.42)
-    box(top, TOPMETAL1, pad - 0.82, y - 0.82, cap_x + 2.0, y + 0.82)
 
-    # tail: the two tail units below, the pair's sources, dummies and well ties above
-    tail_link = core.x("xmtail")
-    core.comb("tail", 1, reach=[tail_link])
-    core.comb("tail", 3, reach=[tail_link])
-    core.link("tail", tail_link, 1, 3)
+def out(core):
+    x = core.x("xmcs", "out")
+    plate_x, plate_y = core.cap[0] + 2.0, core.cap[1] + 2.0
+    core.comb("out", BIAS_UNITS, reach=[x])
+    y = core.comb("out", UNITS_LOAD, reach=[x, plate_x, core.right - 0.2])
+    core.link("out", x, BIAS_UNITS, UNITS_LOAD)
 
-    # vbp: drains of the wide bias NMOS, xmp1 and the clamp, gates of every unit
-    vbp_link = core.x("xmp1")
-    for channel in (0, 1, 2):
-        core.comb("vbp", channel, reach=[vbp_link])
-    core.link("vbp", vbp_link, 0, 1, 2)
+    # down or up to the bottom plate of Cc
+    low, high = sorted((y, plate_y))
+    box(core.top, METAL4, plate_x - WIRE / 2, low - 0.2, plate_x + WIRE / 2, high + 0.2)
+    square(core.top, VIA3, plate_x, y, VIA)
+    square(core.top, METAL4, plate_x, plate_y, 0.4)
+    square(core.top, VIA4, plate_x, plate_y, VIA)
+    core.port("out", UNITS_LOAD, core.right)
 
-    # vbn: the narrow bias NMOS, gates of the bias row, xmp2 and the start-up devices
-    vbn_link = core.x("xmp2")
-    core.comb("vbn", 0, reach=[vbn_link])
-    core.comb("vbn", 1, reach=[vbn_link])
-    core.link("vbn", vbn_link, 0, 1)
 
-    # bias sources and Rbias, under the bias row
-    for net in ("source1", "source2", "rbottom"):
-        core.comb(net, 0)
+def ccmid(core):
+    # Rc's right end to a pad left of Cc, up to the top plate
+    pad = core.cap[0] - 1.9
+    y = core.comb("ccmid", LOAD_PAIR, reach=[pad])
+    square(core.top, VIA3, pad, y, VIA)
+    square(core.top, METAL4, pad, y, 0.4)
+    square(core.top, VIA4, pad, y, VIA)
+    square(core.top, METAL5, pad, y, 0.62)
+    square(core.top, TOPVIA1, pad, y, 0.42)
+    box(core.top, TOPMETAL1, pad - 0.82, y - 0.82, core.cap[0] + 2.0, y + 0.82)
 
-    # switched sources of the units, under the units row
-    for net in ("psource1", "psource2", "tailsource", "outsource", "inject"):
-        core.comb(net, 1)
 
-    # start-up: kick from its sink below the bias row to xmsa and the injector's gate
-    kick_link = core.x("xmsa", "kick")
-    for channel in (0, 1, 2):
-        core.comb("kick", channel, reach=[kick_link])
-    core.link("kick", kick_link, 0, 1, 2)
+def tail(core):
+    x = core.x("xmtail")
+    core.comb("tail", BIAS_UNITS, reach=[x])
+    core.comb("tail", LOAD_PAIR, reach=[x])
+    core.link("tail", x, BIAS_UNITS, LOAD_PAIR)
 
-    # enable and its complements, all at the right end
-    enable_link = core.x("xmpu")
-    core.comb("enable", 1, reach=[enable_link, core.right - 0.2])
-    core.comb("enable", 2, reach=[enable_link])
-    core.link("enable", enable_link, 1, 2)
-    core.port("enable", 1, core.right)
 
-    bias_enable_link = core.x("xmsp1")
-    core.comb("bias_enable_b", 1, reach=[bias_enable_link])
-    core.comb("bias_enable_b", 2, reach=[bias_enable_link])
-    core.link("bias_enable_b", bias_enable_link, 1, 2)
+def vbp(core):
+    x = core.x("xmp1")
+    core.comb("vbp", UNDER_BIAS, reach=[x])
+    core.comb("vbp", BIAS_UNITS, reach=[x])
+    core.comb("vbp", UNITS_LOAD, reach=[x])
+    core.link("vbp", x, UNDER_BIAS, BIAS_UNITS, UNITS_LOAD)
 
-    ota_enable_link = core.x("xmswt")
-    clamp_link = core.x("xmoff") + 0.6
-    core.comb("ota_enable_b", 1, reach=[ota_enable_link])
-    core.comb("ota_enable_b", 2, reach=[ota_enable_link, clamp_link])
-    core.comb("ota_enable_b", 3, reach=[clamp_link])
-    core.link("ota_enable_b", ota_enable_link, 1, 2)
-    core.link("ota_enable_b", clamp_link, 2, 3)
 
-    # inputs, out at the left edge
+def vbn(core):
+    x = core.x("xmp2")
+    core.comb("vbn", UNDER_BIAS, reach=[x])
+    core.comb("vbn", BIAS_UNITS, reach=[x])
+    core.link("vbn", x, UNDER_BIAS, BIAS_UNITS)
+
+
+def bias_sources(core):
+    core.comb("source1", UNDER_BIAS)
+    core.comb("source2", UNDER_BIAS)
+    core.comb("rbottom", UNDER_BIAS)
+
+
+def unit_sources(core):
+    core.comb("psource1", BIAS_UNITS)
+    core.comb("psource2", BIAS_UNITS)
+    core.comb("tailsource", BIAS_UNITS)
+    core.comb("outsource", BIAS_UNITS)
+    core.comb("inject", BIAS_UNITS)
+
+
+def kick(core):
+    x = core.x("xmsa", "kick")
+    core.comb("kick", UNDER_BIAS, reach=[x])
+    core.comb("kick", BIAS_UNITS, reach=[x])
+    core.comb("kick", UNITS_LOAD, reach=[x])
+    core.link("kick", x, UNDER_BIAS, BIAS_UNITS, UNITS_LOAD)
+
+
+def enable(core):
+    x = core.x("xmpu")
+    core.comb("enable", BIAS_UNITS, reach=[x, core.right - 0.2])
+    core.comb("enable", UNITS_LOAD, reach=[x])
+    core.link("enable", x, BIAS_UNITS, UNITS_LOAD)
+    core.port("enable", BIAS_UNITS, core.right)
+
+
+def bias_enable_b(core):
+    x = core.x("xmsp1")
+    core.comb("bias_enable_b", BIAS_UNITS, reach=[x])
+    core.comb("bias_enable_b", UNITS_LOAD, reach=[x])
+    core.link("bias_enable_b", x, BIAS_UNITS, UNITS_LOAD)
+
+
+def ota_enable_b(core):
+    # switches right of the units, then xmoff's gate above the load row
+    x = core.x("xmswt")
+    clamp = core.x("xmoff") + 0.6
+    core.comb("ota_enable_b", BIAS_UNITS, reach=[x])
+    core.comb("ota_enable_b", UNITS_LOAD, reach=[x, clamp])
+    core.comb("ota_enable_b", LOAD_PAIR, reach=[clamp])
+    core.link("ota_enable_b", x, BIAS_UNITS, UNITS_LOAD)
+    core.link("ota_enable_b", clamp, UNITS_LOAD, LOAD_PAIR)
+
+
+def inputs(core):
     for net in ("inp", "inn"):
-        core.comb(net, 4, reach=[LEFT + 0.2])
-        core.port(net, 4, LEFT)
+        core.comb(net, OVER_PAIR, reach=[LEFT + 0.2])
+        core.port(net, OVER_PAIR, LEFT)
 
-    # supplies: vdda in the channel under the units, vssa under the bias row and along the left edge
-    core.comb("vdda", 1, reach=[LEFT + 0.2])
-    core.port("vdda", 1, LEFT)
-    strap = LEFT + 0.6
-    core.comb("vssa", 0, reach=[LEFT + 0.2])
-    core.comb("vssa", 2, reach=[strap])
-    core.comb("vssa", 3, reach=[strap])
-    core.link("vssa", strap, 0, 2, 3)
-    core.port("vssa", 0, LEFT)
+
+def vdda(core):
+    core.comb("vdda", BIAS_UNITS, reach=[LEFT + 0.2])
+    core.port("vdda", BIAS_UNITS, LEFT)
+
+
+def vssa(core):
+    # under the bias row, and up the left edge to the load row
+    x = LEFT + 0.6
+    core.comb("vssa", UNDER_BIAS, reach=[LEFT + 0.2])
+    core.comb("vssa", UNITS_LOAD, reach=[x])
+    core.comb("vssa", LOAD_PAIR, reach=[x])
+    core.link("vssa", x, UNDER_BIAS, UNITS_LOAD, LOAD_PAIR)
+    core.port("vssa", UNDER_BIAS, LEFT)
+
+
+NETS = [first, mirror, out, ccmid, tail, vbp, vbn, bias_sources, unit_sources, kick, enable,
+        bias_enable_b, ota_enable_b, inputs, vdda, vssa]
 
 
 def main():
@@ -420,7 +453,8 @@ def main():
         sys.exit(f"{DEVICES} is missing: run layout/devices.py first")
     core = Core(*load())
     place(core)
-    wires(core)
+    for net in NETS:
+        net(core)
     library = gdstk.Library("lismon", unit=1e-6, precision=1e-9)
     library.add(core.top, *core.top.dependencies(True))
     library.write_gds(OUTPUT)
