@@ -247,10 +247,11 @@ routed sequencer), and its own share was not measured.
 Layout of lismon_core
 ---------------------
 
-The core is drawn by layout/lismon_core.py, a gdstk script that places the kit's PCells in rows and
-draws its own wires for this circuit. layout/devices.py writes the PCells through KLayout first, and
-``make gds`` runs both. The kit's sg13g2_inv_1 is read from its GDS. The cell measures 131.2 by
-59.9 um (lismon_core.area_um2 = 7861 in ``signoff run signoff/lismon_core.toml --only lvs,pex``).
+The core is drawn by layout/lismon_core.py, a gdstk script that places the kit's PCells in four rows
+and then draws each net of this circuit in its own block. layout/devices.py writes the PCells
+through KLayout first, and ``make gds`` runs both. The kit's sg13g2_inv_1 is read from its GDS. The
+cell measures 98.6 by 47.8 um (lismon_core.area_um2 = 4709 in ``signoff run
+signoff/lismon_core.toml``).
 
 .. figure:: lismon_core.png
 
@@ -261,56 +262,95 @@ The rows, from the bottom:
 ======  ==============================================================================  ============
 Row     Devices                                                                         Body
 ======  ==============================================================================  ============
-1       mirror load xmld1 and xmld2 between two dummies, xmcs (4 fingers of 5/1 um),    substrate
-        power-down and start-up NMOS, both enable inverters
-2       beta-multiplier pair as dummy, B B A B B, tie, B B A B B, dummy, where A is a    substrate
-        4/2 um unit of xmn1 and B one of xmn2
-3       24 PMOS units of 2/0.5 um on vbp between dummies: ten of xmsrc, a tap, xmtail,   NWell, vdda
-        xmp1, xmp2, xmtail, a tap, ten of xmsrc; then the PMOS switches and start-up
+1       beta-multiplier pair as dummy, B B A B B, tie, B B A B B, dummy, where A is a    substrate
+        4/2 um unit of xmn1 and B one of xmn2; then xms1, Rbias (rhigh, 0.5 by 19 um,
+        on its side), xms2, the power-down and start-up NMOS and both enable inverters
+2       24 PMOS units of 2/0.5 um on vbp between dummies: ten of xmsrc, a tie, xmtail,   NWell, vdda
+        xmp1, xmp2, xmtail, a tie, ten of xmsrc; then the PMOS switches and start-up
+3       mirror load as dummy, A B, tie, B A, dummy, each a 1.25/8 um unit of xmld1 (A)  substrate
+        or xmld2 (B); then xmoff and xmcs (4 fingers of 5/1 um)
 4       input pair as dummy, A B B A, dummy, each an 8/1.5 um finger of xmin1 (A) or     NWell, tail
-        xmin2 (B), with NWell taps on tail at both ends
-5       Rbias (0.5 by 19 um) and Rc (0.5 by 26 um) in rhigh, laid on their side         substrate
+        xmin2 (B), with NWell ties on tail at both ends; Rc (rhigh, 0.5 by 26 um) on
+        its side to the right
 ======  ==============================================================================  ============
 
-Sources, drains and taps drop on Metal2 to a Metal3 track of their net in the channel below their
-row, and gates rise to a track in the channel above. The tracks of one net are joined by a Metal4
-spine right of the rows. Cc (cap_cmim, 23 by 23 um) is placed right of the spines with its Metal5
-bottom plate on out and its TopMetal1 plate led out to a Metal5 pad on ccmid. Dummies have gate,
-source and drain on one net (vssa, vdda, or tail in the pair's well), so LVS drops them.
+Every unit of the load and of the input pair has the same orientation with its drain on the left,
+and each side's two units have the same centroid. The load units are lifted so that their tops line
+up with xmcs, which keeps the channel between the load and the pair narrow. Cc (cap_cmim, 23 by 23
+um) stands right of rows 3 and 4, with its Metal5 bottom plate on out and its TopMetal1 plate led out
+to a Metal5 pad on ccmid. Dummies have gate, source and drain on one net (vssa, vdda, or tail in the
+pair's well), with the gate tied to the left stripe on Metal1, so LVS drops them.
+
+A channel lies below each row and one above the top row. Each channel has a fixed list of Metal3
+tracks, written out at the head of the script, and sources, drains and gates reach the track of
+their net in the adjacent channel on Metal2. A net that spans two channels is joined by a Metal4
+line at a named device, and each track runs only between the pins and the Metal4 lines of its net.
+
+=========  ===========================================================================================
+Net        Route
+=========  ===========================================================================================
+first      one track between the load and pair rows, from the B drains of the load through the pair's
+           inp drains and the left end of Rc to the gate of xmcs, with a short Metal4 drop beside
+           xmoff to a stub under the load row
+mirror     the track nearest the load row, joining the A drains and all four gates of the load with
+           the pair's inn drains
+tail       the two xmtail drains below the units row and the pair's sources and well ties, joined by
+           one Metal4 line at xmtail
+out        the twenty xmsrc drains below the units row, xmcs's drains below the load row, a Metal4
+           line at xmcs, a Metal4 drop onto the plate of Cc, and the port
+ccmid      the right end of Rc to the pad left of Cc
+vbp        the wide bias NMOS drains under the bias row, xmp1's and xmpu's drains under the units row
+           and every unit gate above it, joined by a Metal4 line at xmp1
+vbn        the narrow bias NMOS drains and xmpd under the bias row, the bias gates and xmp2, xmsb and
+           xmsi above it, joined by a Metal4 line at xmp2
+=========  ===========================================================================================
+
+enable, its complements and kick stay at the right end of rows 1 and 2, and no track of theirs
+shares a channel span with first or mirror. vssa runs under the bias row and along the left edge on
+Metal4 to the load row, and vdda has one track under the units row. The ports are Metal3 pins
+(30/2, with a label on 30/25) at the cell's edge: vdda, vssa, inp and inn on the left, out and
+enable on the right.
 
 Because every unit is its own PCell, the extracted netlist holds xmn2 as eight 4 um devices, xmsrc as
-twenty 2 um devices and each input transistor as two 8 um fingers. signoff merges them before the
-comparison, so the schematic keeps its device split.
+twenty 2 um devices, each input transistor as two 8 um fingers and each load transistor as two 1.25
+um units. signoff merges them before the comparison, so the schematic keeps its device split.
 
 Checks
 ~~~~~~
 
+All from ``signoff run signoff/lismon_core.toml`` on the present layout, which ended in SIGNOFF PASS,
+and the rule script.
+
 =====================================  ===================================  ==============================================================
 Check                                  Result                               Run
 =====================================  ===================================  ==============================================================
-DRC, kit deck                          0 errors                             ``signoff run signoff/lismon_core.toml --only drc``
-LVS                                    32 devices and 6 ports match         ``signoff run signoff/lismon_core.toml --only lvs,pex``
-Wiring capacitance                     526.1 fF                             same run
+DRC, kit deck                          0 errors                             ``signoff run signoff/lismon_core.toml``
+LVS                                    38 devices and 23 nets match         same run
+Wiring capacitance                     247.9 fF                             same run
+Core bias start-up, worst corner       0.2075 us (ss_cold)                  same run, row core_bias_startup
+Layout fault (pair well on vdda)       caught by LVS                        same run
 LU.b and wide-metal spacing            0 violations                         ``python3 -m lismon.rules build/gds/lismon_core.gds``
-Layout fault (pair well on vdda)       LVS fails, DRC passes                the patch applied to a scratch copy, then ``--only drc,lvs``
-Whole sign-off of the core             SIGNOFF PASS, fault caught by lvs    ``signoff run signoff/lismon_core.toml``
 =====================================  ===================================  ==============================================================
 
 lismon/rules.py measures LU.b (every part of N+ active outside NWell within 20 um of a P+ substrate
 tie) and the wide-metal spacing rules (0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside
 Metal2 to Metal5 wider than 0.39 um, both over a parallel run above 1 um, 0.6 um where width and run
 pass 10 um, and 5 um beside TopMetal2 wider than 5 um over a run above 50 um). It takes the layer
-numbers from the kit's layer map and runs in ``make test``.
+numbers from the kit's layer map and runs in ``make test``. Every wire of the core is 0.26 um wide,
+and the wide shapes are the inverters' rails, the Cc plate and its pads. An unshielded KLayout space
+check beside every shape wider than those limits found no neighbour closer than the rule.
 
-Extracted figures
-~~~~~~~~~~~~~~~~~
+Extracted figures of the first layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each figure below comes from ``signoff sim signoff/lismon.toml BENCH --corner C``, which simulates the
-extracted core (Magic, capacitance only) with the feedback network and the track-and-hold as
-schematics. The schematic column is the same command on the schematic with its estimated wire loads,
-before the layout key was added. The core bias start-up comes from ``signoff sim
-signoff/lismon_core.toml startup --corner tt`` on the core alone, and its worst value from the
-spec check of ``signoff run signoff/lismon_core.toml``.
+The first layout gave every net a Metal3 track per channel and joined them on a Metal4 spine right
+of the rows. The figures below were made on that layout and have not been made again on the present
+one, except where the next section says so. Each comes from ``signoff sim signoff/lismon.toml BENCH
+--corner C``, which simulates the extracted core (Magic, capacitance only) with the feedback network
+and the track-and-hold as schematics. The schematic column is the same command on the schematic with
+its estimated wire loads, before the layout key was added. The core bias start-up comes from
+``signoff sim signoff/lismon_core.toml startup --corner tt`` on the core alone, and its worst value
+from the spec check of ``signoff run signoff/lismon_core.toml``.
 
 =====================  ==========  ==================  ==================
 Figure                 Corner      Schematic           Extracted
@@ -333,9 +373,9 @@ core_bias_startup      tt                              0.207 us
 core_bias_startup      worst                           0.289 us (ss_cold)
 =====================  ==========  ==================  ==================
 
-The phase margin falls by about 5 degrees on the extracted core. The schematic had 5 fF of
-estimated load on first, and the drawn first and mirror nets carry 76 fF each (sum of their wiring
-capacitances in the extracted netlist of the LVS run above), mostly on their long Metal3 tracks. The offset samples differ from
+On the first layout the phase margin fell by about 5 degrees. The schematic had 5 fF of
+estimated load on first, and the drawn first and mirror nets carried 76 fF each, mostly on their
+long Metal3 tracks and the spine (next section). The offset samples differ from
 the schematic's because the extracted devices are split into units, each with its own mismatch, so
 the two sigmas are two draws of one spread.
 
@@ -368,6 +408,78 @@ with "no writable vector found", because the flat netlist names Rbias's ends xbi
 xbias_rbottom, and signoff renames probes only below a drawn cell that the deck itself instantiates
 (the benches reach the core through the lismon subcircuit). The wake bench now picks the names from
 the netlist it is given, and the offset, noise and supply decks use the flat names.
+
+Wiring of the redrawn core and the mirror load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first layout loaded the first stage. Every net ran on its own Metal3 track across the whole
+channel to a Metal4 spine right of the rows, so first carried 75.6 fF of wiring, 69% of the 110 fF
+that Rc was sized for, with 19 fF of it to mirror, 12 fF to kick and 10 fF to enable. The load was
+drawn dummy, xmld1, xmld2, dummy, with centres 9.3 um apart and in opposite orientation, while its
+threshold mismatch reaches the input at about half the weight of the pair's. The present layout
+draws every net beside its devices (previous sections) and splits each load transistor into two
+1.25/8 um units, placed A B B A with dummies at both ends and a tie in the middle, in one orientation
+like the input pair. W/L and W·L of each load transistor are those of the schematic, which still
+holds one 2.5/8 um device a side.
+
+The wiring capacitance of a net is the sum of every extracted capacitor (Cw in the netlist) with the
+net at one end. The table splits it into the capacitors whose other end is vssa, which is also the
+substrate, and those to any other net, and a capacitor between two of the listed nets counts for
+both. Both columns come from build/signoff/lismon_core/netlists/lismon_core.spice after ``signoff
+run signoff/lismon_core.toml``, the first on the first layout (commit 435516b) and the second on the
+present one.
+
+=======  ==============================  ==============================
+Net      First layout: total (vssa,      Present layout: total (vssa,
+         other nets)                     other nets)
+=======  ==============================  ==============================
+first    75.6 fF (10.6, 64.9)            18.1 fF (11.5, 6.7)
+mirror   76.3 fF (14.1, 62.2)            19.6 fF (16.8, 2.7)
+out      68.7 fF (15.4, 53.3)            34.8 fF (11.0, 23.8)
+ccmid    22.5 fF (5.5, 17.0)             5.8 fF (3.6, 2.2)
+tail     51.0 fF (7.8, 43.3)             16.7 fF (1.0, 15.7)
+vbp      89.5 fF (21.3, 68.2)            46.1 fF (11.9, 34.2)
+vbn      103.3 fF (39.8, 63.5)           44.4 fF (20.6, 23.8)
+all      526.1 fF                        247.9 fF
+=======  ==============================  ==============================
+
+On the present layout first couples 0.6 fF to ota_enable_b (the gate of xmoff, which clamps first
+itself), and neither first nor mirror has any capacitor to enable or kick in the extracted netlist.
+The largest part of out's share to other nets is 13.5 fF to outsource, inside the xmsrc units.
+
+The phase margin of the loop, from ``signoff sim signoff/lismon.toml loop --corner C --out
+build/sim/loop_ext -j1`` on the extracted core and the same command with ``--schematic``:
+
+=======  ==============  =======================  =========================
+Corner   Schematic       Extracted, first layout  Extracted, present layout
+=======  ==============  =======================  =========================
+tt       92.48 deg                                91.51 deg
+ss_cold  86.04 deg       80.77 deg                85.05 deg
+ff_hot   89.77 deg                                88.90 deg
+=======  ==============  =======================  =========================
+
+The extracted margin at ss_cold is within 1.0 deg of the schematic's. The start follower's margin at
+ss_cold is 103.1 deg extracted against 104.1 deg on the schematic. The wake, offset, noise and
+supply figures of the previous section were not made again on the present layout.
+
+Failures met while redrawing:
+
+- The bottom plate of Cc was left off out in LVS. The Metal4 drop from the out track to the plate's
+  Via4 was drawn as if the plate lay above the track, but the plate's via sits 0.8 um below it, so
+  the drop missed the track's Via3. The drop now spans between the two vias in either order.
+- M3.d (0.144 um²) at the kick track under the units row and the enable track above it. Each joins a
+  single pin to a Metal4 line at the same place, so the track was 0.4 um long. Every track is now at
+  least 0.6 um long.
+- V2.a at the vdda track. The inverter's supply riser and xmsa's source riser stand 0.1 um apart,
+  and their two Via2 squares merged into one shape that is no longer 0.19 um square. Risers closer
+  than 0.4 um now share the first one's via, and their Metal2 overlaps.
+
+With each net drawn by its own block, moving the pair's well ties to vdda in the row list alone
+would leave the well floating. The planted fault of the pair's well therefore also draws the ties to
+the vdda track, so it is still the slip that it names, and LVS catches it. The planted start-up
+fault changes the injector's gate to vbp in the row list, which lands it on the vbp track above the
+units row. On a copy with that fault applied, ``make gds`` and ``signoff sim signoff/lismon.toml
+startup --corner tt`` gave a start-up time of 6.90 us against the 2 us limit.
 
 Mismatch of the wake
 --------------------

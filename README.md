@@ -159,8 +159,15 @@ above the 300 nA aimed at for the sequencer. The project's own rows for the Star
 well: at least 171.5 mV of headroom on every node (ss_cold), the follower within 1.479 mV of vref
 (ss_cold), and 84.56 deg of phase margin in the follower (ff_hot).
 
-The drawn core measures 131.2 by 59.9 um (7861 um2), with 526.1 fF of extracted wiring, zero DRC
-errors and an LVS match. The model's error is 0.11% at tt and 0.0735% at ff_hot, with its
+In that run the drawn core measured 131.2 by 59.9 um (7861 um2), with 526.1 fF of extracted
+wiring. It has since been redrawn in four rows with each net routed beside its devices and the
+mirror load as two units a side, A B B A between dummies (design notes, Layout of lismon_core).
+`signoff run signoff/lismon_core.toml` on the present layout ends in SIGNOFF PASS with 98.6 by 47.8
+um (4709 um2), 247.9 fF of extracted wiring, zero DRC errors and an LVS match, and the extracted
+phase margin at ss_cold is 85.05 deg against 86.04 deg on the schematic (`signoff sim
+signoff/lismon.toml loop --corner ss_cold`, with and without `--schematic`). The rows above that
+simulate the extracted core come from the first layout, since `signoff run signoff/lismon.toml` has
+not been run on the present one. The model's error is 0.11% at tt and 0.0735% at ff_hot, with its
 parameters fitted in the same run. doc/datasheet.rst
 gives the error budget and the characterisation behind these rows. signoff/pending holds only the
 second transimpedance range, which the specification puts later.
