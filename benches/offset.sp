@@ -1,7 +1,7 @@
 lismon input offset, tracking at zero photocurrent
 .include static.spice
 .include ../cells/lismon.spice
-xdut vdda 0 iin vref vout enable preset clamp track rtrim3 rtrim2 rtrim1 rtrim0 lismon
+xdut vdda 0 iin vref vout enable preset clamp track rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 lismon
 
 * Rbias is probed by the extracted core's flat names (xbias_source2), because signoff renames
 * inner nodes only below a drawn cell that the deck instantiates itself.

@@ -30,7 +30,9 @@ xbuf_track track track_i vddd 0 sg13g2_buf_1
 xbuf_ready ready ready_i vddd 0 sg13g2_buf_1
 
 * trim code
-vrtrim3 rtrim3 0 {vdd * floor(code / 8)}
+vrtrim5 rtrim5 0 {vdd * floor(code / 32)}
+vrtrim4 rtrim4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vrtrim3 rtrim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vrtrim2 rtrim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vrtrim1 rtrim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vrtrim0 rtrim0 0 {vdd * (code - 2 * floor(code / 2))}
@@ -59,4 +61,4 @@ radc adc_top adc 1k
 cadc adc 0 2p
 
 * device under test
-xdut vdda 0 iin vref vout enable preset clamp track rtrim3 rtrim2 rtrim1 rtrim0 lismon
+xdut vdda 0 iin vref vout enable preset clamp track rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 lismon

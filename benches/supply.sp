@@ -1,5 +1,5 @@
 lismon supply current of vdda and vddd, routed sequencer as kit cells, active at zero photocurrent and asleep
-.param code=8
+.param code=32
 .include ../cells/lismon.spice
 .include ../build/seq/lismon_seq_routed.spice
 
@@ -25,7 +25,9 @@ xrst rst_n rst_src vbench 0 sg13g2_buf_1
 xwake wake wake_src vbench 0 sg13g2_buf_1
 
 * trim code
-vrtrim3 rtrim3 0 {vdd * floor(code / 8)}
+vrtrim5 rtrim5 0 {vdd * floor(code / 32)}
+vrtrim4 rtrim4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vrtrim3 rtrim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vrtrim2 rtrim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vrtrim1 rtrim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vrtrim0 rtrim0 0 {vdd * (code - 2 * floor(code / 2))}
@@ -36,7 +38,7 @@ cadc adc 0 2p
 
 * device under test
 xseq clk rst_n wake enable preset clamp track ready vddd 0 lismon_seq
-xdut vdda 0 iin vref vout enable preset clamp track rtrim3 rtrim2 rtrim1 rtrim0 lismon
+xdut vdda 0 iin vref vout enable preset clamp track rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 lismon
 
 .ic v(vout)=0 v(adc)=0
 

@@ -14,19 +14,20 @@ vth_sense th_sense th_hold dc 0
 
 * preset closed, clamp open, iin 1 mV below vref
 * out is tied to iin, so neither rf nor the clamp carries current.
-xpreset vdda 0 pr_iin pr_iin pr_vref high 0 0 0 0 0 lismon_feedback
+xpreset vdda 0 pr_iin pr_iin pr_vref 0 high 0 0 0 0 0 0 0 lismon_feedback
 vpr_vref pr_vref 0 dc 0.3
 vpr_drop pr_vref pr_sense dc 1m
 vpr_sense pr_sense pr_iin dc 0
 
 * preset closed in sleep, the full-scale photocurrent drawn through it
-xsleep vdda 0 sl_iin sl_iin sl_vref high 0 0 0 0 0 lismon_feedback
+xsleep vdda 0 sl_iin sl_iin sl_vref 0 high 0 0 0 0 0 0 0 lismon_feedback
 vsl_vref sl_vref 0 dc 0.3
 isl_photo sl_iin 0 dc 6u
 
 * clamp closed, preset open, out 1 mV above iin at vref
-* rf (about 100 kOhm) is in parallel with the clamp and adds 0.3% or less.
-xclamp vdda 0 cl_iin cl_out cl_vref 0 high 0 0 0 0 lismon_feedback
+* Enabled as in start, so the park switch is open. rf at code 0 (about 73 kOhm) is in parallel
+* with the clamp and adds 0.4% or less.
+xclamp vdda 0 cl_iin cl_out cl_vref high 0 high 0 0 0 0 0 0 lismon_feedback
 vcl_vref cl_vref 0 dc 0.3
 vcl_iin cl_iin 0 dc 0.3
 vcl_drop cl_out_src cl_iin dc 1m

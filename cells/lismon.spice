@@ -2,9 +2,9 @@
 .include lismon_feedback.spice
 .include lismon_th.spice
 
-.subckt lismon vdda vssa iin vref vout enable preset clamp track rtrim3 rtrim2 rtrim1 rtrim0
+.subckt lismon vdda vssa iin vref vout enable preset clamp track rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0
 xcore vdda vssa vref iin ota_out enable lismon_core
-xfb vdda vssa iin ota_out vref preset clamp rtrim3 rtrim2 rtrim1 rtrim0 lismon_feedback
+xfb vdda vssa iin ota_out vref enable preset clamp rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 lismon_feedback
 xth vdda vssa ota_out vout track lismon_th
 
 * routing between the blocks

@@ -4,7 +4,7 @@ lismon transimpedance loop gain over the adc load and the photocurrent
 
 * lismon opened at the amplifier output as in the loop bench: ota_drive is the driver side, ota_out the load side
 xcore vdda 0 vref iin ota_drive enable lismon_core
-xfb vdda 0 iin ota_out vref preset clamp rtrim3 rtrim2 rtrim1 rtrim0 lismon_feedback
+xfb vdda 0 iin ota_out vref enable preset clamp rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 lismon_feedback
 xth vdda 0 ota_out vout track lismon_th
 xcw_ota ota_out 0 cparasitic c=20f
 xcw_iin iin 0 cparasitic c=15f

@@ -1,7 +1,7 @@
 lismon absolute transimpedance while tracking, untrimmed and trimmed, and its drift from 0 to 70 C
 .include ../benches/static.spice
 .include ../cells/lismon.spice
-xdut vdda 0 iin vref vout enable preset clamp track rtrim3 rtrim2 rtrim1 rtrim0 lismon
+xdut vdda 0 iin vref vout enable preset clamp track rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 lismon
 .include ../benches/trim_static.control
 
 * The trim leaves its code set and the corner's supply restored. A reset brings back the corner's
@@ -24,9 +24,10 @@ tran 10n 3u
 let vrbias = v(xdut.xcore.xbias_source2) - v(xdut.xcore.xbias_rbottom)
 write transimpedance_bias.raw vrbias
 
-* mid code and trimmed code at both ends of the temperature range and at the trim's
+* mid code 32, the untrimmed reference, and the trimmed code at both ends of the temperature range
+* and at the trim's
 foreach temperature 0 27 70
-  alterparam code=8
+  alterparam code=32
   reset
   option temp=$temperature
   save v(vout)

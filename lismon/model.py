@@ -25,7 +25,8 @@ LOAD_CURRENTS = (3e-6, 0.0, 6e-6)
 FEEDBACK_OUT = 0.6
 PRESET_DROP = 0.015
 CLAMP_DROP = 1.6e-3
-TOP_CODE = 15
+TOP_CODE = 63
+PARK_DROP = 0.01
 
 # track-and-hold bench: track falls at 1 us, the input falls to vref at 2 us as the amplifier powers down
 HOLD_LEVEL = 0.6
@@ -291,7 +292,9 @@ def core(signoff):
 
 
 TRIM_SOURCES = """
-vrtrim3 rtrim3 0 {vdd * floor(code / 8)}
+vrtrim5 rtrim5 0 {vdd * floor(code / 32)}
+vrtrim4 rtrim4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vrtrim3 rtrim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vrtrim2 rtrim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vrtrim1 rtrim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vrtrim0 rtrim0 0 {vdd * (code - 2 * floor(code / 2))}
@@ -301,18 +304,20 @@ vrtrim0 rtrim0 0 {vdd * (code - 2 * floor(code / 2))}
 def feedback(signoff, code):
     reference = post.REFERENCE
     circuit = f"""
-.param pre=0 clp=0 code={code} iin_dc={reference} out_dc={FEEDBACK_OUT}
+.param en=1 pre=0 clp=0 code={code} iin_dc={reference} out_dc={FEEDBACK_OUT}
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 vref vref 0 {reference}
 vout out 0 dc {{out_dc}} ac 0
 viin iin 0 dc {{iin_dc}} ac 0
+ven enable_drive 0 {{vddd * en}}
 vpreset preset_drive 0 {{vddd * pre}}
 vclamp clamp_drive 0 {{vddd * clp}}
+xbuf_enable enable enable_drive vddd 0 sg13g2_buf_1
 xbuf_preset preset preset_drive vddd 0 sg13g2_buf_1
 xbuf_clamp clamp clamp_drive vddd 0 sg13g2_buf_1
 {TRIM_SOURCES}
-xfb vdda 0 iin out vref preset clamp rtrim3 rtrim2 rtrim1 rtrim0 lismon_feedback
+xfb vdda 0 iin out vref enable preset clamp rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 lismon_feedback
 """
     control = f"""
 .control
@@ -363,6 +368,16 @@ reset
 op
 let rboth = (v(out) - v(iin)) / i(viin)
 write feedback_clamp.raw rboth
+
+* asleep: taps open, park closed
+alterparam out_dc={reference + PARK_DROP:g}
+alterparam clp=0
+alterparam en=0
+reset
+op
+let rpark = (v(out) - v(iin)) / i(viin)
+let idd = -i(vdda)
+write feedback_sleep.raw rpark idd
 .endc
 """
     text = spice.deck("lismon feedback network for the model", signoff, circuit, control)
@@ -390,9 +405,13 @@ write feedback_clamp.raw rboth
 
     both = point("clamp", "rboth")
     r_clamp = 1 / (1 / both - 1 / trimmed["rf"])
+    asleep = measure.read_operating_point(folder / "feedback_sleep.raw", ["rpark", "idd"])
+    if not 0 < asleep["rpark"] < 0.1 * trimmed["rf"]:
+        raise MeasureError(f"the park switch measures {asleep['rpark']:.4g} ohm asleep, not a closed switch")
     return {"rf": trimmed["rf"], "rf_step": step, "rf_code0": trimmed["rf"] - code * step, "cf": cf,
             "c_out": max(c_out, 0.0), "c_iin": max(c_iin, 0.0), "r_preset": point("preset", "rpreset"),
-            "r_clamp": r_clamp, "i_feedback": trimmed["idd"]}
+            "r_clamp": r_clamp, "r_park": asleep["rpark"], "i_feedback": trimmed["idd"],
+            "i_feedback_sleep": asleep["idd"]}
 
 
 def hold(signoff):
@@ -474,11 +493,11 @@ def parameters(signoff, code):
         "c_inn": amplifier["c_inn"] + loads["iin"], "vout_quiescent": FEEDBACK_OUT,
         "rf_code0": network["rf_code0"], "rf_step": network["rf_step"], "cf": network["cf"],
         "c_iin": network["c_iin"], "c_out": network["c_out"] + loads["ota_out"],
-        "r_preset": network["r_preset"], "r_clamp": network["r_clamp"],
+        "r_preset": network["r_preset"], "r_clamp": network["r_clamp"], "r_park": network["r_park"],
         "r_track": switch["r_track"], "c_hold": switch["c_hold"] + loads["vout"], "i_droop": switch["i_droop"],
         "q_pedestal": switch["q_pedestal"],
         "i_active": amplifier["i_core_active"] + network["i_feedback"] + switch["i_hold"],
-        "i_sleep": amplifier["i_core_sleep"] + network["i_feedback"] + switch["i_hold"],
+        "i_sleep": amplifier["i_core_sleep"] + network["i_feedback_sleep"] + switch["i_hold"],
     }
 
 
@@ -488,8 +507,8 @@ def model_card(values):
     return f".model lismon_fit {MODEL_NAME} " + " ".join(f"{name}={value:.6g}" for name, value in values.items())
 
 
-MODEL_RECEIVER = ("ndut vdda 0 iin vref vout enable preset clamp track rtrim3 rtrim2 rtrim1 rtrim0 ota_out bias "
-                  "lismon_fit")
+MODEL_RECEIVER = ("ndut vdda 0 iin vref vout enable preset clamp track rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 "
+                  "ota_out bias lismon_fit")
 
 
 def model_deck(signoff, code, values, sources, stop, supply=False):

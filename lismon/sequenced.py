@@ -18,12 +18,15 @@ SWITCH_DELAY = 0.5e-6
 LONG_START = 2 * CYCLE_LENGTH + SWITCH_DELAY
 STOP = 33.3e-6
 
+# held bench: one product wake, read 2 us after ready
+HELD_STOP = 8.5e-6
+
 # linearity bench: one wake a photocurrent and adc mode
 LINEARITY_CURRENTS = [60e-9, 0.5e-6, 1e-6, 2e-6, 3e-6, 4.5e-6, 6e-6]
 LINEARITY_PERIOD = 8.6e-6
 WAKE_DELAY = 1.017e-6
 
-RECEIVER = "xdut vdda 0 iin vref vout enable preset clamp track rtrim3 rtrim2 rtrim1 rtrim0 lismon"
+RECEIVER = "xdut vdda 0 iin vref vout enable preset clamp track rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 lismon"
 RECEIVER_LINE = re.compile(r"^xdut\s.*$", re.IGNORECASE | re.MULTILINE)
 
 
@@ -35,14 +38,27 @@ def receiver_first(bench):
     return lines[0], RECEIVER_LINE.sub("", bench, count=1)
 
 
-def trim(signoff):
-    """Production trim at 27 C and 1.2 V at the corner's process: the code nearest 100 kOhm."""
+TOP_CODE = 63
+
+
+def trim_reading(signoff):
+    """Production trim at 27 C and 1.2 V at the corner's process: the code whose held output at 3 uA is
+    nearest 0.600 V, and that held output."""
     text = spice.deck("lismon production trim of rf", signoff, RECEIVER, spice.bench_file("static.spice"),
                       spice.bench_file("trim_static.control"))
     output = spice.run(text, signoff.folder, "trim")
     code = spice.printed(output, "trim_code")
+    if code != round(code) or not 0 <= code <= TOP_CODE:
+        raise MeasureError(f"the trim chose code {code:g}, not a code of 0 to {TOP_CODE}")
+    held = spice.printed(output, "trim_held_v")
     print(f"trim_code = {code:.0f}")
-    return int(code)
+    print(f"trim_held_v = {held:.6g}")
+    print(f"trim_step_mv = {spice.printed(output, 'trim_step_mv'):.4g}")
+    return int(code), held
+
+
+def trim(signoff):
+    return trim_reading(signoff)[0]
 
 
 def pwl(points):
@@ -194,6 +210,47 @@ def wake():
     print(f"held_v = {held:.5g}")
 
 
+def held_sources():
+    """One product wake at 3 uA with the adc kept."""
+    return "\n".join([
+        f"ipd iin 0 {post.PHOTOCURRENT:g}",
+        f"vwake wake 0 {level_steps([WAKE_DELAY])}",
+        "vlong long_settle 0 0",
+        "vadc_mode adc_mode 0 0",
+    ])
+
+
+def held_figures(data, threshold, trimmed):
+    """The held output 2 us after ready, its error against 0.600 V and its difference from the trim's
+    reading, from one product wake."""
+    for name in ("v(clamp)", "v(ready)", "v(vout)", "vrbias"):
+        if name not in data:
+            raise MeasureError(f"the wake record has no {name}")
+    release = measure.crossing(data["axis"], data["v(clamp)"], threshold, rising=False)
+    ready = measure.crossing(data["axis"], data["v(ready)"], threshold, rising=True)
+    instant = ready + 2e-6
+    if instant > data["axis"][-1]:
+        raise MeasureError("the record ends before 2 us after ready")
+    settling = (data["axis"] > release) & (data["axis"] < ready)
+    post.check_bias(float(np.mean(data["vrbias"][settling])))
+    value = held_at(data, instant)
+    ideal = post.REFERENCE + post.TRANSIMPEDANCE * post.PHOTOCURRENT
+    return {"held_v": value, "held_error_mv": (value - ideal) * 1e3, "trim_to_wake_mv": (value - trimmed) * 1e3}
+
+
+def held():
+    """The trim and one product wake."""
+    signoff = spice.Signoff()
+    code, trimmed = trim_reading(signoff)
+    output = spice.run(sequenced_deck(signoff, code, held_sources(), HELD_STOP), signoff.folder, "wake")
+    check_sequencer(output, signoff)
+    data = measure.read_raw(signoff.folder / "wake.raw", WAKE_TRACES)
+    figures = held_figures(data, signoff.vdd / 2, trimmed)
+    print(f"held_v = {figures['held_v']:.6g}")
+    print(f"held_error_mv = {figures['held_error_mv']:.4g}")
+    print(f"trim_to_wake_mv = {figures['trim_to_wake_mv']:.4g}")
+
+
 def linearity():
     signoff = spice.Signoff()
     code = trim(signoff)
@@ -243,7 +300,7 @@ def linearity():
     print(f"inl_pct_fs = {measure.worst(results, lowest=False):.4g}")
 
 
-BENCHES = {"wake": wake, "linearity": linearity}
+BENCHES = {"wake": wake, "linearity": linearity, "held": held}
 
 
 def main(argv):

@@ -1,9 +1,11 @@
 `include "disciplines.vams"
 
-module lismon_va(vdda, vssa, iin, vref, vout, enable, preset, clamp, track, rtrim3, rtrim2, rtrim1, rtrim0,
-                 ota_out, bias);
-    inout vdda, vssa, iin, vref, vout, enable, preset, clamp, track, rtrim3, rtrim2, rtrim1, rtrim0, ota_out, bias;
-    electrical vdda, vssa, iin, vref, vout, enable, preset, clamp, track, rtrim3, rtrim2, rtrim1, rtrim0, ota_out, bias;
+module lismon_va(vdda, vssa, iin, vref, vout, enable, preset, clamp, track, rtrim5, rtrim4, rtrim3, rtrim2, rtrim1,
+                 rtrim0, ota_out, bias);
+    inout vdda, vssa, iin, vref, vout, enable, preset, clamp, track, rtrim5, rtrim4, rtrim3, rtrim2, rtrim1, rtrim0,
+          ota_out, bias;
+    electrical vdda, vssa, iin, vref, vout, enable, preset, clamp, track, rtrim5, rtrim4, rtrim3, rtrim2, rtrim1, rtrim0,
+               ota_out, bias;
     electrical first, ccmid;
 
     // bias
@@ -28,13 +30,14 @@ module lismon_va(vdda, vssa, iin, vref, vout, enable, preset, clamp, track, rtri
     parameter real vout_quiescent = 0.6;
 
     // feedback
-    parameter real rf_code0 = 80e3 from (0:inf);
-    parameter real rf_step = 3.5e3;
+    parameter real rf_code0 = 73e3 from (0:inf);
+    parameter real rf_step = 1.1e3;
     parameter real cf = 4e-12 from [0:inf);
     parameter real c_iin = 0.1e-12 from [0:inf);
     parameter real c_out = 0.1e-12 from [0:inf);
     parameter real r_preset = 5e3 from (0:inf);
     parameter real r_clamp = 200 from (0:inf);
+    parameter real r_park = 2e3 from (0:inf);
 
     // track and hold
     parameter real r_track = 10e3 from (0:inf);
@@ -67,7 +70,8 @@ module lismon_va(vdda, vssa, iin, vref, vout, enable, preset, clamp, track, rtri
         preset_on = asserted(V(preset, vssa), supply, v_swing);
         clamp_on = asserted(V(clamp, vssa), supply, v_swing);
         track_on = asserted(V(track, vssa), supply, v_swing);
-        code = 8 * asserted(V(rtrim3, vssa), supply, v_swing) + 4 * asserted(V(rtrim2, vssa), supply, v_swing)
+        code = 32 * asserted(V(rtrim5, vssa), supply, v_swing) + 16 * asserted(V(rtrim4, vssa), supply, v_swing)
+             + 8 * asserted(V(rtrim3, vssa), supply, v_swing) + 4 * asserted(V(rtrim2, vssa), supply, v_swing)
              + 2 * asserted(V(rtrim1, vssa), supply, v_swing) + asserted(V(rtrim0, vssa), supply, v_swing);
 
         // bias start-up
@@ -99,7 +103,10 @@ module lismon_va(vdda, vssa, iin, vref, vout, enable, preset, clamp, track, rtri
         I(ota_out, vssa) <+ (c2 + c_out) * ddt(V(ota_out, vssa));
 
         // feedback
-        I(ota_out, iin) <+ V(ota_out, iin) / rf;
+        // The tap decoder is powered by enable, so rf is open while disabled and the park switch holds
+        // ota_out at iin instead.
+        I(ota_out, iin) <+ (on / rf + g_off) * V(ota_out, iin);
+        I(ota_out, iin) <+ (1 - on) / r_park * V(ota_out, iin);
         I(ota_out, iin) <+ cf * ddt(V(ota_out, iin));
         I(iin, vssa) <+ c_iin * ddt(V(iin, vssa));
         I(ota_out, iin) <+ clamp_on / r_clamp * V(ota_out, iin);
