@@ -12,6 +12,7 @@ from lismon.measure import MeasureError
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SAMPLES = 30
 TEMPERATURES = [0, 27, 70]
+MID_CODE = 32
 BAND = 0.005
 HOLD_TIME = 2e-6
 PHOTOCURRENTS = {"wake": 3e-6, "wake_6ua": 6e-6}
@@ -338,7 +339,7 @@ def transimpedance_table(corners, samples):
     spread = corners["mismatch"]
     rows.append([f"tt, {SAMPLES} mismatch samples", spread_text(spread["untrimmed"]), "as at 27 C", code_text,
                  spread_text(spread["trimmed"]), "as at 27 C"])
-    header = ["Corner", "Untrimmed (code 8) at 27 C, kOhm", "Untrimmed at the corner, kOhm", "Trim code",
+    header = ["Corner", f"Untrimmed (code {MID_CODE}) at 27 C, kOhm", "Untrimmed at the corner, kOhm", "Trim code",
               "Trimmed at 27 C, kOhm", "Trimmed at the corner, kOhm"]
     return list_table(header, rows)
 

@@ -16,6 +16,7 @@ PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 RUN_LINE = re.compile(r"^run = (\S+) (.*)$", re.MULTILINE)
 EXIT_LINE = re.compile(r"^exit = (\d+)\s*$", re.MULTILINE)
 LINEARITY_SPAN_A = 6e-6 - 60e-9
+TOP_CODE = 63
 
 HEADER = ["Crossing", "Conditions", "Start-up (us)", "Phase margin at 0, 3, 6 uA and start (deg)",
           "Nonlinearity (% FS) and Rf from the span", "Trim code", "On-resistance of T/H max, preset, clamp",
@@ -120,14 +121,19 @@ def linearity_cell(run):
     return text
 
 
+def code_text(code):
+    """A trim code, with a code at either end of the range marked, since it leaves nothing to spare."""
+    return f"{code} (end code)" if code in (0, TOP_CODE) else str(code)
+
+
 def trim_cell(runs):
     codes = {bench: int(run["figures"]["trim_code"]) for bench, run in runs.items()
              if run and "trim_code" in run["figures"]}
     if not codes:
         return "none"
     if len(set(codes.values())) == 1:
-        return str(next(iter(codes.values())))
-    return ", ".join(f"{code} ({bench})" for bench, code in codes.items())
+        return code_text(next(iter(codes.values())))
+    return ", ".join(f"{code_text(code)} ({bench})" for bench, code in codes.items())
 
 
 def conditions(corner):

@@ -11,7 +11,8 @@ import numpy as np
 from lismon import measure, post
 from lismon.measure import MeasureError
 
-FIGURES = ("trim_code", "settle_us", "wake_us", "ready_margin_us", "held_v")
+FIGURES = ("trim_code", "trim_held_v", "settle_us", "wake_us", "ready_margin_us", "held_v")
+TOP_CODE = 63
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 IDEAL_HELD_V = post.REFERENCE + post.TRANSIMPEDANCE * post.PHOTOCURRENT
 
@@ -35,8 +36,8 @@ def sample_figures(text, label):
         if not math.isfinite(value):
             raise MeasureError(f"{label}: {name} = {values[0]} is not finite")
         figures[name] = value
-    if figures["trim_code"] != round(figures["trim_code"]) or not 0 <= figures["trim_code"] <= 15:
-        raise MeasureError(f"{label}: trim_code = {figures['trim_code']:g} is not a code of 0 to 15")
+    if figures["trim_code"] != round(figures["trim_code"]) or not 0 <= figures["trim_code"] <= TOP_CODE:
+        raise MeasureError(f"{label}: trim_code = {figures['trim_code']:g} is not a code of 0 to {TOP_CODE}")
     return figures
 
 
@@ -62,12 +63,16 @@ def summary(samples):
         raise MeasureError("a spread needs two samples or more")
     error_mv = np.array([(sample["held_v"] - IDEAL_HELD_V) * 1e3 for sample in samples])
     settle = np.array([sample["settle_us"] for sample in samples])
+    trim_to_wake_mv = np.array([(sample["held_v"] - sample["trim_held_v"]) * 1e3 for sample in samples])
     codes = Counter(int(sample["trim_code"]) for sample in samples)
     return {
         "samples": len(samples),
         "held_error_mean_mv": float(np.mean(error_mv)),
         "held_error_sigma_mv": float(np.std(error_mv, ddof=1)),
         "held_error_worst_mv": float(error_mv[np.argmax(np.abs(error_mv))]),
+        "held_error_3sigma_mv": float(3 * np.std(error_mv, ddof=1)),
+        "trim_to_wake_mean_mv": float(np.mean(trim_to_wake_mv)),
+        "trim_to_wake_worst_mv": float(trim_to_wake_mv[np.argmax(np.abs(trim_to_wake_mv))]),
         "settle_mean_us": float(np.mean(settle)),
         "settle_sigma_us": float(np.std(settle, ddof=1)),
         "settle_min_us": float(np.min(settle)),
@@ -76,6 +81,7 @@ def summary(samples):
         "ready_margin_worst_us": measure.worst([sample["ready_margin_us"] for sample in samples]),
         "trim_code_min": min(codes),
         "trim_code_max": max(codes),
+        "end_code_samples": codes[0] + codes[TOP_CODE],
         "trim_codes": " ".join(f"{code}:{codes[code]}" for code in sorted(codes)),
     }
 

@@ -117,7 +117,7 @@ def test_table_of_met_and_missed_crossings(project):
     ss = cells_of(text, "ss_low_hot")
     assert ss[0] == "ss, 1.08 V, 70 C, wcs passives"
     assert ss[2] == "97.8, 95.72, 90.88, 97.75"
-    assert ss[4] == "0"
+    assert ss[4] == "0 (end code)"
     assert "linearity not run" in ss[7] and "phase_margin" not in ss[7]
     ff = cells_of(text, "ff_hot_vddd_low")
     assert ff[0] == "ff, 1.32 V, 70 C, bcs passives, vddd 1.27 V"
@@ -155,6 +155,19 @@ def test_trim_codes_that_differ_are_both_given(project):
     cells = cells_of(build(project)[0], "ss_low_hot")
     assert cells[4] == "3 (loop), 4 (linearity)"
     assert cells[3] == "0.01, 100.0 kOhm"
+
+
+@pytest.mark.parametrize("code, text", [(0, "0 (end code)"), (63, "63 (end code)"), (1, "1"), (62, "62")])
+def test_end_codes_are_marked(project, code, text):
+    write_case(project, "ss_low_hot", "loop", {"trim_code": code}, [])
+    assert cells_of(build(project)[0], "ss_low_hot")[4] == text
+
+
+def test_an_end_code_is_marked_where_codes_differ(project):
+    write_case(project, "ss_low_hot", "loop", {"trim_code": 63}, [])
+    write_case(project, "ss_low_hot", "linearity", {"trim_code": 62, "inl_pct_fs": 0.01, "span_v_adc_kept": 0.594},
+               [])
+    assert cells_of(build(project)[0], "ss_low_hot")[4] == "63 (end code) (loop), 62 (linearity)"
 
 
 def test_config_without_crossings_fails(project):

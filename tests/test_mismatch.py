@@ -26,21 +26,27 @@ def write_run(folder, texts, corner="tt"):
 
 def test_sample_figures_of_a_wake_run():
     figures = mismatch.sample_figures(SAMPLE, "case")
-    assert figures == {"trim_code": 5, "settle_us": 2.829, "wake_us": 4.837, "ready_margin_us": 2.008,
-                       "held_v": 0.5941}
+    assert figures == {"trim_code": 25, "trim_held_v": 0.600025, "settle_us": 2.867, "wake_us": 4.837,
+                       "ready_margin_us": 1.97, "held_v": 0.60004}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_summary_of_known_samples(tmp_path, order):
     runs = [
-        with_figures(held_v=0.601, settle_us=2.8, ready_margin_us=2.1, trim_code=5, wake_us=4.837),
-        with_figures(held_v=0.597, settle_us=3.0, ready_margin_us=1.9, trim_code=6, wake_us=4.9),
-        with_figures(held_v=0.596, settle_us=2.9, ready_margin_us=2.0, trim_code=5, wake_us=4.837),
-        with_figures(held_v=0.603, settle_us=2.9, ready_margin_us=2.2, trim_code=5, wake_us=4.837),
+        with_figures(held_v=0.601, trim_held_v=0.6005, settle_us=2.8, ready_margin_us=2.1, trim_code=5,
+                     wake_us=4.837),
+        with_figures(held_v=0.597, trim_held_v=0.598, settle_us=3.0, ready_margin_us=1.9, trim_code=6, wake_us=4.9),
+        with_figures(held_v=0.596, trim_held_v=0.596, settle_us=2.9, ready_margin_us=2.0, trim_code=5,
+                     wake_us=4.837),
+        with_figures(held_v=0.603, trim_held_v=0.6025, settle_us=2.9, ready_margin_us=2.2, trim_code=5,
+                     wake_us=4.837),
     ][::order]
     figures = mismatch.summary(mismatch.read_samples(write_run(tmp_path, runs), 4))
     assert figures["held_error_mean_mv"] == pytest.approx(-0.75)
     assert figures["held_error_sigma_mv"] == pytest.approx(3.304, abs=1e-3)
+    assert figures["held_error_3sigma_mv"] == pytest.approx(9.912, abs=3e-3)
+    assert figures["trim_to_wake_mean_mv"] == pytest.approx(0.0)
+    assert figures["trim_to_wake_worst_mv"] == pytest.approx(-1.0)
     assert figures["held_error_worst_mv"] == pytest.approx(-4.0)
     assert figures["settle_mean_us"] == pytest.approx(2.9)
     assert figures["settle_min_us"] == pytest.approx(2.8)
@@ -49,12 +55,22 @@ def test_summary_of_known_samples(tmp_path, order):
     assert figures["wake_worst_us"] == pytest.approx(4.9)
     assert figures["trim_codes"] == "5:3 6:1"
     assert (figures["trim_code_min"], figures["trim_code_max"]) == (5, 6)
+    assert figures["end_code_samples"] == 0
 
 
 def test_worst_error_keeps_its_sign(tmp_path):
     runs = [with_figures(held_v=0.6052), with_figures(held_v=0.5951)]
     figures = mismatch.summary(mismatch.read_samples(write_run(tmp_path, runs), 2))
     assert figures["held_error_worst_mv"] == pytest.approx(5.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_end_codes_are_counted(tmp_path, order):
+    runs = [with_figures(trim_code=0), with_figures(trim_code=1), with_figures(trim_code=62),
+            with_figures(trim_code=63), with_figures(trim_code=63)][::order]
+    figures = mismatch.summary(mismatch.read_samples(write_run(tmp_path, runs), 5))
+    assert figures["end_code_samples"] == 3
+    assert (figures["trim_code_min"], figures["trim_code_max"]) == (0, 63)
 
 
 def test_missing_sample_fails(tmp_path):
@@ -79,8 +95,10 @@ def test_sample_without_its_log_fails(tmp_path):
 @pytest.mark.parametrize("text", [
     with_figures(held_v="0.59x"),
     with_figures(held_v="nan"),
-    with_figures(trim_code=16),
+    with_figures(trim_code=64),
+    with_figures(trim_code=-1),
     with_figures(trim_code=4.5),
+    SAMPLE.replace("trim_held_v = ", "trim_held = "),
     SAMPLE.replace("settle_us = ", "settle = "),
     SAMPLE + "held_v = 0.6\n",
     SAMPLE[:SAMPLE.index("held_v")],
