@@ -22,8 +22,8 @@ op
 let vrbias = v(xdut.xcore.xbias_source2) - v(xdut.xcore.xbias_rbottom)
 write noise_op.raw vrbias v(vout) v(vref)
 
+* the integrated noise is the current plot after noise; its name counts every plot before it
 noise v(vout) vnoise_ref dec 20 1 400k
-setplot noise2
 write noise_total.raw onoise_total
 .endc
 .end
