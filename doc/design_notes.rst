@@ -240,9 +240,10 @@ vref moves by up to 17.2 mV from its source through its 1 kOhm (start_vref_mv in
 row of the specification bounds this, and the wake and held-output rows include its effect. A
 reference shared with other circuits would see the bump.
 
-The tap decoder stays powered in sleep, because the selected tap switch must stay on (R11 of the
-design review). It is part of the 41.67 nA that vdda draws in Ready at ff_hot (supply testbench with the
-routed sequencer), and its own share was not measured.
+In the 16-tap cell the tap decoder stayed powered in sleep, because the selected tap switch had to
+stay on (R11 of the design review). It was part of the 41.67 nA that vdda drew in Ready at ff_hot
+(supply testbench with the routed sequencer), and its own share was not measured. The present tap
+decoder is unpowered in sleep (Trim).
 
 Layout of lismon_core
 ---------------------
@@ -430,6 +431,176 @@ samples of an earlier run on the schematic core (started 2026-12-25 12:57 UTC), 
 runs on the same draw and absorbs the shift, which is why most samples pick code 5 where the typical
 corner picks 6. Mismatch figures of any rhigh resistor, Rbias included, should be read with this
 offset in mind.
+
+These figures are of the 16-tap cell. The present trim and its mismatch figures are in Trim.
+
+Trim
+----
+
+Rf is a fixed rhigh (xfixed, 1 by 48.8 um) followed by a coarse and a fine string of identical rhigh
+units of 2 by 1.44 um (1.1 kOhm, 1.1% of R0, where R0 is the drawn 100 kOhm at typical). The coarse
+string has eight taps seven steps apart, and each step is eight units in series, so a coarse step
+matches eight fine steps including the units' heads. One of eight coarse switches connects its tap to
+the inner node middle, and the fine string of seven units hangs from middle with eight taps, one of
+which a fine switch connects to iin. Code 8k + j on rtrim[5:0] puts 8k + j units in series with
+xfixed and two switches. middle stays within seven units times 6 uA (46 mV) of vref, so both switches
+of the path sit near virtual ground. Only eight switches load iin and eight load middle. The unit was
+sized for matching rather than minimum length: one unit of 2.9 um² varies by 2.3% (25 ohm, 0.025% of
+R0) over 40 mismatch draws, against 7% for a 1 by 0.64 um unit of the same value (a plain ngspice
+deck with the kit's resistor mismatch library, outside signoff).
+
+Each decoder is three kit inverters and eight kit nor3 cells on the local rail, which a 1/1 um PMOS
+header feeds from vdda while enable is high. enable_n comes from a hand-sized inverter (NMOS 0.3/0.13
+um, 0.33 nA off at ff_hot by the tool notes' table, against 0.8 nA for the kit's inverter with its input
+low). While enable is low an NMOS pulls the rail to vssa, so no charge on the rail hides the header's
+leakage, every select line is low and every tap is open. In Sleep and Ready the park switch (NMOS
+1/0.13 um, gate on enable_n) holds ota_out at iin. It shorts the two plates of Cf, so Cf's charge
+cancels in the cell instead of flowing into vref as it would through a switch to vref.
+
+Rf at 27 C, with ota_out 0.3 V above iin as at 3 uA, is given below with the codes that the production
+trim chose (``signoff sim characterisation/lismon_datasheet.toml trim_network --corner C`` for Rf and
+steps, trim_code of ``signoff sim signoff/lismon.toml wake --corner C``, schematic feedback network).
+The step is the largest and smallest difference between neighbouring codes, in percent of R0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rf at code 0
+     - Rf at code 63
+     - Step
+     - Trim code
+     - Codes to spare, low and high
+   * - tt
+     - 72.77 kOhm
+     - 142.1 kOhm
+     - 1.076 to 1.103%
+     - 25
+     - 25, 38
+   * - ss_cold (wcs)
+     - 91.21 kOhm
+     - 176.6 kOhm
+     - 1.272 to 1.367%
+     - 7
+     - 7, 56
+   * - ff_hot (bcs)
+     - 54.59 kOhm
+     - 107.8 kOhm
+     - 0.834 to 0.846%
+     - 54
+     - 54, 9
+   * - tt, 10 mismatch samples
+     -
+     -
+     -
+     - 23 to 25
+     -
+
+At typical the range is 0.728 to 1.421 R0, so 0.76 R0 falls 2.9 codes above code 0 and 1.39 R0 2.8
+codes below code 63. The code depends on the resistor corner and hardly on the process, because the
+trim runs at 27 C and 1.2 V, so the crossings are expected to trim near 7 (wcs passives) or near 54
+(bcs passives). ``make crossings`` records their codes, and it was not run for this section. The
+largest step, at ss_cold, is 1.37% of R0. The step is smallest where the fine switch moves from fine7
+back to middle, because middle then falls by seven units times the current and the coarse switch's
+resistance falls with it.
+
+The production trim runs one product cycle at 3 uA, 27 C and 1.2 V for each code it tries: enable
+rises at 0.1 us with preset and clamp closed, both open at 0.8 us, track falls at 4 us, enable falls
+and preset closes at 4.1 us, and the held output is read at 6 us. It tries codes 16 and 48, rounds
+the straight line through them to the code nearest 0.600 V and runs that code. When that code's held
+output misses 0.600 V by more than half the step between 16 and 48, the neighbour on the near side is
+run too, and the nearer of the two is kept. At most four cycles are run, and trim_code and trim_held_v
+are the chosen code and its own held output. The same control file serves the plain decks, and
+lismon/sequenced.py runs it as its own ngspice process before the sequenced run, with the receiver
+first in both decks so that both see the same mismatch draw. Over the 10 samples below and the three
+corners the estimate was the nearest code each time, and no neighbour was run. A test deck with a
+curved held output (not committed) took the neighbour and ended on the nearest code.
+
+The held rows run the trim and one product wake (``signoff sim signoff/lismon.toml held --corner
+tt``, 10 fixed-seed mismatch samples, extracted core with the feedback network and the
+track-and-hold as schematics, 22 s a sample).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 10 samples
+     - Limit
+   * - Held output error, mean
+     - +0.520 mV
+     - within 1.5 mV
+   * - Held output error, 3 sigma
+     - 2.569 mV
+     - at most 4.5 mV
+   * - Held output error, least and greatest
+     - -0.731 mV, +1.407 mV
+     -
+   * - Wake's held output less the trim's
+     - +0.009 to +0.016 mV
+     -
+
+The same bench at typical without mismatch gives trim_code 25 and a held output of 0.59991 V in the
+wake bench, 0.09 mV from 0.600 V.
+
+The hazards of the tap network, from ``signoff sim characterisation/lismon_datasheet.toml trim_network
+--corner C`` (schematic feedback network alone; the worst of codes 0, 31, 32 and 63 asleep and of
+codes 0 and 63 for the current into iin):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hazard
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Capacitance at iin besides Cf, mid code, 1 MHz
+     - 292.4 fF
+     - 303.6 fF
+     - 281.8 fF
+   * - Current into iin that does not pass through Rf, out at vref and at 0.9 V
+     - 0.056, 0.078 nA
+     - 0.005, 0.004 nA
+     - 0.636, 0.610 nA
+   * - vdda current of the trim network asleep, preset closed
+     - 0.033 nA
+     - 0.003 nA
+     - 0.608 nA
+
+The capacitance at iin includes the preset, clamp and park switches and the 50 fF wire estimate. The
+same measurement on the 16-tap cell of the previous revision, in a plain ngspice deck outside signoff,
+gave 365.1 fF at tt, so the new cell loads iin less. The phase margin at ss_cold is 81.09 deg (98.08
+deg in the start follower) from ``signoff sim signoff/lismon.toml loop --corner ss_cold``, against
+80.77 deg in the sign-off run of the 16-tap cell. The current into iin at ff_hot is 1.1% of the
+lowest photocurrent of 60 nA. It barely changes with the output level, so it acts as an offset of
+64 uV at the output, which the end-point line of the nonlinearity takes out. The nonlinearity at ff_hot is 0.003567% of full scale (``signoff sim signoff/lismon.toml
+linearity --corner ff_hot``, trim code 54). The sleep current at ff_hot is 0.608 nA against the 3 nA
+aimed at. Of it, 0.30 nA flows in the enable_n inverter's NMOS and 0.09 nA in the header (device
+currents in a plain ngspice deck of the cell at ff_hot outside signoff).
+
+Sleep and Ready with the park switch were checked in ``signoff sim signoff/lismon.toml wake --corner
+C``. At tt vout stays within 1.4 uV from 20 ns after the hold edge until 2 us after ready while
+ota_out falls from 0.600 V to iin (0.282 V) at ready. At ff_hot vout moves by +0.012 mV over the same
+span. start_follower_mv and start_headroom_mv read 0.651 mV and 177.8 mV at tt and 1.506 mV and
+168.3 mV at ss_cold. Ready margins are 1.960 us (tt), 1.713 us (ss_cold) and 2.249 us (ff_hot),
+with the wake time 4.837 us at each. The model bench gives settle_error_pct = 0.135% and
+ready_margin_us_model = 1.964 us at tt.
+
+The failures met while the trim was built:
+
+- The earlier trim set six parameters on one alterparam line, and ngspice 45 applies only the first
+  assignment of such a line (a two-parameter deck confirms it). Only en changed, so the trim's
+  transient kept the bench's enable and tracking state. Each parameter is now set on its own line,
+  and the trim restores every one it changes before the bench's own runs.
+- With 10/0.13 um tap switches, 1.33 nA entered iin at ff_hot besides Rf (out at 0.9 V, code 0,
+  plain ngspice deck of the cell outside signoff), with two switches on in the path. The current scales with the switches' width, so they are 5/0.13 um (about 400 ohm each
+  at ss_cold, a fixed part of Rf), which halves it to 0.61 nA.
+- The first version read each trial's held output with meas, which prints the value under its own
+  name, so the plain decks printed held_now once a trial and signoff listed it as a figure. The trial
+  now takes the last point of the transient.
+- The noise bench lost its integrated noise (no such plot named noise2), because ngspice numbers
+  every plot in one sequence and the trim's extra transients moved the number. The bench now writes
+  the integrated noise from the current plot right after the noise analysis, and reads 58.09 uVrms at
+  tt (``signoff sim signoff/lismon.toml noise --corner tt``).
 
 Verilog-A model
 ---------------

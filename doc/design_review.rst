@@ -134,10 +134,11 @@ another run.
      - The trim picks code 0 at ss_cold and code 15 at ff_hot, so mismatch or a crossing can run
        out of trim.
      - minor
-     - The codes are recorded at every corner, crossing and mismatch sample, and every row holds
-       at both end codes. The range was not widened.
+     - The codes are recorded at every corner, crossing and mismatch sample. The range was then
+       widened to 0.728 to 1.42 R0 in 64 steps of 1.1% (design notes, Trim), and ss_cold and ff_hot
+       pick codes 7 and 54.
      - trim codes of ``make crossings`` (table below) and of ``make mismatch``, rows nonlinearity and
-       phase_margin at code 0 (ss_cold) and code 15 (ff_hot) in ``signoff run signoff/lismon.toml``,
+       phase_margin at ss_cold and ff_hot in ``signoff run signoff/lismon.toml``,
        and the transimpedance runs of ``make datasheet-runs`` (every corner and 30 mismatch samples)
    * - V3
      - With the start-up gate on vbp the bias never starts and the start-up bench printed no

@@ -23,7 +23,7 @@ runs of the results below). That meets the 0.5 uA power-down limit but not its 5
   enable --->| bias    |--------+               +-------||-------+
              +---------+        |               |  Rf rhigh      |
                            +----v----+          +--/\/\/-[taps]--+
-  iin  o------+------------|- OTA    |                 rtrim[3:0]|
+  iin  o------+------------|- OTA    |                 rtrim[5:0]|
   (PD cathode)|     vref --|+        |-----------------+---------+----[ T/H ]----+----o vout
               |            +---------+              ota_out          track       |
        preset: iin -> vref                                                      = Chold 2 pF
@@ -39,7 +39,7 @@ runs of the results below). That meets the 0.5 uA power-down limit but not its 5
 | lismon_core | cells/lismon_core.spice | Bias and OTA, the drawn block (layout/lismon_core.py) |
 | lismon_bias | cells/lismon_bias.spice | Beta multiplier (K = 4, 56 kOhm rhigh), start-up branch, power-down switches |
 | lismon_ota | cells/lismon_ota.spice | Weak-inversion PMOS pair, NMOS mirror, 20 uA second stage, Cc 0.8 pF, Rc 78 kOhm |
-| lismon_feedback | cells/lismon_feedback.spice | Rf of rhigh with 16 taps, Cf of cap_cmim, preset and clamp switches |
+| lismon_feedback | cells/lismon_feedback.spice | Rf of rhigh with 64 taps in a coarse and a fine section, a tap decoder powered only while enabled, Cf of cap_cmim, preset, clamp and park switches |
 | lismon_th | cells/lismon_th.spice | CMOS switch with half-size dummies, 2 pF cap_cmim |
 | lismon_seq | rtl/lismon_seq.sv | Sequencer |
 
@@ -56,7 +56,7 @@ devices into sizing/.
 | iin | analog input | Photodiode cathode, 0 to 6 uA, 5 pF, anode at vssa |
 | vref | analog input | 0.30 V reference, which carries the photocurrent in sleep and in Start |
 | vout | analog output | Held output |
-| rtrim[3:0] | static input | Transimpedance trim code from the production trim at 27 C and 1.2 V |
+| rtrim[5:0] | static input | Transimpedance trim code from the production trim at 27 C and 1.2 V. Rf is 0.728 R0 plus the code times 1.1% of R0 at typical |
 | clk | digital input | 10 MHz |
 | rst_n | digital input | Asynchronous reset, active low, released synchronously |
 | wake | digital input | Request, a level, asynchronous to clk |
@@ -84,6 +84,14 @@ and ADC capacitors are precharged to vref. Releasing preset and clamp together l
 aborts to Sleep, and a wake held high after ready starts nothing until it has fallen. The
 sequencer's flops are clocked only while one of them is to change. In Sleep, and in Ready while
 wake stays high, clk stops at one kit OR gate (design notes, Sequencer clock gate).
+
+Rf is a fixed rhigh of 0.728 R0 (R0 is the drawn 100 kOhm at typical) followed by a coarse and a fine
+string of identical 1.1 kOhm rhigh units, so code 8k + j on rtrim[5:0] adds 8k + j units (1.1% of R0
+each). The range is 0.728 to 1.42 R0. The tap switches sit at virtual ground, and the tap decoder is
+powered only while enable is high, so the trim network draws 0.61 nA asleep at ff_hot. While enable is
+low every tap is open and a park switch holds ota_out at iin. The production trim at 27 C and 1.2 V
+runs the product cycle at 3 uA and picks the code whose held output is nearest 0.600 V, so the
+amplifier's offset is trimmed with Rf (design notes, Trim).
 
 ## Sequencer layout
 
@@ -178,7 +186,7 @@ voltages. Its parts follow the circuit.
 | First stage | tanh transconductance limited by its slew current, output conductance and capacitance | gm1, islew, vos, g1, c1, c_inn |
 | Compensation | Rc in series with Cc from the first-stage output to ota_out | rc, cc |
 | Second stage | Transconductance, output conductance and capacitance | gm2, g2, c2 |
-| Feedback | Rf of the trim code in parallel with Cf, preset and clamp switches as their on-resistances | rf_code0, rf_step, cf, c_iin, c_out, r_preset, r_clamp |
+| Feedback | Rf of the trim code in parallel with Cf while enabled, the park switch in its place while disabled, preset and clamp switches as their on-resistances | rf_code0, rf_step, cf, c_iin, c_out, r_preset, r_clamp, r_park |
 | Track-and-hold | On-resistance, hold capacitor, pedestal and droop | r_track, c_hold, q_pedestal, i_droop |
 | Supply | vdda current asleep and enabled | i_sleep, i_active |
 
