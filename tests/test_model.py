@@ -228,9 +228,10 @@ def test_records_read_the_printed_parameters(tmp_path):
     from lismon import records
 
     run = records.Run("tt", model_run(tmp_path, (CASES / "model_command.log").read_text()))
-    assert run.code == 6
+    assert run.code == 25
     assert run.vdd == 1.2
-    assert run.values["cf"] == pytest.approx(3.99523e-12)
+    assert run.values["cf"] == pytest.approx(3.99559e-12)
+    assert run.values["r_park"] == pytest.approx(1440.96)
     assert set(run.values) == set(records.PARAMETERS)
 
 
@@ -246,7 +247,7 @@ def test_records_refuse_a_missing_parameter(tmp_path):
 def test_records_refuse_a_garbled_parameter(tmp_path):
     from lismon import records
 
-    text = (CASES / "model_command.log").read_text().replace("model_cf = 3.99523e-12", "model_cf = 3.99x")
+    text = (CASES / "model_command.log").read_text().replace("model_cf = 3.99559e-12", "model_cf = 3.99x")
     with pytest.raises(MeasureError):
         records.Run("tt", model_run(tmp_path, text))
 
