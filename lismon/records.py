@@ -23,8 +23,8 @@ LEAST_RATE = 1.0
 PRINTED = re.compile(r"^(model_\w+|trim_code)\s*=\s*(\S+)\s*$", re.MULTILINE)
 PARAMETERS = ["vrbias", "tau_bias", "gm1", "g1", "c1", "islew", "vos", "rc", "cc", "gm2", "g2", "c2", "gm2_slope",
               "g2_slope", "i_quiescent", "c_inn",
-              "vout_quiescent", "rf_code0", "rf_step", "cf", "c_iin", "c_out", "r_preset", "r_clamp", "r_park", "r_track",
-              "c_hold", "i_droop", "q_pedestal", "i_active", "i_sleep"]
+              "vout_quiescent", "rf_code0", "rf_step", "cf", "c_iin", "c_out", "r_preset", "r_clamp", "r_park",
+              "r_track", "c_hold", "i_droop", "q_pedestal", "i_active", "i_sleep"]
 
 
 class Run:
