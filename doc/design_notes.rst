@@ -575,7 +575,11 @@ lowest photocurrent of 60 nA. It barely changes with the output level, so it act
 64 uV at the output, which the end-point line of the nonlinearity takes out. The nonlinearity at ff_hot is 0.003567% of full scale (``signoff sim signoff/lismon.toml
 linearity --corner ff_hot``, trim code 54). The sleep current at ff_hot is 0.608 nA against the 3 nA
 aimed at. Of it, 0.30 nA flows in the enable_n inverter's NMOS and 0.09 nA in the header (device
-currents in a plain ngspice deck of the cell at ff_hot outside signoff).
+currents in a plain ngspice deck of the cell at ff_hot outside signoff). The supply bench at ff_hot
+(``signoff sim signoff/lismon.toml supply --corner ff_hot``, extracted core, routed sequencer as kit
+cells at transistor level, code 32) reads 10.68 nA from vdda in Sleep and in Ready, against 41.67 nA
+with the 16-tap cell in the sign-off run, and 414.9 nA for vdda and vddd together. The sequencer's
+404.2 nA is unchanged.
 
 Sleep and Ready with the park switch were checked in ``signoff sim signoff/lismon.toml wake --corner
 C``. At tt vout stays within 1.4 uV from 20 ns after the hold edge until 2 us after ready while
