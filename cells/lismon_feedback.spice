@@ -1,7 +1,7 @@
 .subckt lismon_feedback vdda vssa iin out vref enable preset clamp rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0
 
 * fixed part of rf
-xfixed out coarse0 vssa rhigh w=1u l=48.8u b=0 ; 0.728 R0 with both tap switches, 1478 ohm/um plus 160 ohm of heads
+xfixed out coarse0 vssa rhigh w=1u l=48.95u b=0 ; 0.728 R0 with both tap switches, 1478 ohm/um plus 160 ohm of heads
 
 * coarse string
 * Each coarse step is eight units in series, so it matches eight fine steps including the units' heads.
@@ -72,24 +72,25 @@ xfine5 fine5 fine6 vssa rhigh w=2u l=1.44u b=0 ; unit
 xfine6 fine6 fine7 vssa rhigh w=2u l=1.44u b=0 ; unit
 
 * tap switches
-* The coarse switches close onto middle, which stays within 7 units times 6 uA of vref, so both
-* switches of the path sit near virtual ground and their resistance does not move with the signal.
-xcoarse_switch0 coarse0 coarse_select0 middle vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 400 ohm at ss_cold, half the gate leakage of a 10 um switch
-xcoarse_switch1 coarse1 coarse_select1 middle vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as coarse 0
-xcoarse_switch2 coarse2 coarse_select2 middle vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as coarse 0
-xcoarse_switch3 coarse3 coarse_select3 middle vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as coarse 0
-xcoarse_switch4 coarse4 coarse_select4 middle vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as coarse 0
-xcoarse_switch5 coarse5 coarse_select5 middle vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as coarse 0
-xcoarse_switch6 coarse6 coarse_select6 middle vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as coarse 0
-xcoarse_switch7 coarse7 coarse_select7 middle vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as coarse 0
-xfine_switch0 middle fine_select0 iin vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as coarse 0
-xfine_switch1 fine1 fine_select1 iin vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as coarse 0
-xfine_switch2 fine2 fine_select2 iin vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as coarse 0
-xfine_switch3 fine3 fine_select3 iin vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as coarse 0
-xfine_switch4 fine4 fine_select4 iin vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as coarse 0
-xfine_switch5 fine5 fine_select5 iin vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as coarse 0
-xfine_switch6 fine6 fine_select6 iin vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as coarse 0
-xfine_switch7 fine7 fine_select7 iin vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as coarse 0
+* The fine switches close onto iin, which sits at vref. The coarse switches close onto middle, which
+* rises above vref by up to seven units times 6 uA, so they are wide to keep their resistance, and
+* with it rf, from moving with the signal.
+xcoarse_switch0 coarse0 coarse_select0 middle vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 100 ohm at ss_cold, wide because middle moves with the signal
+xcoarse_switch1 coarse1 coarse_select1 middle vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; as coarse 0
+xcoarse_switch2 coarse2 coarse_select2 middle vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; as coarse 0
+xcoarse_switch3 coarse3 coarse_select3 middle vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; as coarse 0
+xcoarse_switch4 coarse4 coarse_select4 middle vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; as coarse 0
+xcoarse_switch5 coarse5 coarse_select5 middle vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; as coarse 0
+xcoarse_switch6 coarse6 coarse_select6 middle vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; as coarse 0
+xcoarse_switch7 coarse7 coarse_select7 middle vssa sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; as coarse 0
+xfine_switch0 middle fine_select0 iin vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 400 ohm at ss_cold, narrow for its leakage into iin
+xfine_switch1 fine1 fine_select1 iin vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as fine 0
+xfine_switch2 fine2 fine_select2 iin vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as fine 0
+xfine_switch3 fine3 fine_select3 iin vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as fine 0
+xfine_switch4 fine4 fine_select4 iin vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as fine 0
+xfine_switch5 fine5 fine_select5 iin vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as fine 0
+xfine_switch6 fine6 fine_select6 iin vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as fine 0
+xfine_switch7 fine7 fine_select7 iin vssa sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; as fine 0
 
 * decoder rail
 * The decoder is powered only while enable is high, and its rail is pulled down otherwise, so in

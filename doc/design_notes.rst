@@ -437,14 +437,16 @@ These figures are of the 16-tap cell. The present trim and its mismatch figures 
 Trim
 ----
 
-Rf is a fixed rhigh (xfixed, 1 by 48.8 um) followed by a coarse and a fine string of identical rhigh
+Rf is a fixed rhigh (xfixed, 1 by 48.95 um) followed by a coarse and a fine string of identical rhigh
 units of 2 by 1.44 um (1.1 kOhm, 1.1% of R0, where R0 is the drawn 100 kOhm at typical). The coarse
 string has eight taps seven steps apart, and each step is eight units in series, so a coarse step
 matches eight fine steps including the units' heads. One of eight coarse switches connects its tap to
 the inner node middle, and the fine string of seven units hangs from middle with eight taps, one of
 which a fine switch connects to iin. Code 8k + j on rtrim[5:0] puts 8k + j units in series with
-xfixed and two switches. middle stays within seven units times 6 uA (46 mV) of vref, so both switches
-of the path sit near virtual ground. Only eight switches load iin and eight load middle. The unit was
+xfixed and two switches. The fine switches (5/0.13 um) sit at iin, at virtual ground. middle rises
+above vref by up to seven units times 6 uA (46 mV at typical), so the coarse switches are 20/0.13 um
+(about 100 ohm at ss_cold) to keep their resistance, and with it Rf, from moving with the signal.
+Only eight switches load iin and eight load middle. The unit was
 sized for matching rather than minimum length: one unit of 2.9 um² varies by 2.3% (25 ohm, 0.025% of
 R0) over 40 mismatch draws, against 7% for a 1 by 0.64 um unit of the same value (a plain ngspice
 deck with the kit's resistor mismatch library, outside signoff).
@@ -472,21 +474,21 @@ The step is the largest and smallest difference between neighbouring codes, in p
      - Trim code
      - Codes to spare, low and high
    * - tt
-     - 72.77 kOhm
+     - 72.80 kOhm
      - 142.1 kOhm
-     - 1.076 to 1.103%
+     - 1.095 to 1.101%
      - 25
      - 25, 38
    * - ss_cold (wcs)
-     - 91.21 kOhm
-     - 176.6 kOhm
-     - 1.272 to 1.367%
+     - 91.14 kOhm
+     - 176.5 kOhm
+     - 1.341 to 1.357%
      - 7
      - 7, 56
    * - ff_hot (bcs)
-     - 54.59 kOhm
+     - 54.62 kOhm
      - 107.8 kOhm
-     - 0.834 to 0.846%
+     - 0.816 to 0.874%
      - 54
      - 54, 9
    * - tt, 10 mismatch samples
@@ -500,9 +502,7 @@ At typical the range is 0.728 to 1.421 R0, so 0.76 R0 falls 2.9 codes above code
 codes below code 63. The code depends on the resistor corner and hardly on the process, because the
 trim runs at 27 C and 1.2 V, so the crossings are expected to trim near 7 (wcs passives) or near 54
 (bcs passives). ``make crossings`` records their codes, and it was not run for this section. The
-largest step, at ss_cold, is 1.37% of R0. The step is smallest where the fine switch moves from fine7
-back to middle, because middle then falls by seven units times the current and the coarse switch's
-resistance falls with it.
+largest step, at ss_cold, is 1.36% of R0.
 
 The production trim runs one product cycle at 3 uA, 27 C and 1.2 V for each code it tries: enable
 rises at 0.1 us with preset and clamp closed, both open at 0.8 us, track falls at 4 us, enable falls
@@ -527,20 +527,22 @@ track-and-hold as schematics, 22 s a sample).
      - 10 samples
      - Limit
    * - Held output error, mean
-     - +0.520 mV
+     - +0.621 mV
      - within 1.5 mV
    * - Held output error, 3 sigma
-     - 2.569 mV
+     - 2.728 mV
      - at most 4.5 mV
    * - Held output error, least and greatest
-     - -0.731 mV, +1.407 mV
+     - -0.657 mV, +1.523 mV
+     -
+   * - Trim codes
+     - 23 in 3, 24 in 6, 25 in 1
      -
    * - Wake's held output less the trim's
-     - +0.009 to +0.016 mV
+     - +0.007 to +0.014 mV
      -
 
-The same bench at typical without mismatch gives trim_code 25 and a held output of 0.59991 V in the
-wake bench, 0.09 mV from 0.600 V.
+At typical without mismatch the wake bench gives trim_code 25 and a held output of 0.60002 V.
 
 The hazards of the tap network, from ``signoff sim characterisation/lismon_datasheet.toml trim_network
 --corner C`` (schematic feedback network alone; the worst of codes 0, 31, 32 and 63 asleep and of
@@ -554,26 +556,29 @@ codes 0 and 63 for the current into iin):
      - ss_cold
      - ff_hot
    * - Capacitance at iin besides Cf, mid code, 1 MHz
-     - 292.4 fF
-     - 303.6 fF
-     - 281.8 fF
+     - 517.8 fF
+     - 531.6 fF
+     - 505.1 fF
    * - Current into iin that does not pass through Rf, out at vref and at 0.9 V
-     - 0.056, 0.078 nA
-     - 0.005, 0.004 nA
-     - 0.636, 0.610 nA
+     - 0.151, 0.146 nA
+     - 0.012, 0.012 nA
+     - 1.702, 1.662 nA
    * - vdda current of the trim network asleep, preset closed
      - 0.033 nA
      - 0.003 nA
      - 0.608 nA
 
-The capacitance at iin includes the preset, clamp and park switches and the 50 fF wire estimate. The
-same measurement on the 16-tap cell of the previous revision, in a plain ngspice deck outside signoff,
-gave 365.1 fF at tt, so the new cell loads iin less. The phase margin at ss_cold is 81.09 deg (98.08
-deg in the start follower) from ``signoff sim signoff/lismon.toml loop --corner ss_cold``, against
-80.77 deg in the sign-off run of the 16-tap cell. The current into iin at ff_hot is 1.1% of the
-lowest photocurrent of 60 nA. It barely changes with the output level, so it acts as an offset of
-64 uV at the output, which the end-point line of the nonlinearity takes out. The nonlinearity at ff_hot is 0.003567% of full scale (``signoff sim signoff/lismon.toml
-linearity --corner ff_hot``, trim code 54). The sleep current at ff_hot is 0.608 nA against the 3 nA
+The capacitance at iin includes the preset, clamp and park switches and the 50 fF wire estimate. At
+the mid code the fine switch 0 joins middle straight to iin, so the coarse switches' drains count in
+full. The same measurement on the 16-tap cell of the previous revision, in a plain ngspice deck
+outside signoff, gave 365.1 fF at tt. The phase margin at ss_cold is 80.63 deg (97.66 deg in the
+start follower) from ``signoff sim signoff/lismon.toml loop --corner ss_cold``, against 80.77 deg in
+the sign-off run of the 16-tap cell. The current into iin at ff_hot is 2.8% of the lowest
+photocurrent of 60 nA. It grows with the width of the switches in the path and barely changes with
+the output level, so it acts as an offset of 0.17 mV at the output at 70 C, which the end-point line
+of the nonlinearity takes out. The nonlinearity is 0.003672% of full scale at ss_cold and 0.002834%
+at ff_hot (``signoff sim signoff/lismon.toml linearity --corner C``, trim codes 7 and 54), against
+0.009345% at ss_cold for the 16-tap cell. The sleep current at ff_hot is 0.608 nA against the 3 nA
 aimed at. Of it, 0.30 nA flows in the enable_n inverter's NMOS and 0.09 nA in the header (device
 currents in a plain ngspice deck of the cell at ff_hot outside signoff). The supply bench at ff_hot
 (``signoff sim signoff/lismon.toml supply --corner ff_hot``, extracted core, routed sequencer as kit
@@ -583,11 +588,11 @@ with the 16-tap cell in the sign-off run, and 414.9 nA for vdda and vddd togethe
 
 Sleep and Ready with the park switch were checked in ``signoff sim signoff/lismon.toml wake --corner
 C``. At tt vout stays within 1.4 uV from 20 ns after the hold edge until 2 us after ready while
-ota_out falls from 0.600 V to iin (0.282 V) at ready. At ff_hot vout moves by +0.012 mV over the same
-span. start_follower_mv and start_headroom_mv read 0.651 mV and 177.8 mV at tt and 1.506 mV and
-168.3 mV at ss_cold. Ready margins are 1.960 us (tt), 1.713 us (ss_cold) and 2.249 us (ff_hot),
+ota_out falls from 0.600 V to iin (0.282 V) at ready. At ff_hot vout moves by +0.010 mV over the same
+span. start_follower_mv and start_headroom_mv read 0.651 mV and 178.3 mV at tt and 1.503 mV and
+168.5 mV at ss_cold. Ready margins are 1.978 us (tt), 1.756 us (ss_cold) and 2.267 us (ff_hot),
 with the wake time 4.837 us at each. The model bench gives settle_error_pct = 0.135% and
-ready_margin_us_model = 1.964 us at tt.
+ready_margin_us_model = 1.981 us at tt, and the noise bench 58.69 uVrms at tt.
 
 The failures met while the trim was built:
 
@@ -596,14 +601,21 @@ The failures met while the trim was built:
   transient kept the bench's enable and tracking state. Each parameter is now set on its own line,
   and the trim restores every one it changes before the bench's own runs.
 - With 10/0.13 um tap switches, 1.33 nA entered iin at ff_hot besides Rf (out at 0.9 V, code 0,
-  plain ngspice deck of the cell outside signoff), with two switches on in the path. The current scales with the switches' width, so they are 5/0.13 um (about 400 ohm each
-  at ss_cold, a fixed part of Rf), which halves it to 0.61 nA.
+  plain ngspice deck of the cell outside signoff), with two switches on in the path. The current
+  scales with the switches' width, and 5/0.13 um switches (about 400 ohm each at ss_cold, a fixed
+  part of Rf) halved it to 0.61 nA. The fine switches stay at that size.
+- With 5/0.13 um coarse switches the nonlinearity at ss_cold rose to 0.06178% of full scale (from
+  0.009345% with the 16-tap cell), a bow of 0.39 mV at 3 uA. The trim picks code 7 there, so seven
+  fine units lie below middle, middle rises by 60 mV at 6 uA and the coarse switch's resistance
+  rises with it. At 20/0.13 um the bow is 0.076 mV for the network alone (plain ngspice deck outside
+  signoff) and the bench reads 0.003672%. The wider switches add capacitance at middle and current
+  into iin, both given above.
 - The first version read each trial's held output with meas, which prints the value under its own
   name, so the plain decks printed held_now once a trial and signoff listed it as a figure. The trial
   now takes the last point of the transient.
 - The noise bench lost its integrated noise (no such plot named noise2), because ngspice numbers
   every plot in one sequence and the trim's extra transients moved the number. The bench now writes
-  the integrated noise from the current plot right after the noise analysis, and reads 58.09 uVrms at
+  the integrated noise from the current plot right after the noise analysis, and reads 58.69 uVrms at
   tt (``signoff sim signoff/lismon.toml noise --corner tt``).
 
 Verilog-A model

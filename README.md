@@ -87,11 +87,11 @@ wake stays high, clk stops at one kit OR gate (design notes, Sequencer clock gat
 
 Rf is a fixed rhigh of 0.728 R0 (R0 is the drawn 100 kOhm at typical) followed by a coarse and a fine
 string of identical 1.1 kOhm rhigh units, so code 8k + j on rtrim[5:0] adds 8k + j units (1.1% of R0
-each). The range is 0.728 to 1.42 R0. The tap switches sit at virtual ground, and the tap decoder is
-powered only while enable is high, so the trim network draws 0.61 nA asleep at ff_hot. While enable is
-low every tap is open and a park switch holds ota_out at iin. The production trim at 27 C and 1.2 V
-runs the product cycle at 3 uA and picks the code whose held output is nearest 0.600 V, so the
-amplifier's offset is trimmed with Rf (design notes, Trim).
+each). The range is 0.728 to 1.42 R0. The tap switches sit at or near virtual ground, and the tap
+decoder is powered only while enable is high, so the trim network draws 0.61 nA asleep at ff_hot.
+While enable is low every tap is open and a park switch holds ota_out at iin. The production trim at
+27 C and 1.2 V runs the product cycle at 3 uA and picks the code whose held output is nearest 0.600
+V, so the amplifier's offset is trimmed with Rf (design notes, Trim).
 
 ## Sequencer layout
 
