@@ -573,7 +573,7 @@ the mid code the fine switch 0 joins middle straight to iin, so the coarse switc
 full. The same measurement on the 16-tap cell of the previous revision, in a plain ngspice deck
 outside signoff, gave 365.1 fF at tt. The phase margin at ss_cold is 80.63 deg (97.66 deg in the
 start follower) from ``signoff sim signoff/lismon.toml loop --corner ss_cold``, against 80.77 deg in
-the sign-off run of the 16-tap cell. The current into iin at ff_hot is 2.8% of the lowest
+the sign-off run of the 16-tap cell, and 86.81 deg at tt and 84.47 deg at ff_hot from the same bench. The current into iin at ff_hot is 2.8% of the lowest
 photocurrent of 60 nA. It grows with the width of the switches in the path and barely changes with
 the output level, so it acts as an offset of 0.17 mV at the output at 70 C, which the end-point line
 of the nonlinearity takes out. The nonlinearity is 0.003672% of full scale at ss_cold and 0.002834%
