@@ -443,13 +443,13 @@ string has eight taps seven steps apart, and each step is eight units in series,
 matches eight fine steps including the units' heads. One of eight coarse switches connects its tap to
 the inner node middle, and the fine string of seven units hangs from middle with eight taps, one of
 which a fine switch connects to iin. Code 8k + j on rtrim[5:0] puts 8k + j units in series with
-xfixed and two switches. The fine switches (5/0.13 um) sit at iin, at virtual ground. middle rises
-above vref by up to seven units times 6 uA (46 mV at typical), so the coarse switches are 20/0.13 um
-(about 100 ohm at ss_cold) to keep their resistance, and with it Rf, from moving with the signal.
-Only eight switches load iin and eight load middle. The unit was
-sized for matching rather than minimum length: one unit of 2.9 um² varies by 2.3% (25 ohm, 0.025% of
-R0) over 40 mismatch draws, against 7% for a 1 by 0.64 um unit of the same value (a plain ngspice
-deck with the kit's resistor mismatch library, outside signoff).
+xfixed and two switches. The fine switches (5/0.13 um) sit at iin, at virtual ground. The node
+middle rises above vref by up to seven units times 6 uA (46 mV at typical), so the coarse switches
+are 20/0.13 um (about 100 ohm at ss_cold) to keep their resistance, and with it Rf, from moving with
+the signal. Only eight switches load iin and eight load middle. The unit was sized for matching
+rather than minimum length: one unit of 2.9 um² varies by 2.3% (25 ohm, 0.025% of R0) over 40
+mismatch draws, against 7% for a 1 by 0.64 um unit of the same value (a plain ngspice deck with the
+kit's resistor mismatch library, outside signoff).
 
 Each decoder is three kit inverters and eight kit nor3 cells on the local rail, which a 1/1 um PMOS
 header feeds from vdda while enable is high. enable_n comes from a hand-sized inverter (NMOS 0.3/0.13
