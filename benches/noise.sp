@@ -1,7 +1,7 @@
 lismon output noise while tracking at 3 uA
 .include static.spice
 .include ../cells/lismon.spice
-xdut vdda 0 iin vref vout enable preset clamp track rtrim3 rtrim2 rtrim1 rtrim0 lismon
+xdut vdda 0 iin vref vout enable preset clamp track rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 lismon
 
 * Rbias is probed by the extracted core's flat names (xbias_source2), because signoff renames
 * inner nodes only below a drawn cell that the deck instantiates itself.
@@ -22,8 +22,8 @@ op
 let vrbias = v(xdut.xcore.xbias_source2) - v(xdut.xcore.xbias_rbottom)
 write noise_op.raw vrbias v(vout) v(vref)
 
+* the integrated noise is the current plot after noise; its name counts every plot before it
 noise v(vout) vnoise_ref dec 20 1 400k
-setplot noise2
 write noise_total.raw onoise_total
 .endc
 .end
