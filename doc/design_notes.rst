@@ -495,48 +495,67 @@ Mismatch of the wake
 
 The wake bench was run at typical with 30 fixed-seed mismatch samples by ``make mismatch``
 (``signoff sim signoff/lismon.toml wake --corner tt --samples 30``, extracted core with the
-feedback network and the track-and-hold as schematics, run started 2026-12-25 14:50 UTC). Each
-sample trims Rf and then wakes on the same draw.
-``python3 -m lismon.mismatch`` summarises the samples. The error of the held output is taken against
-0.30 V + 100 kOhm x 3 uA = 0.600 V, and sigma is the sample standard deviation.
+feedback network and the track-and-hold as schematics). Each sample trims Rf and then wakes on the
+same draw. ``python3 -m lismon.mismatch`` summarises the samples. The error of the held output is
+taken against 0.30 V + 100 kOhm x 3 uA = 0.600 V, and sigma is the sample standard deviation. The
+first column is the present 64-code trim on the present layout of the core (run started 2026-12-26
+00:12 UTC), the second the 16-tap trim on the first layout (run started 2026-12-25 14:50 UTC), and
+the third the present cells at typical without mismatch (``make``, the same day).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - 30 samples
-     - Typical, no mismatch (schematic)
+     - 30 samples, 64-code trim
+     - 30 samples, 16-tap trim
+     - Typical, no mismatch
    * - Held output error, mean
+     - -0.169 mV
      - -3.095 mV
-     - +2.67 mV
+     - -0.05 mV
    * - Held output error, sigma
+     - 1.06 mV
      - 3.484 mV
      -
-   * - Held output error, worst
-     - -7.59 mV (0.59241 V)
+   * - Held output error, 3 sigma
+     - 3.181 mV
+     - 10.45 mV
      -
+   * - Held output error, least and greatest
+     - -1.98 mV, +1.83 mV
+     - -7.59 mV, +4.49 mV
+     -
+   * - Held output less the trim's own held output, worst
+     - 0.018 mV
+     -
+     - 0.01 mV
    * - Settling time, mean and sigma
+     - 2.850 us, 0.019 us
      - 2.848 us, 0.028 us
-     - 2.889 us
+     - 2.855 us
    * - Settling time, least and greatest
+     - 2.789 us, 2.879 us
      - 2.801 us, 2.908 us
      -
    * - Ready margin, worst
+     - 1.958 us
      - 1.929 us
-     - 1.948 us
+     - 1.981 us
    * - Wake time, worst
      - 4.837 us
      - 4.837 us
+     - 4.837 us
    * - Trim code
+     - 23 in 4 samples, 24 in 21, 25 in 5
      - 5 in 25 samples, 6 in 5
-     - 6
+     - 25
 
-The trim steps Rf by 3.5% of its value, which is about 10.6 mV of held output at 3 uA, so the trim
-alone leaves up to about 5.3 mV of error either way. Five samples lie below 0.594 V, 1% under
-0.600 V, and the highest is 0.60449 V. The held_output_tt row holds the typical corner without mismatch to that band, and the
-specification does not bind the absolute transimpedance, so no row is missed. The datasheet's spread
-of absolute transimpedance should include this figure. Settling moves by 0.11 us over the samples
-against at least 1.929 us of ready margin, and no sample needs a code near 0 or 15 at typical.
+With the 16-tap cell one step of Rf was 3.5% of its value, about 10.6 mV of held output at 3 uA,
+so the trim alone left up to about 5.3 mV of error either way, and five samples lay below 0.594 V.
+The 64-code trim steps by 1.1% (3.3 to 3.4 mV at 3 uA) and picks the code by the held output
+itself, so the amplifier's offset is trimmed with Rf. Every sample now holds within 2 mV of 0.600 V,
+the mean and 3 sigma lie well inside the 6 mV band, and no sample uses a code within 23 of either
+end. Settling moves by 0.09 us over the samples against at least 1.958 us of ready margin.
 
 The trim and the wake first ran on different draws. Mismatch is drawn instance by instance in netlist
 order, and the trim deck placed four control buffers ahead of the receiver while the wake deck placed
@@ -548,11 +567,9 @@ The kit's rhigh mismatch model draws resistors high on average. In resistors_mod
 number of standard deviations is nsmm_rsh = gauss(1, 1, 1), whose mean is 1 and not 0. Over the 30
 samples of an earlier run on the schematic core (started 2026-12-25 12:57 UTC), Rf at code 8 read
 109.43 kOhm on average (sigma 0.66 kOhm) against 108.13 kOhm without mismatch, 1.2% high. The trim
-runs on the same draw and absorbs the shift, which is why most samples pick code 5 where the typical
-corner picks 6. Mismatch figures of any rhigh resistor, Rbias included, should be read with this
-offset in mind.
-
-These figures are of the 16-tap cell. The present trim and its mismatch figures are in Trim.
+runs on the same draw and absorbs the shift, which is why most samples pick a lower code than the
+typical corner (5 against 6 with the 16-tap cell, 24 against 25 now). Mismatch figures of any rhigh
+resistor, Rbias included, should be read with this offset in mind.
 
 Trim
 ----

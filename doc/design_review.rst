@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirement and the
 plan and worked failing cases through it by hand. A second reading of the plan added S1 to S3. The
 first circuit was reviewed in turn, with the sequencer synthesised onto the kit's cells and run at
-transistor level on benches kept apart from the project's, which added V1 to V5. Every finding
-that held is below, with the test or run that now covers it. The figures of the failing cases of R
-and S are the reviewers' hand figures for the plan, and those of V come from the reviewers' own runs.
+transistor level on benches kept apart from the project's, which added V1 to V5. The drawn core,
+the model and the flow were then run as CI runs them and on separate benches, which added W1 to W6.
+Every finding that held is below, with the test or run that now covers it. The figures of the
+failing cases of R and S are the reviewers' hand figures for the plan, and those of V and W come from
+the reviewers' own runs.
 Every other figure is from ``signoff run signoff/lismon.toml`` in ``bash .ci/run`` on a clean clone,
 with the core extracted from its layout and the other blocks as schematics, unless its row names
 another run.
@@ -24,8 +26,9 @@ another run.
      - rhigh at wcs and 0 C is 1.33 times typical, so 6 uA asks for 1.10 V from a 1.08 V supply and
        the output clips.
      - blocking
-     - Rf has 16 taps from 0.80 to 1.33 times its drawn value, switched at iin. A production trim at
-       27 C and 1.2 V picks the tap nearest 100 kOhm (code 0 at ss_cold).
+     - Rf has 64 codes from 0.728 to 1.42 times its drawn value, switched near virtual ground. A
+       production trim at 27 C and 1.2 V picks the code whose held output at 3 uA is nearest 0.600 V
+       (code 7 at ss_cold, W1).
      - rows nonlinearity and phase_margin at ss_cold in ``signoff run signoff/lismon.toml`` (linearity
        and loop benches, each trimmed first), and the transimpedance bench of ``make datasheet-runs``
    * - R2
@@ -95,7 +98,8 @@ another run.
    * - R11
      - The plan said the amplifier output floats in Ready. Rf and the closed preset pull it to vref.
      - minor
-     - Text corrected. The selected tap switch stays on in sleep for this reason.
+     - Text corrected. With the tap decoder unpowered in sleep (W1), a park switch from ota_out to iin
+       takes over from Rf.
      - row wake_time at ff_hot (vout within the band through 2 us after ready) in ``signoff run
        signoff/lismon.toml``, and the droop at ff_hot in the wake runs of ``make datasheet-runs``
    * - S1
@@ -167,6 +171,57 @@ another run.
      - row sleep_current at ff_hot (supply bench) in ``signoff run signoff/lismon.toml``, and the
        check of ``python3 tb/sequencer.py`` (row logic_bench) that the gated clock never rises in
        settled Sleep or Ready
+   * - W1
+     - One step of the 16-tap Rf was 3.5% of R0, 10.6 mV at 3 uA against the 6 mV band of the held
+       output, and the trim picked the slope nearest 100 kOhm, so the offset was never trimmed. Five
+       of 30 mismatch samples at tt held below 0.594 V, and ss_cold and ff_hot used the end codes.
+     - serious
+     - Rf is 0.728 R0 plus 64 codes of one rhigh unit (1.1% of R0) in a coarse and a fine string,
+       both switched near virtual ground. The production trim picks the code whose held output at
+       3 uA is nearest 0.600 V and measures it again. The tap decoder is powered only while enable is
+       high, and a park switch from ota_out to iin holds the output in Sleep and Ready (design
+       notes, Trim).
+     - rows held_error_mean and held_error_3sigma (held bench, 10 fixed-seed samples at tt) in
+       ``signoff run signoff/lismon.toml``, the trim codes of every row's run, ``make mismatch``
+       and ``make crossings``
+   * - W2
+     - Every net of the core ran on its own Metal3 track to a Metal4 spine, so first carried 75.6 fF
+       of wiring and mirror 76.3 fF, and the extracted phase margin at ss_cold was 80.8 deg against
+       85.8 deg on the schematic.
+     - serious
+     - first, mirror, out, ccmid, tail, vbp and vbn are drawn one by one beside their devices, away
+       from enable and kick. first now carries 18.1 fF and mirror 19.6 fF (design notes, Wiring of
+       the redrawn core and the mirror load).
+     - extracted netlist of ``signoff run signoff/lismon_core.toml`` (wiring table in the design
+       notes), and row phase_margin on the extracted core in ``signoff run signoff/lismon.toml``
+       against ``signoff sim signoff/lismon.toml loop --corner ss_cold --schematic``
+   * - W3
+     - The mirror load was drawn dummy, A, B, dummy, with centres 9.3 um apart and in opposite
+       orientation.
+     - medium
+     - Each load transistor is two units placed A B B A with dummies at both ends, in the
+       orientation of the input pair.
+     - the row list of layout/lismon_core.py, read, and LVS in ``signoff run
+       signoff/lismon_core.toml``
+   * - W4
+     - The wide-metal check of lismon/rules.py ran shielded, so two wide lines 0.22 um apart, the
+       same in pieces, and a U-shaped polygon gave no violation.
+     - serious
+     - The separation check runs unshielded and reports a violation seen from both sides once.
+     - the three cases at 0.23 um and 0.24 um in tests/test_rules.py (``make pytest``), and ``make
+       rules`` on the core in ``bash .ci/run``
+   * - W5
+     - With the 27 C trim, rhigh's -2300 ppm/K moves the transimpedance by -9.5 to -10.9% at 70 C
+       and +5.5 to +6.7% at 0 C at every process.
+     - information
+     - No row binds it. The datasheet reports the drift, and a compensated transimpedance is left
+       for later.
+     - transimpedance runs of ``make datasheet-runs`` (the datasheet's drift table)
+   * - W6
+     - The datasheet named commit d06b436 for figures that came from a later run.
+     - minor
+     - Every figure of the datasheet and the README names its own run.
+     - reading
 
 The R6 crossing, vddd 50 mV below vdda at ff_hot, is the case ff_hot_vddd_low of the crossings
 below (``make crossing-vddd`` runs the supply testbench alone there). An earlier run of it, with the

@@ -12,7 +12,7 @@ Operational Amplifier in 180nm, 90nm, and 45nm technology (Sections II.A and II.
 beta multiplier with an rhigh resistor and a start-up branch, after A Versatile Design of Low Power
 and High-Speed Operational Amplifier using Nano Scale Transistors (Section III.A). Every supply branch
 of the amplifier is switched off in sleep, and the sequencer's clock stops at one gate. With the
-sequencer included the receiver draws 445.9 nA between wakes at ff_hot, 404.2 nA of it in the
+sequencer included the receiver draws 413.8 nA between wakes at ff_hot, 404.2 nA of it in the
 sequencer's leakage (extracted core, routed sequencer as kit cells at transistor level, in the supply
 runs of the results below). That meets the 0.5 uA power-down limit but not its 50 nA stretch.
 
@@ -119,30 +119,33 @@ layout are described in the design notes (Sequencer through the OpenROAD flow).
 ## Results
 
 Every figure below comes from `signoff run signoff/lismon.toml` and `signoff run
-signoff/lismon_core.toml`, run by `bash .ci/run` on a clean clone of commit 5e92b3e on 2026-12-25,
-where both ended in SIGNOFF PASS with every planted fault caught. lismon_core is simulated as extracted from its
-layout (Magic, capacitance only), the feedback network and the track-and-hold as schematics, and the
-sequencer as the routed kit cells at transistor level in the supply testbench, so every row's source is the extracted core with
-schematic blocks around it. Each figure is the worst over the typical (tt, 1.2 V, 27 C), slow
-(ss_cold, 1.08 V, 0 C) and fast (ff_hot, 1.32 V, 70 C) corners unless the row binds at typical
-alone. Rf is trimmed at each corner's process before the wake, linearity, loop and noise runs
-(codes 6, 0 and 15 at tt, ss_cold and ff_hot).
+signoff/lismon_core.toml`, run by `bash .ci/run` on a clean clone of commit cefde7a (started
+2026-12-26 00:12 UTC), where both ended in SIGNOFF PASS with every planted fault caught. lismon_core
+is simulated as extracted from its layout (Magic, capacitance only), the feedback network and the
+track-and-hold as schematics, and the sequencer as the routed kit cells at transistor level in the
+supply testbench, so every row's source is the extracted core with schematic blocks around it. Each
+figure is the worst over the typical (tt, 1.2 V, 27 C), slow (ss_cold, 1.08 V, 0 C) and fast
+(ff_hot, 1.32 V, 70 C) corners unless the row binds at typical alone. Rf is trimmed at each corner's
+process before the wake, linearity, loop and noise runs (codes 25, 7 and 54 at tt, ss_cold and
+ff_hot).
 
 | Parameter | Limit | Result | Corner |
 |---|---|---|---|
 | Wake time, request to settled and held, 3 uA | at most 10 us | 4.837 us | every corner |
-| Ready after settling (margin) | at least 0 us | 1.736 us | ss_cold |
-| Held output at 3 uA | 0.594 V to 0.606 V | 0.60267 V | tt |
-| Nonlinearity, 60 nA to 6 uA | at most 0.2% of full scale | 0.009345% | ss_cold |
-| Phase margin, 0, 3 and 6 uA | at least 55 deg | 80.77 deg | ss_cold |
-| Input offset sigma, 30 fixed-seed samples | at most 2 mV | 0.889 mV | tt |
-| Output noise, 1 Hz to 400 kHz, from .noise | at most 300 uVrms | 58.44 uVrms | tt |
+| Ready after settling (margin) | at least 0 us | 1.761 us | ss_cold |
+| Held output at 3 uA | 0.594 V to 0.606 V | 0.59995 V | tt |
+| Held output at 3 uA less 0.600 V, mean of 10 mismatch samples | within 1.5 mV | -0.137 mV | tt |
+| Held output at 3 uA less 0.600 V, 3 sigma of 10 mismatch samples | at most 4.5 mV | 1.865 mV | tt |
+| Nonlinearity, 60 nA to 6 uA | at most 0.2% of full scale | 0.003839% | ss_cold |
+| Phase margin, 0, 3 and 6 uA | at least 55 deg | 84.81 deg | ss_cold |
+| Input offset sigma, 30 fixed-seed samples | at most 2 mV | 0.909 mV | tt |
+| Output noise, 1 Hz to 400 kHz, from .noise | at most 300 uVrms | 58.64 uVrms | tt |
 | Active supply current, zero photocurrent | at most 30 uA | 28.55 uA | tt |
-| Power-down supply current | at most 500 nA | 445.9 nA | ff_hot |
-| Bias start-up to within 5% | at most 2 us | 0.2879 us | ss_cold |
-| Bias start-up of the drawn core alone | at most 2 us | 0.2891 us | ss_cold |
-| Model's settling against the transistors' | at most 10% | 0.392% | ss_cold |
-| Model's settling ends before ready | at least 0 us | 1.749 us | ss_cold |
+| Power-down supply current | at most 500 nA | 413.8 nA | ff_hot |
+| Bias start-up to within 5% | at most 2 us | 0.2075 us | ss_cold |
+| Bias start-up of the drawn core alone | at most 2 us | 0.2075 us | ss_cold |
+| Model's settling against the transistors' | at most 10% | 0.344% | ss_cold |
+| Model's settling ends before ready | at least 0 us | 1.772 us | ss_cold |
 | Sequencer testbench failures | 0 | 0 | RTL, Icarus |
 | Unknown outputs after reset | 0 | 0 | RTL, Icarus |
 | Sequencer setup slack, slow and fast, 5% derate | at least 0 ns | 9.286 ns | slow Liberty |
@@ -157,28 +160,25 @@ current the worse of Ready with wake held high and Sleep after the wake.
 
 | Corner | Active, vdda | Active, vddd | Sequencer's share active | Power-down, vdda | Power-down, vddd | Sequencer's share asleep |
 |---|---|---|---|---|---|---|
-| tt | 22.80 uA | 5.751 uA | 20% | 3.223 nA | 15.21 nA | 83% |
-| ss_cold | 13.89 uA | 5.089 uA | 27% | 1.172 nA | 1.605 nA | 58% |
-| ff_hot | 42.67 uA | 7.660 uA | 15% | 41.67 nA | 404.2 nA | 91% |
+| tt | 22.80 uA | 5.751 uA | 20% | 1.127 nA | 15.21 nA | 93% |
+| ss_cold | 13.89 uA | 5.089 uA | 27% | 0.439 nA | 1.608 nA | 79% |
+| ff_hot | 42.68 uA | 7.660 uA | 15% | 9.591 nA | 404.2 nA | 98% |
 
 The wake-time stretch goal is met, 4.837 us against 5 us. The power-down stretch goal of 50 nA at
-ff_hot is not, because the sequencer's 16 flops leak about 16 nA each there, and its leakage is
-above the 300 nA aimed at for the sequencer. The project's own rows for the Start phase hold as
-well: at least 171.5 mV of headroom on every node (ss_cold), the follower within 1.479 mV of vref
-(ss_cold), and 84.56 deg of phase margin in the follower (ff_hot).
+ff_hot is not, because the sequencer's 16 flops leak about 16 nA each there. The receiver's own vdda
+current asleep is 9.591 nA at ff_hot, down from 41.67 nA before the tap decoder was put on a rail
+that is powered only while enabled (design notes, Trim). The project's own rows for the Start phase
+hold as well: at least 168.5 mV of headroom on every node (ss_cold), the follower within 1.595 mV of
+vref (ss_cold), and 90.13 deg of phase margin in the follower (ff_hot).
 
-In that run the drawn core measured 131.2 by 59.9 um (7861 um2), with 526.1 fF of extracted
-wiring. It has since been redrawn in four rows with each net routed beside its devices and the
-mirror load as two units a side, A B B A between dummies (design notes, Layout of lismon_core).
-`signoff run signoff/lismon_core.toml` on the present layout ends in SIGNOFF PASS with 98.6 by 47.8
-um (4709 um2), 247.9 fF of extracted wiring, zero DRC errors and an LVS match, and the extracted
-phase margin at ss_cold is 85.05 deg against 86.04 deg on the schematic (`signoff sim
-signoff/lismon.toml loop --corner ss_cold`, with and without `--schematic`). The rows above that
-simulate the extracted core come from the first layout, since `signoff run signoff/lismon.toml` has
-not been run on the present one. The model's error is 0.11% at tt and 0.0735% at ff_hot, with its
-parameters fitted in the same run. doc/datasheet.rst
-gives the error budget and the characterisation behind these rows. signoff/pending holds only the
-second transimpedance range, which the specification puts later.
+The drawn core measures 98.6 by 47.8 um (4709 um2), with 247.9 fF of extracted wiring (18.1 fF on
+first and 19.6 fF on mirror), zero DRC errors and an LVS match. Its nets are drawn one by one beside
+their devices, and the mirror load is two units a side, A B B A between dummies (design notes,
+Layout of lismon_core). The extracted phase margin at ss_cold is 84.81 deg against 85.78 deg on the
+schematic (`signoff sim signoff/lismon.toml loop --corner ss_cold --schematic`, same commit). The
+model's error is 0.131% at tt and 0.0728% at ff_hot, with its parameters fitted in the same run.
+doc/datasheet.rst gives the error budget and the characterisation behind these rows.
+signoff/pending holds only the second transimpedance range, which the specification puts later.
 
 ## Model
 
