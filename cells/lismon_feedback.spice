@@ -131,7 +131,7 @@ xdecode_fine7 fine_select7 rtrim0_n rtrim1_n rtrim2_n rail vssa sg13g2_nor3_1 ; 
 xcf iin out cap_cmim w=51.6u l=51.6u ; 4.0 pF, rf cf about 0.4 us
 
 * preset, clamp and park
-* Every switch here closes only with its terminals near vref, so a single NMOS is enough and needs no complement.
+* Every switch here has a terminal at iin or vref, near 0.3 V, so a single NMOS is enough and needs no complement.
 * The preset stays closed through start while the amplifier follows vref, so its resistance is kept
 * high (about 5 kOhm at typical, 7 kOhm at ss_cold). The amplifier's offset then drives only a fraction of a uA into vref.
 xpreset iin preset vref vssa sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 30 mV at 6 uA in sleep at typical, 40 mV at ss_cold

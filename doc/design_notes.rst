@@ -457,7 +457,8 @@ itself), and neither first nor mirror has any capacitor to enable or kick in the
 The largest part of out's share to other nets is 13.5 fF to outsource, inside the xmsrc units.
 
 The phase margin of the loop, from ``signoff sim signoff/lismon.toml loop --corner C --out
-build/sim/loop_ext -j1`` on the extracted core and the same command with ``--schematic``:
+build/sim/loop_ext -j1`` on the extracted core and the same command with ``--schematic``, both with
+the 16-tap feedback network of that time:
 
 =======  ==============  =======================  =========================
 Corner   Schematic       Extracted, first layout  Extracted, present layout
@@ -468,8 +469,11 @@ ff_hot   89.77 deg                                88.90 deg
 =======  ==============  =======================  =========================
 
 The extracted margin at ss_cold is within 1.0 deg of the schematic's. The start follower's margin at
-ss_cold is 103.1 deg extracted against 104.1 deg on the schematic. The wake, offset, noise and
-supply figures of the previous section were not made again on the present layout.
+ss_cold is 103.1 deg extracted against 104.1 deg on the schematic. With the 64-code feedback
+network (Trim) the sign-off run of commit cefde7a gives 84.81 deg at ss_cold on the present layout,
+and ``signoff sim signoff/lismon.toml loop --corner ss_cold --schematic`` on the same commit gives
+85.78 deg, so extraction costs 0.97 deg. The figures of the previous section are of the first
+layout. The README's results give every row on the present one.
 
 Failures met while redrawing:
 
@@ -653,31 +657,41 @@ first in both decks so that both see the same mismatch draw. Over the 10 samples
 corners the estimate was the nearest code each time, and no neighbour was run. A test deck with a
 curved held output (not committed) took the neighbour and ended on the nearest code.
 
-The held rows run the trim and one product wake (``signoff sim signoff/lismon.toml held --corner
-tt``, 10 fixed-seed mismatch samples, extracted core with the feedback network and the
-track-and-hold as schematics, 22 s a sample).
+The held rows run the trim and one product wake (held bench, 10 fixed-seed mismatch samples at tt,
+extracted core with the feedback network and the track-and-hold as schematics, 22 s a sample). The
+first column comes from ``signoff sim signoff/lismon.toml held --corner tt`` on the first layout of
+the core, while the trim was designed, and the second from the sign-off run of commit cefde7a in
+``bash .ci/run`` on a clean clone, on the present layout.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - 10 samples
+     - 10 samples, first layout
+     - 10 samples, sign-off run
      - Limit
    * - Held output error, mean
      - +0.621 mV
+     - -0.137 mV
      - within 1.5 mV
    * - Held output error, 3 sigma
      - 2.728 mV
+     - 1.865 mV
      - at most 4.5 mV
    * - Held output error, least and greatest
      - -0.657 mV, +1.523 mV
+     - -0.852 mV, +1.355 mV
      -
    * - Trim codes
      - 23 in 3, 24 in 6, 25 in 1
+     - 24 in 8, 25 in 2
      -
    * - Wake's held output less the trim's
      - +0.007 to +0.014 mV
      -
+     -
+
+The 30-sample wake of ``make mismatch`` on the present layout is in Mismatch of the wake.
 
 At typical without mismatch the wake bench gives trim_code 25 and a held output of 0.60002 V.
 
@@ -710,7 +724,9 @@ the mid code the fine switch 0 joins middle straight to iin, so the coarse switc
 full. The same measurement on the 16-tap cell of the previous revision, in a plain ngspice deck
 outside signoff, gave 365.1 fF at tt. The phase margin at ss_cold is 80.63 deg (97.66 deg in the
 start follower) from ``signoff sim signoff/lismon.toml loop --corner ss_cold``, against 80.77 deg in
-the sign-off run of the 16-tap cell, and 86.81 deg at tt and 84.47 deg at ff_hot from the same bench. The current into iin at ff_hot is 2.8% of the lowest
+the sign-off run of the 16-tap cell, and 86.81 deg at tt and 84.47 deg at ff_hot from the same bench.
+These loop runs, and the linearity, wake, model, noise and supply runs below, were made on the first
+layout of the core while the trim was designed. The current into iin at ff_hot is 2.8% of the lowest
 photocurrent of 60 nA. It grows with the width of the switches in the path and barely changes with
 the output level, so it acts as an offset of 0.17 mV at the output at 70 C, which the end-point line
 of the nonlinearity takes out. The nonlinearity is 0.003672% of full scale at ss_cold and 0.002834%
@@ -730,6 +746,12 @@ span. start_follower_mv and start_headroom_mv read 0.651 mV and 178.3 mV at tt a
 168.5 mV at ss_cold. Ready margins are 1.978 us (tt), 1.756 us (ss_cold) and 2.267 us (ff_hot),
 with the wake time 4.837 us at each. The model bench gives settle_error_pct = 0.135% and
 ready_margin_us_model = 1.981 us at tt, and the noise bench 58.69 uVrms at tt.
+
+On the present layout of the core the sign-off run of commit cefde7a (``bash .ci/run`` on a clean
+clone) gives the same trim codes (25, 7 and 54), a phase margin of 84.81 deg at ss_cold, a
+nonlinearity of 0.003839% at ss_cold, a ready margin of at least 1.761 us (ss_cold), and a vdda
+current asleep of 1.127, 0.439 and 9.591 nA at tt, ss_cold and ff_hot (413.8 nA with the sequencer
+at ff_hot).
 
 The failures met while the trim was built:
 
