@@ -103,7 +103,7 @@ mismatch: seq gds venv
 DATASHEET_CONFIG := characterisation/lismon_datasheet.toml
 DATASHEET_CORNERS := tt ss_cold ff_hot
 DATASHEET_SAMPLES := 30
-DATASHEET_RUNS ?= transimpedance/tt_mismatch $(foreach bench,linearity wake wake_6ua loop_load noise transimpedance,\
+DATASHEET_RUNS ?= transimpedance/tt_mismatch $(foreach bench,linearity wake wake_6ua loop_load noise transimpedance trim_network,\
 	$(foreach corner,$(DATASHEET_CORNERS),$(bench)/$(corner))) offset/tt_mismatch
 
 .PHONY: datasheet datasheet-runs $(addprefix datasheet/,$(DATASHEET_RUNS))

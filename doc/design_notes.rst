@@ -697,7 +697,8 @@ At typical without mismatch the wake bench gives trim_code 25 and a held output 
 
 The hazards of the tap network, from ``signoff sim characterisation/lismon_datasheet.toml trim_network
 --corner C`` (schematic feedback network alone; the worst of codes 0, 31, 32 and 63 asleep and of
-codes 0 and 63 for the current into iin):
+codes 0 and 63 for the current into iin). ``make datasheet-runs`` ran the same bench again on the
+final cell (2026-12-26 from 00:44 UTC) and gave the same figures:
 
 .. list-table::
    :header-rows: 1
