@@ -642,7 +642,8 @@ The step is the largest and smallest difference between neighbouring codes, in p
 At typical the range is 0.728 to 1.421 R0, so 0.76 R0 falls 2.9 codes above code 0 and 1.39 R0 2.8
 codes below code 63. The code depends on the resistor corner and hardly on the process, because the
 trim runs at 27 C and 1.2 V, so the crossings are expected to trim near 7 (wcs passives) or near 54
-(bcs passives). ``make crossings`` records their codes, and it was not run for this section. The
+(bcs passives). ``make crossings`` (runs from 2026-12-26 00:12 UTC, present layout) gave exactly
+those codes at all seven crossings (design review, Crossings). The
 largest step, at ss_cold, is 1.36% of R0.
 
 The production trim runs one product cycle at 3 uA, 27 C and 1.2 V for each code it tries: enable

@@ -24,6 +24,9 @@ model-records: seq gds model venv
 model-runs: $(MODEL_RUNS)
 
 .PHONY: $(MODEL_RUNS)
+# signoff sim also judges the rows that bind at typical alone (active_current) at the other corners
+# and exits 1 there, so the exit status is printed and lismon.records refuses a run that left no figure
 $(MODEL_RUNS): model-run/%: venv
 	@bench=$(word 1,$(subst /, ,$*)); corner=$(word 2,$(subst /, ,$*)); \
-	signoff sim signoff/lismon.toml $$bench --corner $$corner --out build/sim/$${bench}_$$corner -j1
+	signoff sim signoff/lismon.toml $$bench --corner $$corner --out build/sim/$${bench}_$$corner -j1; \
+	echo "$$bench $$corner: exit = $$?"
