@@ -166,7 +166,10 @@ The power-down current is the Ready figure at every corner, 445.9 nA at ff_hot a
 specification's 500 nA, so the row is met and its 50 nA stretch is not. The sequencer takes 91% of
 it there, more than the 300 nA aimed at, because its 16 flops leak about 16 nA each (design review,
 V1). A header switch on the sequencer's supply would be needed for the stretch. The active current
-at tt is 28.55 uA, of which the clocked sequencer draws 5.751 uA in Settle.
+at tt is 28.55 uA, of which the clocked sequencer draws 5.751 uA in Settle. These figures are of the
+16-tap feedback network. With the 64-code trim (Trim) the sign-off run of commit cefde7a reads
+9.591 nA from vdda and 404.2 nA from vddd in Ready at ff_hot, 413.8 nA in all, and the same 28.55 uA
+active at tt.
 
 Sleep current of the first routed netlist. With the flow's port buffers and a clock tree of
 sg13g2_buf_2 the routed sequencer had 82 cells and the receiver drew 477.5 nA in Ready at ff_hot
@@ -809,7 +812,8 @@ nonlinearity with the ss_cold parameters, against 0.009345% for the transistors 
 linearity testbench at ss_cold. The output current through Rf is taken from the second stage's NMOS,
 so the loop gain falls with the photocurrent. The testbench now fits the amplifier at 0, 3 and 6 uA
 of load, and the model's gm2 and output conductance follow the current in Rf. With it the model
-gives 0.01547% at ss_cold (``make model-records``).
+gives 0.01547% at ss_cold (``make model-records`` with the 16-tap cell, 0.01505% with the present
+cells in the run of 2026-12-26).
 
 The planted Cf slip (tests/faults/cf_without_two_pi.patch) first gave no figure at all, because the
 held output of both the transistors and the model was still settling at the hold edge, and a held
