@@ -91,8 +91,7 @@ another run.
      - The CPU budget left out most benches.
      - minor
      - signoff runs the corners side by side. The whole of ``bash .ci/run`` on a clean clone of
-       commit cefde7a took 23 min 53 s on 8 cores (4648 s of CPU time), while runs outside CI shared
-       the machine at low priority. Most of it is
+       commit efa7145 took 20 min 18 s on 8 cores alone (4105 s of CPU time). Most of it is
        the supply bench, which runs the routed sequencer as kit cells at transistor level for about
        22 minutes a corner, and the flow adds about two minutes to the build.
      - the time of ``bash .ci/run`` on a clean clone
