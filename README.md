@@ -121,8 +121,8 @@ layout are described in the design notes (Sequencer through the OpenROAD flow).
 Every figure below comes from `signoff run signoff/lismon.toml` and `signoff run
 signoff/lismon_core.toml`, run by `bash .ci/run` on a clean clone of commit cefde7a (started
 2026-12-26 00:12 UTC), where both ended in SIGNOFF PASS with every planted fault caught. The same
-run on commit efa7145, which changed only documents, a comment and the datasheet's run list, gave
-the same figures. lismon_core
+run on commit efa7145, which changed documents, a comment of the feedback cell with the matching
+context line of the Cf fault, and make targets outside CI, gave the same figures. lismon_core
 is simulated as extracted from its layout (Magic, capacitance only), the feedback network and the
 track-and-hold as schematics, and the sequencer as the routed kit cells at transistor level in the
 supply testbench, so every row's source is the extracted core with schematic blocks around it. Each
