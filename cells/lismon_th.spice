@@ -5,7 +5,7 @@
 xinvert track_n track vdda vssa sg13g2_inv_1 ; smallest kit inverter, drives the pmos and nmos dummy gates
 * The delay inverter's input is high in sleep and ready, so a kit inverter would leak 2.8 nA at
 * ff_hot through its minimum-length pmos. Its pmos is long instead, and only its nmos edge is timed.
-xdelay_p track_late track_n vdda vdda sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.05 nA off at ff_hot, releases the dummy at the start of tracking
+xdelay_p track_late track_n vdda vdda sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 0.06 nA off at ff_hot, gate area of the kit's pmos so track_n keeps its edge
 xdelay_n track_late track_n vssa vssa sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u ; as the kit inverter, turns the dummy on one gate delay after track_n
 
 * switch
