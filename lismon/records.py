@@ -15,8 +15,8 @@ RECORDS = spice.ROOT / "doc" / "records"
 
 CURRENTS = np.linspace(0, 6e-6, 61)
 PERIOD = sequenced.LINEARITY_PERIOD
-REQUEST = 0.517e-6
-RELEASE = 8.2e-6
+REQUEST = sequenced.LINEARITY_REQUEST
+RELEASE = sequenced.LINEARITY_RELEASE
 RATES_PER_DECADE = 10
 LEAST_RATE = 1.0
 

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 module lismon_seq #(
-    parameter int START_CYCLES  = 10,
-    parameter int SETTLE_CYCLES = 35
+    parameter int START_CYCLES  = 7,
+    parameter int SETTLE_CYCLES = 16
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -9,8 +9,8 @@ module lismon_seq_cosim (
     logic [4:0] long_out;
 
     lismon_seq #(
-        .START_CYCLES (10),
-        .SETTLE_CYCLES(35)
+        .START_CYCLES (7),
+        .SETTLE_CYCLES(16)
     ) product (
         .clk   (din[0]),
         .rst_n (din[1]),
@@ -24,7 +24,7 @@ module lismon_seq_cosim (
 
     // long settle count, for the fully settled reference value
     lismon_seq #(
-        .START_CYCLES (10),
+        .START_CYCLES (7),
         .SETTLE_CYCLES(120)
     ) long_settle (
         .clk   (din[0]),

@@ -2,8 +2,8 @@
 
 module lismon_seq_tb;
 
-    localparam int START_CYCLES  = 10;
-    localparam int SETTLE_CYCLES = 35;
+    localparam int START_CYCLES  = 7;
+    localparam int SETTLE_CYCLES = 16;
     localparam int CYCLE_LIMIT   = 60000;
     localparam int SHOWN_LIMIT   = 20;
 
