@@ -19,7 +19,7 @@ runs of the results below). That meets the 0.5 uA power-down limit but not its 5
 ```
                  vdda                              clamp (Start only)
                   |                             +-------/ -------+
-             +---------+  vbp                   |  Cf 4 pF       |
+             +---------+  vbp                   |  Cf 3.1 pF     |
   enable --->| bias    |--------+               +-------||-------+
              +---------+        |               |  Rf rhigh      |
                            +----v----+          +--/\/\/-[taps]--+
@@ -73,8 +73,8 @@ The sequencer counts 100 ns cycles of clk after wake has passed its two-stage sy
 | Phase | Cycles | enable | preset | clamp | track | ready |
 |---|---|---|---|---|---|---|
 | Sleep | until wake | 0 | 1 | 0 | 0 | 0 |
-| Start | 10 | 1 | 1 | 1 | 1 | 0 |
-| Settle | 35 | 1 | 0 | 0 | 1 | 0 |
+| Start | 7 | 1 | 1 | 1 | 1 | 0 |
+| Settle | 16 | 1 | 0 | 0 | 1 | 0 |
 | Hold | 1 | 1 | 0 | 0 | 0 | 0 |
 | Ready | until wake falls | 0 | 1 | 0 | 0 | 1 |
 
