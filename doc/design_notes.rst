@@ -922,3 +922,162 @@ global_connect skipped it (ODB-0383), and the final database had its VDD and VSS
 although the cell abuts the rails. A step after the power grid (flow/connect_clock_gate.tcl) now
 lifts the mark, connects the supplies and sets the mark again. The netlist and the extracted
 capacitance came out the same as before.
+
+Sleep current, loop speed and counts
+------------------------------------
+
+This section covers the receiver's vdda current in Sleep, the choice of Cf from the step response
+and the sequencer's counts that follow from it. Every figure comes from ``signoff sim`` on the
+configuration named beside it, one corner at a time, with lismon_core extracted from its layout
+and lismon_feedback and lismon_th as schematics. Before every run the production trim set the
+code at the corner's process (25, 7 and 54 at tt, ss_cold and ff_hot).
+
+Sleep current by branch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The sleep_branches bench of characterisation/lismon_datasheet.toml trims, then runs a 3 us
+transient that starts in Sleep (enable, clamp and track low, preset high, each from a kit buffer
+on vddd, dark photodiode). Each block takes vdda through its own 0 V source, averaged from 1 to 3
+us. An operating point of the same state then gives the current of every transistor terminal on
+vdda, read from the extracted core's own devices, and the bench refuses a run whose devices do not
+add up to the current at vdda within 5%. The extracted core's devices are named by the extraction
+(X12 and so on), so the table gives the schematic device that each one is.
+
+``signoff sim characterisation/lismon_datasheet.toml sleep_branches --corner ff_hot``:
+
+========================================================  ===========
+Branch at ff_hot, largest first                           vdda
+========================================================  ===========
+OTA second-stage switch xmsws, 10/0.3 um (X12, X39)       1.42 nA
+track-and-hold inverter xinvert, PMOS on                  1.09 nA
+bias enable inverter xinv, PMOS on (X70)                  0.94 nA
+OTA enable inverter xinv, PMOS on (X33)                   0.90 nA
+bias vbp pull-up xmpu, on (X55)                           0.70 nA
+feedback enable_n inverter, PMOS on                       0.51 nA
+OTA tail switch xmswt, 1/0.3 um (X29)                     0.18 nA
+bias mirror switch xmsp2 (X11)                            0.10 nA
+feedback decoder header, 1/1 um                           0.10 nA
+track-and-hold delay inverter PMOS, 0.3/0.5 um            0.08 nA
+the rest                                                  0.27 nA
+**vdda**                                                  **6.29 nA**
+========================================================  ===========
+
+By block that is 4.48 nA in lismon_core (OTA 2.57, bias 1.22, the vbp pull-up 0.70), 1.20 nA in
+lismon_th and 0.61 nA in lismon_feedback. An inverter whose PMOS is on carries the off current of
+its NMOS and the gate leakage of what it drives. The same bench gives 0.28 nA at tt and 0.027 nA at
+ss_cold. With vddd 50 mV below vdda (``--at vddd=1.27`` at ff_hot) vdda draws the same 6.29 nA,
+because in Sleep the only control high from vddd is preset, which drives NMOS gates alone.
+
+The largest branch before the change was the delay inverter of lismon_th, a kit inv_1 whose input
+(track_n) is high in Sleep and Ready, so its 1.12/0.13 um PMOS was off at full supply. It drew
+2.78 nA of 8.99 nA at ff_hot in the same bench. That inverter is now a hand-sized pair, a 0.3/0.5
+um PMOS and the kit's 0.74/0.13 um NMOS, which leaves the falling edge of track_late unchanged. The
+cut is 2.70 nA, against a budget of 25 nA for vdda at ff_hot. The supply bench of the sign-off run
+before this change read 9.59 nA in its Ready window at ff_hot. That figure differs from this
+bench's because its trim code is 32 and vout holds a sample.
+
+Cf from the step response at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cf was chosen from the wake bench at ss_cold, where rhigh, Cf and the OTA are slowest, on copies
+of the cells with only Cf (and where named the counts) changed. The first 0.5 us of the 0.32 V
+step at 3 uA is slew-limited, so the small-signal phase margin does not predict the ringing: 3.12
+pF still gives 81.4 deg at ss_cold. Settling is counted in the 0.5% band of the final value (3.10
+mV), from the release of preset and clamp. The last column is the highest point of vout against the
+final value through the 1 ns kick of the hold edge, which the measurement also counts.
+
+``signoff sim signoff/lismon.toml wake --corner ss_cold``:
+
+=======  ======  ===============  ==================  ===============  ============  ============
+Cf       Counts  Overshoot        Settled after       Ready margin     At the hold   Through the
+                 (of the step)    release                              edge          hold kick
+=======  ======  ===============  ==================  ===============  ============  ============
+2.60 pF  7, 15   6.3 mV (2.0%)    not in the window   no figure        +5.0 mV       not read
+3.04 pF  7, 15   2.0 mV (0.61%)   1.187 us            0.408 us         +1.9 mV       +2.8 mV
+3.04 pF  7, 16   2.1 mV (0.66%)   1.187 us            0.100 us         +2.1 mV       +3.1 mV
+3.12 pF  7, 16   1.6 mV (0.48%)   1.240 us            0.460 us         +1.5 mV       +2.4 mV
+3.20 pF  7, 16   1.0 mV (0.30%)   1.287 us            0.408 us         +0.9 mV       +1.8 mV
+3.40 pF  7, 15   none             1.417 us            0.177 us         -1.8 mV       not read
+=======  ======  ===============  ==================  ===============  ============  ============
+
+The 2.60 pF and 3.04 pF rows with 7 and 15 cycles ran with the kit inverter as the delay inverter
+of lismon_th, the 3.40 pF row and the 3.04 pF row with 16 cycles with a 0.5/1 um PMOS there, and
+the 3.12 and 3.20 pF rows with the present 0.3/0.5 um PMOS. The overshoot peaks about 1.6 us after
+release and, with 3.04 pF, falls back to the final value about 3 us after release. Cf is 3.12 pF (cap_cmim of 45.6 by 45.6 um), the fastest
+settling whose overshoot and hold kick stay inside the band with at least 0.4 us of ready margin.
+
+Counts and time budget
+~~~~~~~~~~~~~~~~~~~~~~
+
+Start is 7 cycles and Settle 16. Start ends when the follower is within the 10 mV of the
+start_follower row at ss_cold. The bias is within 5% 0.2075 us after enable there (``signoff sim
+signoff/lismon.toml startup --corner ss_cold``), but on the first wake the follower then charges the
+hold and ADC capacitors from ground and overshoots vref by 58 mV, and the error falls with a time
+constant of about 0.17 us. Settle is the measured settling at ss_cold (1.240 us from release) plus
+the margin. The counts are parameters of rtl/lismon_seq.sv, and the co-simulated sequencer of the
+wake bench uses the same.
+
+From ``signoff sim signoff/lismon.toml wake`` at each corner (3 uA, product cycle with the ADC kept):
+
+========================================  ==========  ==========  ==========
+Step                                      tt          ss_cold     ff_hot
+========================================  ==========  ==========  ==========
+Request to enable (wake synchroniser)     0.237 us    0.237 us    0.237 us
+Start, 7 cycles                           0.700 us    0.700 us    0.700 us
+Settle and hold, 17 cycles                1.700 us    1.700 us    1.700 us
+Settled after release                     1.077 us    1.240 us    0.908 us
+wake_us                                   2.637 us    2.637 us    2.637 us
+ready_margin_us                           0.616 us    0.460 us    0.783 us
+start_follower_mv                         0.363 mV    7.439 mV    1.456 mV
+start_headroom_mv                         178.4 mV    168.6 mV    185.1 mV
+held_v                                    0.60023 V   0.62202 V   0.57045 V
+========================================  ==========  ==========  ==========
+
+The wake bench's sequencer is always powered. With the header switch the rail's power-up (budget
+0.1 us) and the reset synchroniser (two more edges, 0.2 us) come before Start, so the wake comes to
+about 2.94 us, and at most 3.0 us when the request just misses a clock edge. These two steps were
+not simulated here.
+
+Other rows at the corners run, with the 3.12 pF Cf and the 7 and 16 counts:
+
+==========================  ==========  ==========  ==========  ================================
+Row                         tt          ss_cold     ff_hot      Run
+==========================  ==========  ==========  ==========  ================================
+phase_margin                88.16 deg   81.43 deg   86.15 deg   loop
+start_stability             99.39 deg   102.8 deg   90.13 deg   loop
+output_noise                59.4 uV                             noise
+bias_startup                            0.2075 us               startup
+model_agreement             0.301%      4.25%       0.171%      model
+model_ready_margin          0.622 us    0.552 us    0.786 us    model
+==========================  ==========  ==========  ==========  ================================
+
+The planted Cf fault (tests/faults/cf_without_two_pi.patch, regenerated against the 3.12 pF line)
+gives ready_margin_us_model = -2 us at ss_cold on a patched copy, so model_ready_margin fails.
+
+The sequenced benches were shortened with the counts: the wake bench's cycle from 9 us to 6.5 us
+and its stop from 33.3 us to 28.3 us, the held bench's stop from 8.5 us to 6.2 us, and the linearity
+bench's period from 8.6 us to 6 us. The long cycle still counts 120 Settle cycles, so the final value
+is read 12 us after release, where the output has been still for about 9 us at ss_cold.
+
+Failures met
+~~~~~~~~~~~~
+
+Start of 5 cycles. The follower was 23.3 mV from vref at release at ss_cold (3.04 pF, 5 and 15
+cycles), against 10 mV for start_follower. Its overshoot from charging the hold and ADC
+capacitors decays with about 0.17 us. Start is now 7 cycles (7.4 mV).
+
+Cf of 2.60 pF. At ss_cold the output overshot by 2% of the step, stood 5.0 mV above final at the
+hold edge and never settled into the band, so the wake bench gave no figure. Cf is 3.12 pF.
+
+Hold edge at the overshoot's peak. With 3.04 pF and 16 Settle cycles the hold edge fell 1.6 us after
+release, on the peak of the overshoot (+2.1 mV), and the kick of the hold edge took vout for about 1
+ns to 3.14 mV, outside the 3.10 mV band, so ready_margin_us fell from 0.408 to 0.100 us. Cf is now
+3.12 pF, which lowers the peak to 1.5 mV, and the delay inverter's PMOS has the gate area of the
+kit's (0.3/0.5 um). The 0.5/1 um PMOS first tried loaded track_n and raised the kick from 0.91 to
+1.09 mV.
+
+Device currents in the sleep bench. The first sum of the vdda terminals came to 5.34 nA against
+8.99 nA at vdda. The kit's PSP model reports a PMOS's terminal currents with the sign reversed, and
+with drain and source exchanged where the device runs reversed (its sdint is -1), which is the case
+for every PMOS whose drawn drain sits on vdda. The bench now reads sdint and swaps the two, and
+the sum matches the supply to 0.01 nA.
