@@ -54,11 +54,11 @@ def transistors(library, cell, path, nets):
 
 
 def branch(instance, nets):
-    """The part of a block that a device belongs to: the schematic's instance, or the extracted net prefix."""
+    """The part of the core that a device belongs to: the schematic's instance, or the extracted net prefix."""
     for part in ("xbias", "xota"):
         if f".{part}." in instance or any(net.split(".")[-1].startswith(f"{part}_") for net in nets):
             return part[1:]
-    return "core, shared nets" if instance.startswith("n.xcore.") else instance.split(".")[1]
+    return "core, shared nets"
 
 
 def probes(library):
@@ -133,6 +133,24 @@ echo "op_vdda_na = $&op_vdda_na"
                       senses, instances, wires, control)
 
 
+def device_currents(output, found):
+    """Each probe's current drawn from vdda in nA, from the terminal currents that the deck printed."""
+    for index, probe in enumerate(found):
+        match = re.search(rf"^device {index} (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", output, re.MULTILINE)
+        if not match:
+            raise MeasureError(f"the deck printed no current for {probe['name']}")
+        try:
+            drain, gate, source, bulk, orientation = (float(value) for value in match.groups())
+        except ValueError as error:
+            raise MeasureError(f"unreadable current for {probe['name']}: {error}") from error
+
+        # the model reports its currents with drain and source swapped when it runs reversed
+        if orientation < 0:
+            drain, source = source, drain
+        current = {"d": drain, "g": gate, "s": source, "b": bulk}
+        probe["na"] = probe["sign"] * sum(current[terminal] for terminal in probe["terminals"]) * 1e9
+
+
 def main_bench():
     signoff = spice.Signoff()
     code = sequenced.trim(signoff)
@@ -145,16 +163,7 @@ def main_bench():
                 "sleep_enable_v", "sleep_preset_v", "sleep_track_v")}
     if figures["sleep_enable_v"] > 0.1 or figures["sleep_track_v"] > 0.1 or figures["sleep_preset_v"] < signoff.vdd - 0.1:
         raise MeasureError("the controls are not at their Sleep values")
-    for index, probe in enumerate(found):
-        match = re.search(rf"^device {index} (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", output, re.MULTILINE)
-        if not match:
-            raise MeasureError(f"the deck printed no current for {probe['name']}")
-        drain, gate, source, bulk, orientation = (float(value) for value in match.groups())
-        # the model reports its currents with drain and source swapped when it runs reversed
-        if orientation < 0:
-            drain, source = source, drain
-        current = {"d": drain, "g": gate, "s": source, "b": bulk}
-        probe["na"] = probe["sign"] * sum(current[terminal] for terminal in probe["terminals"]) * 1e9
+    device_currents(output, found)
 
     branches = {}
     for probe in found:
