@@ -13,21 +13,21 @@ WAKE_TRACES = ["v(vout)", "v(wake)", "v(ready)", "v(track)", "v(clamp)", "v(xdut
 
 # wake bench: a product cycle with the adc held on, one with the adc opened at the hold edge, then a
 # cycle with the long settle count whose tracked value is final
-# Ready comes about 2.6 us after the request, so a cycle leaves about 0.8 us after the adc's latest
+# Ready comes about 3.0 us after the request, so a cycle leaves about 0.9 us after the adc's latest
 # sampling instant. The long cycle's hold edge comes about 13 us after its request.
-CYCLE_LENGTH = 6.5e-6
+CYCLE_LENGTH = 7e-6
 SWITCH_DELAY = 0.5e-6
 LONG_START = 2 * CYCLE_LENGTH + SWITCH_DELAY
-STOP = 28.3e-6
+STOP = 29.3e-6
 
 # held bench: one product wake, read 2 us after ready
-HELD_STOP = 6.2e-6
+HELD_STOP = 6.8e-6
 
 # linearity bench: one wake a photocurrent and adc mode
 LINEARITY_CURRENTS = [60e-9, 0.5e-6, 1e-6, 2e-6, 3e-6, 4.5e-6, 6e-6]
-LINEARITY_PERIOD = 6e-6
+LINEARITY_PERIOD = 6.5e-6
 LINEARITY_REQUEST = 0.517e-6
-LINEARITY_RELEASE = 5.6e-6
+LINEARITY_RELEASE = 6.1e-6
 WAKE_DELAY = 1.017e-6
 
 RECEIVER = "xdut vdda 0 iin vref vout enable preset clamp track rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 lismon"

@@ -2,7 +2,7 @@
 
 module lismon_seq #(
     parameter int START_CYCLES  = 7,
-    parameter int SETTLE_CYCLES = 16
+    parameter int SETTLE_CYCLES = 20
 ) (
     input  logic clk,
     input  logic rst_n,

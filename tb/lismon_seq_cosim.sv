@@ -10,7 +10,7 @@ module lismon_seq_cosim (
 
     lismon_seq #(
         .START_CYCLES (7),
-        .SETTLE_CYCLES(16)
+        .SETTLE_CYCLES(20)
     ) product (
         .clk   (din[0]),
         .rst_n (din[1]),

@@ -3,7 +3,7 @@
 module lismon_seq_reset_tb;
 
     localparam int START_CYCLES  = 7;
-    localparam int SETTLE_CYCLES = 16;
+    localparam int SETTLE_CYCLES = 20;
     localparam int RUN_CYCLES    = START_CYCLES + SETTLE_CYCLES + 1;
 
     logic clk = 1'b0;

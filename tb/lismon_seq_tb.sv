@@ -3,7 +3,7 @@
 module lismon_seq_tb;
 
     localparam int START_CYCLES  = 7;
-    localparam int SETTLE_CYCLES = 16;
+    localparam int SETTLE_CYCLES = 20;
     localparam int CYCLE_LIMIT   = 60000;
     localparam int SHOWN_LIMIT   = 20;
 

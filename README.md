@@ -74,7 +74,7 @@ The sequencer counts 100 ns cycles of clk after wake has passed its two-stage sy
 |---|---|---|---|---|---|---|
 | Sleep | until wake | 0 | 1 | 0 | 0 | 0 |
 | Start | 7 | 1 | 1 | 1 | 1 | 0 |
-| Settle | 16 | 1 | 0 | 0 | 1 | 0 |
+| Settle | 20 | 1 | 0 | 0 | 1 | 0 |
 | Hold | 1 | 1 | 0 | 0 | 0 | 0 |
 | Ready | until wake falls | 0 | 1 | 0 | 0 | 1 |
 
