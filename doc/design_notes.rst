@@ -1003,42 +1003,60 @@ Cf       Counts  Overshoot        Settled after       Ready margin     At the ho
 The 2.60 pF and 3.04 pF rows with 7 and 15 cycles ran with the kit inverter as the delay inverter
 of lismon_th, the 3.40 pF row and the 3.04 pF row with 16 cycles with a 0.5/1 um PMOS there, and
 the 3.12 and 3.20 pF rows with the present 0.3/0.5 um PMOS. The overshoot peaks about 1.6 us after
-release and, with 3.04 pF, falls back to the final value about 3 us after release. Cf is 3.12 pF (cap_cmim of 45.6 by 45.6 um), the fastest
-settling whose overshoot and hold kick stay inside the band with at least 0.4 us of ready margin.
+release and, with 3.04 pF, falls back to the final value about 3 us after release. Cf is 3.12 pF
+(cap_cmim of 45.6 by 45.6 um), the fastest settling whose overshoot and hold kick stay inside the
+band with at least 0.4 us of ready margin.
 
 Counts and time budget
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Start is 7 cycles and Settle 16. Start ends when the follower is within the 10 mV of the
+Start is 7 cycles and Settle 20. Start ends when the follower is within the 10 mV of the
 start_follower row at ss_cold. The bias is within 5% 0.2075 us after enable there (``signoff sim
 signoff/lismon.toml startup --corner ss_cold``), but on the first wake the follower then charges the
 hold and ADC capacitors from ground and overshoots vref by 58 mV, and the error falls with a time
-constant of about 0.17 us. Settle is the measured settling at ss_cold (1.240 us from release) plus
-the margin. The counts are parameters of rtl/lismon_seq.sv, and the co-simulated sequencer of the
-wake bench uses the same.
+constant of about 0.17 us. The counts are parameters of rtl/lismon_seq.sv, and the co-simulated
+sequencer of the wake bench uses the same.
 
-From ``signoff sim signoff/lismon.toml wake`` at each corner (3 uA, product cycle with the ADC kept):
+Settle is set by full scale at ss_cold, not by the 3 uA of the wake row. A 6 uA step is
+slew-limited there (about 0.6 V/us for 1 us), overshoots by 17.6 mV and then falls with Rf Cf
+(about 0.36 us at ss_cold). It is inside the 0.5% band (4.71 mV) only
+from about 1.62 us after release, while 3 uA is inside from 1.24 us. The held output 2 us after
+ready, against the long cycle's final value, from ``signoff sim characterisation/lismon_datasheet.toml
+wake_6ua --corner ss_cold`` (the row with 20 cycles on a copy of the present cells):
+
+=======  ===========================  =================  ==============================
+Settle   Hold edge after release      Held at 6 uA       Ready margin at 6 uA
+=======  ===========================  =================  ==============================
+16       1.6 us                       +4.97 mV           none, outside the band
+20       2.0 us                       +0.80 mV           0.478 us
+=======  ===========================  =================  ==============================
+
+With 16 cycles the wake row at 3 uA gave 2.637 us and 0.460 us of margin at ss_cold, but ready rose
+at 6 uA before the output had settled. With 20 cycles the wake at 3 uA is 0.4 us longer.
+
+From ``signoff sim signoff/lismon.toml wake`` at each corner (3 uA, Start 7 and Settle 20):
 
 ========================================  ==========  ==========  ==========
 Step                                      tt          ss_cold     ff_hot
 ========================================  ==========  ==========  ==========
 Request to enable (wake synchroniser)     0.237 us    0.237 us    0.237 us
 Start, 7 cycles                           0.700 us    0.700 us    0.700 us
-Settle and hold, 17 cycles                1.700 us    1.700 us    1.700 us
+Settle and hold, 21 cycles                2.100 us    2.100 us    2.100 us
 Settled after release                     1.077 us    1.240 us    0.908 us
-wake_us                                   2.637 us    2.637 us    2.637 us
-ready_margin_us                           0.616 us    0.460 us    0.783 us
+wake_us                                   3.037 us    3.037 us    3.037 us
+ready_margin_us                           1.016 us    0.860 us    1.182 us
 start_follower_mv                         0.363 mV    7.439 mV    1.456 mV
 start_headroom_mv                         178.4 mV    168.6 mV    185.1 mV
-held_v                                    0.60023 V   0.62202 V   0.57045 V
+held_v                                    0.60006 V   0.62146 V   0.57047 V
 ========================================  ==========  ==========  ==========
 
 The wake bench's sequencer is always powered. With the header switch the rail's power-up (budget
 0.1 us) and the reset synchroniser (two more edges, 0.2 us) come before Start, so the wake comes to
-about 2.94 us, and at most 3.0 us when the request just misses a clock edge. These two steps were
-not simulated here.
+about 3.34 us, and at most 3.4 us when the request just misses a clock edge. That is above the 3.0
+us aimed at and below the 5 us stretch. These two steps were not simulated here.
 
-Other rows at the corners run, with the 3.12 pF Cf and the 7 and 16 counts:
+Other rows at the corners run, with the 3.12 pF Cf. The loop, noise and start-up rows do not depend
+on the counts and were run with Settle 16:
 
 ==========================  ==========  ==========  ==========  ================================
 Row                         tt          ss_cold     ff_hot      Run
@@ -1047,17 +1065,29 @@ phase_margin                88.16 deg   81.43 deg   86.15 deg   loop
 start_stability             99.39 deg   102.8 deg   90.13 deg   loop
 output_noise                59.4 uV                             noise
 bias_startup                            0.2075 us               startup
+nonlinearity                0.002777%   0.1325%     0.002983%   linearity
+held_output_tt              0.60006 V                           wake
+held_error_mean             -0.027 mV                           held, 10 samples
+held_error_3sigma           1.950 mV                            held, 10 samples
 model_agreement             0.301%      4.25%       0.171%      model
-model_ready_margin          0.622 us    0.552 us    0.786 us    model
+model_ready_margin          1.022 us    0.953 us    1.186 us    model
 ==========================  ==========  ==========  ==========  ================================
 
-The planted Cf fault (tests/faults/cf_without_two_pi.patch, regenerated against the 3.12 pF line)
-gives ready_margin_us_model = -2 us at ss_cold on a patched copy, so model_ready_margin fails.
+The nonlinearity at ss_cold was 0.003839% in the sign-off run before the change. The settling left
+at the hold edge still depends on the step (+1.0 mV at 3 uA and +0.8 mV at 6 uA against
+the long cycle's final value), which leaves a third of the limit. The 6 uA wake with 20 cycles
+gives 1.007 us of margin at tt and 1.141 us at ff_hot. The model's agreement at ss_cold fell from
+0.344% to 4.25%, because the model ends its settling 0.09 us before the transistors, whose
+overshoot after the slew it does not reproduce exactly.
 
-The sequenced benches were shortened with the counts: the wake bench's cycle from 9 us to 6.5 us
-and its stop from 33.3 us to 28.3 us, the held bench's stop from 8.5 us to 6.2 us, and the linearity
-bench's period from 8.6 us to 6 us. The long cycle still counts 120 Settle cycles, so the final value
-is read 12 us after release, where the output has been still for about 9 us at ss_cold.
+The planted Cf fault (tests/faults/cf_without_two_pi.patch, regenerated against the 3.12 pF line)
+gives ready_margin_us_model = -2 us at ss_cold on a patched copy with 20 Settle cycles, so
+model_ready_margin fails.
+
+The sequenced benches were shortened with the counts: the wake bench's cycle from 9 us to 7 us
+and its stop from 33.3 us to 29.3 us, the held bench's stop from 8.5 us to 6.8 us, and the linearity
+bench's period from 8.6 us to 6.5 us. The long cycle still counts 120 Settle cycles, so the final
+value is read 12 us after release, where the 3 uA output has been still for about 9 us at ss_cold.
 
 Failures met
 ~~~~~~~~~~~~
@@ -1075,6 +1105,13 @@ ns to 3.14 mV, outside the 3.10 mV band, so ready_margin_us fell from 0.408 to 0
 3.12 pF, which lowers the peak to 1.5 mV, and the delay inverter's PMOS has the gate area of the
 kit's (0.3/0.5 um). The 0.5/1 um PMOS first tried loaded track_n and raised the kick from 0.91 to
 1.09 mV.
+
+Settle of 16 cycles at full scale. The counts were first set from the 3 uA wake alone (7 and 16,
+2.637 us and 0.460 us of margin at ss_cold). The linearity bench at ss_cold then gave 0.1711% of
+full scale against 0.003839% in the sign-off run before the change, and the 6 uA wake at ss_cold
+gave no figure because the held output stood 4.97 mV above final, outside its 4.71 mV band. The
+full-scale step is slew-limited and its overshoot decays with Rf Cf. Settle is now 20 cycles. A
+larger Cf helps little: 3.20 pF with 16 cycles gave 0.1576%.
 
 Device currents in the sleep bench. The first sum of the vdda terminals came to 5.34 nA against
 8.99 nA at vdda. The kit's PSP model reports a PMOS's terminal currents with the sign reversed, and
