@@ -1076,7 +1076,8 @@ model_ready_margin          1.022 us    0.953 us    1.186 us    model
 The nonlinearity at ss_cold was 0.003839% in the sign-off run before the change. The settling left
 at the hold edge still depends on the step (+1.0 mV at 3 uA and +0.8 mV at 6 uA against
 the long cycle's final value), which leaves a third of the limit. The 6 uA wake with 20 cycles
-gives 1.007 us of margin at tt and 1.141 us at ff_hot. The model's agreement at ss_cold fell from
+gives 1.007 us of margin at tt and 1.141 us at ff_hot. At ss_cold moved to 70 C (``--at temp=70``)
+the 3 uA wake has 1.056 us of margin and the nonlinearity is 0.00446%, so 0 C sets the counts. The model's agreement at ss_cold fell from
 0.344% to 4.25%, because the model ends its settling 0.09 us before the transistors, whose
 overshoot after the slew it does not reproduce exactly.
 
