@@ -1,11 +1,7 @@
-lismon supply current of vdda and vddd, routed sequencer as kit cells, active at zero photocurrent and asleep
+lismon supply current of vdda and vddd, routed sequencer as kit cells, from a discharged start through one wake
 .param code=32
 .include ../cells/lismon.spice
 .include ../build/seq/lismon_seq_routed.spice
-
-* supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
 
 * reference with its source resistance
 vref_src vref_src 0 0.3
@@ -16,9 +12,8 @@ cref vref 0 10p
 ipd iin 0 0
 cpd iin 0 5p
 
-* clock, reset and wake (lismon/clock.py), each through a kit buffer on the bench's own supply
-* wake is held high for 3 us in Ready, where the amplifier is asleep, then falls.
-vbench vbench 0 {vddd}
+* supplies ramped up from zero, so the run starts with every node discharged, then the clock, reset,
+* wake and pacing (lismon/clock.py), each logic level through a kit buffer on the bench's own supply
 .include ../build/seq/clock.spice
 xclk clk clk_src vbench 0 sg13g2_buf_1
 xrst rst_n rst_src vbench 0 sg13g2_buf_1
@@ -40,24 +35,24 @@ cadc adc 0 2p
 xseq clk rst_n wake enable preset clamp track ready vddd 0 lismon_seq
 xdut vdda 0 iin vref vout enable preset clamp track rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 lismon
 
-.ic v(vout)=0 v(adc)=0
-
-* The kit's cells as transistors stall the transient at clock edges (timestep too small): the
-* charge truncation test rejects every step down to the minimum. A 1 pC charge floor turns that
-* test off, and corners every 0.1 ns on the clock, reset and wake edges keep the steps at or
-* below 0.1 ns where the flops switch (design notes, supply bench).
-.option chgtol=1e-12
+* The kit's cells as transistors stall the transient at clock edges (timestep too small). A 1 pC
+* charge floor turns the charge truncation test off, so the step is set by the corners of the clock,
+* reset and wake sources instead: every 0.1 ns through the active window, every 0.5 ns wherever the
+* sequencer is clocked, and only at the ends of each edge while its clock gate is closed (design
+* notes, supply bench).
+.option chgtol=1e-12 klu
+.csparam tstop={tstop}
 
 * Rbias is probed by the extracted core's flat names (xbias_source2), because signoff renames
 * inner nodes only below a drawn cell that the deck instantiates itself.
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(clk) v(wake) v(enable) v(preset) v(track) v(ready) v(xdut.xcore.xbias_source2) v(xdut.xcore.xbias_rbottom)
-tran 10n 12u
+save i(vdda) i(vddd) v(clk) v(rst_n) v(wake) v(enable) v(preset) v(track) v(ready) v(pacing) v(xdut.xcore.xbias_source2) v(xdut.xcore.xbias_rbottom)
+tran 10n $&tstop
 let vrbias = v(xdut.xcore.xbias_source2) - v(xdut.xcore.xbias_rbottom)
 let ianalog = -i(vdda)
 let ilogic = -i(vddd)
-write supply.raw ianalog ilogic vrbias v(clk) v(wake) v(enable) v(preset) v(track) v(ready)
+write supply.raw ianalog ilogic vrbias v(clk) v(rst_n) v(wake) v(enable) v(preset) v(track) v(ready) v(pacing)
 .endc
 .end

@@ -1,64 +1,165 @@
-"""Bench sources for the sequencer at transistor level: the 10 MHz clock and the reset and wake
-levels, as PWL sources whose corners fall every 0.1 ns on each edge."""
+"""Bench sources of the supply testbench: the supply ramps, the 10 MHz clock, the reset and wake
+levels, and a pacing level that tells the post script how finely each stretch was stepped."""
 
+import re
 import sys
+from pathlib import Path
 
 PERIOD = 100e-9
 EDGE = 2e-9
-RISE = 50e-9
-STEP = 0.1e-9
 SETTLE = 2.5e-9
+RTL = Path(__file__).resolve().parent.parent / "rtl" / "lismon_seq.sv"
 
-# supply bench: reset released, then one wake held 3 us into Ready
-RESET_RELEASE = 333e-9
-WAKE_EDGES = [617e-9, 8517e-9]
+# corner spacing along a clock edge and the 2.5 ns after it, by pacing. ngspice cuts the step to a
+# tenth of the spacing after every corner, so the spacing sets the cost of an edge.
+FINE = 0.1e-9
+MEDIUM = 0.5e-9
+PACING_LEVEL = {"coarse": 0.0, "medium": 0.5, "fine": 1.0}
 
-
-def points():
-    """One period from the falling edge at 0: low, rising at 50 ns, high until the next fall."""
-    times = [i * STEP for i in range(round((EDGE + SETTLE) / STEP) + 1)]
-    times += [RISE + i * STEP for i in range(round((EDGE + SETTLE) / STEP) + 1)]
-    result = []
-    for time in times:
-        if time < RISE:
-            level = max(0.0, 1 - time / EDGE)
-        else:
-            level = min(1.0, (time - RISE) / EDGE)
-        result.append((time, level))
-    result.append((PERIOD, 1.0))
-    return result
-
-
-def source(name, node, supply="vddd"):
-    corners = " ".join(f"{time * 1e9:.2f}n {{{supply}*{level:.2f}}}" for time, level in points())
-    return f"{name} {node} 0 pwl({corners}) r=0\n"
+# supply bench timeline. Every node starts discharged and the supplies ramp up with reset held.
+# Reset is released, the clock gate closes within a few cycles, and Sleep is read before the wake.
+RAMP = 100e-9
+RAMP_STEP = 1e-9
+RESET_RELEASE = 233e-9
+GATE_CYCLES = 6
+SLEEP_DELAY = 1.5e-6
+WINDOW = 1.3e-6
+ACTIVE_SPAN = 1.1e-6
+SYNC_CYCLES = 3
+READY_MARGIN = 3
+WAKE_OFFSET = 17e-9
 
 
-def level_source(name, node, edges, supply="vddd"):
-    """A level that starts low and toggles at each time in edges, with 2 ns edges combed like the clock."""
+def counts(text):
+    """Start and Settle cycles of the sequencer, from the defaults of its RTL parameters."""
+    found = {}
+    for name in ("START_CYCLES", "SETTLE_CYCLES"):
+        match = re.search(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if not match:
+            raise ValueError(f"no default for {name} in the sequencer's RTL")
+        found[name] = int(match.group(1))
+    return found["START_CYCLES"], found["SETTLE_CYCLES"]
+
+
+def timeline(start_cycles, settle_cycles):
+    """Bench times of the supply run, fitted to the counts. The windows themselves are read from the
+    waveforms, and the pacing level lets the post script check that every switching event fell in a
+    finely stepped stretch."""
+    wake_rise = RESET_RELEASE + SLEEP_DELAY + WINDOW + WAKE_OFFSET
+    wake_rise = round(wake_rise / PERIOD) * PERIOD + WAKE_OFFSET
+    hold = wake_rise + (SYNC_CYCLES + start_cycles + settle_cycles) * PERIOD
+    ready = hold + PERIOD
+    wake_fall = round((ready + SLEEP_DELAY + WINDOW) / PERIOD) * PERIOD + WAKE_OFFSET
+    stop = wake_fall + (SYNC_CYCLES + 1) * PERIOD + SLEEP_DELAY + WINDOW
+    stop = round(stop / PERIOD) * PERIOD
+    stretches = [
+        (RESET_RELEASE - PERIOD, RESET_RELEASE + GATE_CYCLES * PERIOD, "fine"),
+        (wake_rise - PERIOD, hold - ACTIVE_SPAN - PERIOD, "medium"),
+        (hold - ACTIVE_SPAN - PERIOD, hold + PERIOD, "fine"),
+        (hold + PERIOD, ready + READY_MARGIN * PERIOD, "medium"),
+        (wake_fall - PERIOD, wake_fall + (SYNC_CYCLES + READY_MARGIN) * PERIOD, "fine"),
+    ]
+    return {"wake_rise": wake_rise, "wake_fall": wake_fall, "stop": stop, "stretches": stretches}
+
+
+def pacing_at(stretches, time):
+    for begin, end, pacing in stretches:
+        if begin <= time < end:
+            return pacing
+    return "coarse"
+
+
+def comb(start, spacing):
+    """Corner times of one edge and the settling time after it, from the edge's start."""
+    if spacing is None:
+        return [start, start + EDGE]
+    count = round((EDGE + SETTLE) / spacing)
+    times = [start + index * spacing for index in range(count + 1)]
+    if not any(abs(time - start - EDGE) < 1e-15 for time in times):
+        times.append(start + EDGE)
+    return sorted(times)
+
+
+def clock_corners(stop, stretches):
+    """The clock as explicit corners: falling edges at whole periods, rising edges half a period later."""
+    spacing = {"coarse": None, "medium": MEDIUM, "fine": FINE}
+    corners = []
+    for index in range(round(stop / (PERIOD / 2))):
+        start = index * PERIOD / 2
+        falling = index % 2 == 0
+        for time in comb(start, spacing[pacing_at(stretches, start)]):
+            fraction = min(1.0, (time - start) / EDGE)
+            corners.append((time, 1 - fraction if falling else fraction))
+    corners.append((stop, 0.0 if round(stop / (PERIOD / 2)) % 2 else 1.0))
+    return corners
+
+
+def level_corners(edges):
+    """A level that starts low and toggles at each time in edges, with 2 ns edges combed finely."""
     corners = [(0.0, 0.0)]
     level = 0.0
     for start in edges:
         if start <= corners[-1][0]:
             raise ValueError("edges must rise in time and leave room for each ramp")
         target = 1.0 - level
-        for index in range(round((EDGE + SETTLE) / STEP) + 1):
-            fraction = min(1.0, index * STEP / EDGE)
-            corners.append((start + index * STEP, level + (target - level) * fraction))
+        for time in comb(start, FINE):
+            fraction = min(1.0, (time - start) / EDGE)
+            corners.append((time, level + (target - level) * fraction))
         level = target
-    text = " ".join(f"{time * 1e9:.2f}n {{{supply}*{value:.2f}}}" for time, value in corners)
-    return f"{name} {node} 0 pwl({text})\n"
+    return corners
+
+
+def pacing_corners(stop, stretches):
+    """The pacing level of each stretch, stepping 10 ps before the next stretch begins."""
+    bounds = sorted({0.0, stop} | {time for begin, end, _ in stretches for time in (begin, end) if 0 < time < stop})
+    corners = []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        level = PACING_LEVEL[pacing_at(stretches, begin)]
+        corners += [(begin, level), (end - 10e-12, level)]
+    return corners
+
+
+def ramp_corners():
+    """Supplies from zero to full in RAMP with a corner every RAMP_STEP. With corners at the ends
+    alone the run stalled in the ramp at ss_cold."""
+    count = round(RAMP / RAMP_STEP)
+    return [(index * RAMP_STEP, index / count) for index in range(count + 1)]
+
+
+def source(name, node, corners, scale):
+    """A PWL source, five corners a line."""
+    text = [f"{time * 1e9:.2f}n {{{scale}*{level:.3f}}}" for time, level in corners]
+    lines = [" ".join(text[index:index + 5]) for index in range(0, len(text), 5)]
+    return f"{name} {node} 0 pwl(\n+ " + "\n+ ".join(lines) + ")\n"
+
+
+def bench(rtl_text):
+    start_cycles, settle_cycles = counts(rtl_text)
+    plan = timeline(start_cycles, settle_cycles)
+    stop, stretches = plan["stop"], plan["stretches"]
+    return "".join([
+        "* bench supplies, clock, reset, wake and pacing, written by lismon/clock.py\n",
+        f".param tstop={stop * 1e9:.0f}n\n",
+        source("vdda", "vdda", ramp_corners(), "vdd"),
+        source("vddd", "vddd", ramp_corners(), "vddd"),
+        source("vbench", "vbench", ramp_corners(), "vddd"),
+        source("vclk", "clk_src", clock_corners(stop, stretches), "vddd"),
+        source("vrst", "rst_src", level_corners([RESET_RELEASE]), "vddd"),
+        source("vwake", "wake_src", level_corners([plan["wake_rise"], plan["wake_fall"]]), "vddd"),
+        source("vpacing", "pacing", pacing_corners(stop, stretches), "1"),
+    ])
 
 
 def main(argv):
     if len(argv) != 2:
         print("usage: python3 -m lismon.clock OUTPUT", file=sys.stderr)
         return 2
-    with open(argv[1], "w") as output:
-        output.write("* bench clock, reset and wake, written by lismon/clock.py\n")
-        output.write(source("vclk", "clk_src"))
-        output.write(level_source("vrst", "rst_src", [RESET_RELEASE]))
-        output.write(level_source("vwake", "wake_src", WAKE_EDGES))
+    try:
+        text = bench(RTL.read_text())
+    except (OSError, ValueError) as error:
+        print(f"lismon.clock: {error}", file=sys.stderr)
+        return 1
+    Path(argv[1]).write_text(text)
     return 0
 
 

@@ -17,8 +17,10 @@ BIAS_RESISTOR_TYP = 56e3
 RHIGH_SHEET = {"typ": 1360.0, "wcs": 1700.0, "bcs": 1020.0}
 RHIGH_TC1 = -2300e-6
 
-# supply bench: time allowed after the amplifier is powered down before a sleep window opens,
-# and the shortest window in clock periods
+# supply bench: the active window is the last ACTIVE_SPAN of Settle, a sleep window opens
+# SLEEP_DELAY after reset is released or the amplifier is powered down, and no window is shorter
+# than LEAST_PERIODS clock periods
+ACTIVE_SPAN = 1.1e-6
 SLEEP_DELAY = 1.5e-6
 LEAST_PERIODS = 10
 
@@ -135,56 +137,89 @@ def require_levels(data, window, levels, high, name):
             raise MeasureError(f"{trace} is not {'high' if wanted else 'low'} through the {name} window")
 
 
+def require_pacing(data, high):
+    """Refuse a run in which a control line switched in a coarsely stepped stretch, or in which the
+    active window was not finely stepped. The bench's pacing level is 0, 0.5 or 1 for coarse, medium
+    and fine."""
+    time = data["axis"]
+    pacing = data["v(pacing)"]
+    for trace in ("v(rst_n)", "v(wake)", "v(enable)", "v(preset)", "v(track)", "v(ready)"):
+        state = data[trace] > high
+        for index in np.nonzero(state[1:] != state[:-1])[0]:
+            if not min(pacing[index], pacing[index + 1]) > 0.25:
+                raise MeasureError(f"{trace} switched at {time[index] * 1e6:.4g} us, where the time step "
+                                   "was not held fine; the bench timeline does not fit the sequencer")
+
+
 def supply_figures(data, high):
-    """Currents of both supplies in Settle, in Ready after the amplifier is powered down, and in
-    Sleep after the wake (window after), with the windows read from the sequence. Returns the figures and the mean
-    drop across Rbias in Settle."""
+    """Currents of both supplies in Sleep after reset from a discharged start (window discharged),
+    in Settle, in Ready after the amplifier is powered down, and in Sleep after the wake (window
+    after), with the windows read from the sequence. Returns the currents by window and supply, and
+    the mean drop across Rbias in Settle."""
     time = data["axis"]
     edges = rising_edges(time, data["v(clk)"], high)
-    wake_rise = measure.crossing(time, data["v(wake)"], high, rising=True)
+    reset_release = measure.crossing(time, data["v(rst_n)"], high, rising=True)
+    wake_rise = measure.crossing(time, data["v(wake)"], high, rising=True, after=reset_release)
     release = measure.crossing(time, data["v(preset)"], high, rising=False, after=wake_rise)
     hold = measure.crossing(time, data["v(track)"], high, rising=False, after=release)
     ready_rise = measure.crossing(time, data["v(ready)"], high, rising=True, after=hold)
     wake_fall = measure.crossing(time, data["v(wake)"], high, rising=False, after=ready_rise)
     ready_fall = measure.crossing(time, data["v(ready)"], high, rising=False, after=wake_fall)
 
-    # second half of Settle, amplifier on
+    # end of Settle, amplifier on
     windows = {
-        "active": clock_window(edges, (release + hold) / 2, hold, "active"),
+        "discharged": clock_window(edges, reset_release + SLEEP_DELAY, wake_rise, "discharged"),
+        "active": clock_window(edges, max(release, hold - ACTIVE_SPAN), hold, "active"),
         "ready": clock_window(edges, ready_rise + SLEEP_DELAY, wake_fall, "ready"),
         "after": clock_window(edges, ready_fall + SLEEP_DELAY, time[-1], "after"),
     }
+    require_levels(data, windows["discharged"], {"v(enable)": False, "v(preset)": True, "v(ready)": False},
+                   high, "discharged")
     require_levels(data, windows["active"], {"v(enable)": True, "v(preset)": False, "v(track)": True}, high, "active")
     require_levels(data, windows["ready"], {"v(enable)": False, "v(preset)": True, "v(ready)": True}, high, "ready")
     require_levels(data, windows["after"], {"v(enable)": False, "v(preset)": True, "v(ready)": False}, high, "after")
+    require_pacing(data, high)
+    keep = (time >= windows["active"][0]) & (time <= windows["active"][1])
+    if not np.all(data["v(pacing)"][keep] > 0.75):
+        raise MeasureError("the active window was not finely stepped; the bench timeline does not fit the sequencer")
 
     current = {}
     for name, window in windows.items():
         for supply in ("analog", "logic"):
             current[name, supply] = time_average(time, data[f"i{supply}"], *window)
-    asleep = max(("ready", "after"), key=lambda name: current[name, "analog"] + current[name, "logic"])
+    return current, time_average(time, data["vrbias"], *windows["active"])
 
+
+def supply_report(current):
+    """Figures of every window. The power-down figure is the highest of Sleep from a discharged
+    start, Ready with wake high and Sleep after the wake."""
+    total = {name: current[name, "analog"] + current[name, "logic"] for name in ("discharged", "ready", "after")}
+    asleep = max(total, key=total.get)
     figures = {
         "iactive_ua": (current["active", "analog"] + current["active", "logic"]) * 1e6,
         "iactive_vdda_ua": current["active", "analog"] * 1e6,
         "iactive_vddd_ua": current["active", "logic"] * 1e6,
-        "isleep_na": (current[asleep, "analog"] + current[asleep, "logic"]) * 1e9,
+        "isleep_na": total[asleep] * 1e9,
         "isleep_vdda_na": current[asleep, "analog"] * 1e9,
         "isleep_vddd_na": current[asleep, "logic"] * 1e9,
     }
-    for name in ("ready", "after"):
+    for name in ("discharged", "ready", "after"):
+        figures[f"i{name}_na"] = total[name] * 1e9
         figures[f"i{name}_vdda_na"] = current[name, "analog"] * 1e9
         figures[f"i{name}_vddd_na"] = current[name, "logic"] * 1e9
-    return figures, time_average(time, data["vrbias"], *windows["active"])
+    return figures
+
+
+SUPPLY_TRACES = ["ianalog", "ilogic", "vrbias", "v(clk)", "v(rst_n)", "v(wake)", "v(enable)", "v(preset)",
+                 "v(track)", "v(ready)", "v(pacing)"]
 
 
 def supply():
     folder = run_folder()
-    traces = ["ianalog", "ilogic", "vrbias", "v(clk)", "v(wake)", "v(enable)", "v(preset)", "v(track)", "v(ready)"]
-    data = measure.read_raw(folder / "supply.raw", traces)
-    figures, resistor_voltage = supply_figures(data, float(os.environ["SIGNOFF_VDDD"]) / 2)
+    data = measure.read_raw(folder / "supply.raw", SUPPLY_TRACES)
+    current, resistor_voltage = supply_figures(data, float(os.environ["SIGNOFF_VDDD"]) / 2)
     check_bias(resistor_voltage)
-    for name, value in figures.items():
+    for name, value in supply_report(current).items():
         print(f"{name} = {value:.4g}")
 
 

@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from lismon import kit_cells, post
+from lismon import clock, kit_cells, post
 from lismon.kit_cells import KitCellError
 from lismon.measure import MeasureError
 
@@ -21,31 +21,44 @@ def levels(time, edges, start_high=False):
     return level
 
 
-def sequence(after_analog=40e-9):
-    """One wake with known currents: 20 uA and 2 uA while enabled, 30 nA and 300 nA in Ready,
-    after_analog and 250 nA after the wake, and a 10 fC spike on vddd at every rising clk edge
-    (100 nA averaged over whole periods)."""
-    time = np.arange(0, 12e-6 + 0.5e-9, 1e-9)
-    rising = np.arange(50e-9, 12e-6, PERIOD)
+def sequence(after_analog=40e-9, discharged_analog=20e-9, discharged_logic=300e-9):
+    """One run with known currents: discharged_analog and discharged_logic in Sleep after reset,
+    20 uA and 2 uA while enabled, 30 nA and 300 nA in Ready, after_analog and 250 nA after the wake,
+    and a 10 fC spike on vddd at every rising clk edge (100 nA averaged over whole periods). Both
+    sleep currents before the wake are ten times higher until 0.5 us, and the whole run is finely
+    stepped."""
+    time = np.arange(0, 14e-6 + 0.5e-9, 1e-9)
+    rising = np.arange(50e-9, 14e-6, PERIOD)
     clock_edges = np.sort(np.concatenate([rising, rising + 50e-9]))
     data = {
         "axis": time,
         "v(clk)": levels(time, clock_edges),
-        "v(wake)": levels(time, [0.6e-6, 8.5e-6]),
-        "v(enable)": levels(time, [0.8e-6, 5.4e-6]),
-        "v(preset)": levels(time, [1.8e-6, 5.4e-6], start_high=True),
-        "v(track)": levels(time, [0.8e-6, 5.3e-6]),
-        "v(ready)": levels(time, [5.4e-6, 8.7e-6]),
+        "v(rst_n)": levels(time, [0.2e-6]),
+        "v(wake)": levels(time, [3.0e-6, 10.9e-6]),
+        "v(enable)": levels(time, [3.2e-6, 7.8e-6]),
+        "v(preset)": levels(time, [4.2e-6, 7.8e-6], start_high=True),
+        "v(track)": levels(time, [3.2e-6, 7.7e-6]),
+        "v(ready)": levels(time, [7.8e-6, 11.1e-6]),
+        "v(pacing)": np.ones_like(time),
         "vrbias": np.full_like(time, 0.05),
     }
     enabled = data["v(enable)"] > HIGH
     ready = data["v(ready)"] > HIGH
-    data["ianalog"] = np.where(enabled, 20e-6, np.where(ready, 30e-9, after_analog))
+    before = time < data["axis"][np.argmax(data["v(wake)"] > HIGH)]
+    early = np.where(time < 0.5e-6, 10, 1)
+    sleep_analog = np.where(before, discharged_analog * early, after_analog)
+    sleep_logic = np.where(before, discharged_logic * early, 250e-9)
+    data["ianalog"] = np.where(enabled, 20e-6, np.where(ready, 30e-9, sleep_analog))
     spikes = np.zeros_like(time)
     for edge in rising:
         spikes += np.clip(10e-6 * (1 - np.abs(time - edge) / 1e-9), 0, None)
-    data["ilogic"] = np.where(enabled, 2e-6, np.where(ready, 300e-9, 250e-9)) + spikes
+    data["ilogic"] = np.where(enabled, 2e-6, np.where(ready, 300e-9, sleep_logic)) + spikes
     return data
+
+
+def report(data):
+    current, resistor_voltage = post.supply_figures(data, HIGH)
+    return post.supply_report(current), resistor_voltage
 
 
 # time average
@@ -70,44 +83,97 @@ def test_time_average_rejects_window_outside_record():
 # supply figures
 
 def test_supply_figures_of_known_sequence():
-    figures, resistor_voltage = post.supply_figures(sequence(), HIGH)
+    figures, resistor_voltage = report(sequence())
     assert figures["iactive_ua"] == pytest.approx(22.1, rel=1e-3)
     assert figures["iactive_vddd_ua"] == pytest.approx(2.1, rel=1e-3)
     assert figures["iactive_vdda_ua"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["idischarged_vdda_na"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["idischarged_vddd_na"] == pytest.approx(400.0, rel=1e-3)
     assert figures["iready_vdda_na"] == pytest.approx(30.0, rel=1e-3)
     assert figures["iready_vddd_na"] == pytest.approx(400.0, rel=1e-3)
     assert figures["iafter_vdda_na"] == pytest.approx(40.0, rel=1e-3)
     assert figures["iafter_vddd_na"] == pytest.approx(350.0, rel=1e-3)
+    assert figures["idischarged_na"] == pytest.approx(420.0, rel=1e-3)
+    assert figures["iready_na"] == pytest.approx(430.0, rel=1e-3)
+    assert figures["iafter_na"] == pytest.approx(390.0, rel=1e-3)
     assert figures["isleep_na"] == pytest.approx(430.0, rel=1e-3)
+    assert figures["isleep_vdda_na"] == pytest.approx(30.0, rel=1e-3)
     assert figures["isleep_vddd_na"] == pytest.approx(400.0, rel=1e-3)
     assert resistor_voltage == pytest.approx(0.05)
 
 
-def test_supply_figures_take_the_worse_sleep_window_in_both_orders():
-    figures, _ = post.supply_figures(sequence(after_analog=200e-9), HIGH)
+def test_active_window_is_the_end_of_settle():
+    data = sequence()
+    # a 1 uA step on vddd early in Settle must not reach the figure
+    early_settle = (data["axis"] > 4.3e-6) & (data["axis"] < 6.5e-6)
+    data["ilogic"] = data["ilogic"] + np.where(early_settle, 1e-6, 0)
+    figures, _ = report(data)
+    assert figures["iactive_vddd_ua"] == pytest.approx(2.1, rel=1e-3)
+    data["v(preset)"] = levels(data["axis"], [6.8e-6, 7.8e-6], start_high=True)
+    with pytest.raises(MeasureError):
+        report(data)
+
+
+def test_supply_figures_take_the_worst_sleep_window_in_every_order():
+    figures, _ = report(sequence(after_analog=200e-9))
     assert figures["isleep_na"] == pytest.approx(550.0, rel=1e-3)
     assert figures["isleep_vddd_na"] == pytest.approx(350.0, rel=1e-3)
-    figures, _ = post.supply_figures(sequence(after_analog=10e-9), HIGH)
+    figures, _ = report(sequence(after_analog=10e-9))
     assert figures["isleep_na"] == pytest.approx(430.0, rel=1e-3)
+    assert figures["iafter_na"] == pytest.approx(360.0, rel=1e-3)
+    figures, _ = report(sequence(discharged_analog=100e-9))
+    assert figures["isleep_na"] == pytest.approx(500.0, rel=1e-3)
+    assert figures["isleep_vdda_na"] == pytest.approx(100.0, rel=1e-3)
+    figures, _ = report(sequence(discharged_logic=1e-9))
+    assert figures["isleep_na"] == pytest.approx(430.0, rel=1e-3)
+    assert figures["idischarged_na"] == pytest.approx(121.0, rel=1e-3)
 
 
 def test_supply_figures_need_a_return_to_sleep():
     data = sequence()
-    data["v(ready)"] = levels(data["axis"], [5.4e-6])
+    data["v(ready)"] = levels(data["axis"], [7.8e-6])
     with pytest.raises(MeasureError):
         post.supply_figures(data, HIGH)
 
 
 def test_supply_figures_need_the_amplifier_on_in_settle():
     data = sequence()
-    data["v(enable)"] = levels(data["axis"], [0.8e-6, 4.0e-6])
+    data["v(enable)"] = levels(data["axis"], [3.2e-6, 6.4e-6])
+    with pytest.raises(MeasureError):
+        post.supply_figures(data, HIGH)
+
+
+def test_supply_figures_need_sleep_before_the_wake():
+    data = sequence()
+    data["v(preset)"] = levels(data["axis"], [2.0e-6, 2.2e-6, 4.2e-6, 7.8e-6], start_high=True)
     with pytest.raises(MeasureError):
         post.supply_figures(data, HIGH)
 
 
 def test_supply_figures_reject_a_short_window():
     data = sequence()
-    data["v(wake)"] = levels(data["axis"], [0.6e-6, 7.2e-6])
+    data["v(wake)"] = levels(data["axis"], [3.0e-6, 9.6e-6])
+    with pytest.raises(MeasureError):
+        post.supply_figures(data, HIGH)
+    data = sequence()
+    data["v(wake)"] = levels(data["axis"], [2.2e-6, 10.9e-6])
+    with pytest.raises(MeasureError):
+        post.supply_figures(data, HIGH)
+
+
+def test_supply_figures_reject_switching_in_a_coarse_stretch():
+    data = sequence()
+    data["v(pacing)"] = np.where((data["axis"] > 7.75e-6) & (data["axis"] < 7.85e-6), 0.0, 1.0)
+    with pytest.raises(MeasureError):
+        post.supply_figures(data, HIGH)
+    data = sequence()
+    data["v(pacing)"] = np.where((data["axis"] > 7.75e-6) & (data["axis"] < 7.85e-6), 0.5, 1.0)
+    post.supply_figures(data, HIGH)
+
+
+def test_supply_figures_need_a_finely_stepped_active_window():
+    data = sequence()
+    data["v(pacing)"] = np.where((data["axis"] > 7.0e-6) & (data["axis"] < 7.1e-6), 0.5, 1.0)
     with pytest.raises(MeasureError):
         post.supply_figures(data, HIGH)
 
@@ -120,6 +186,46 @@ def test_supply_without_raw_file_fails(tmp_path, monkeypatch):
     (tmp_path / "supply.raw").write_bytes(b"Title: garbled\nNo. Points: 10\n\x00\x01")
     with pytest.raises(MeasureError):
         post.supply()
+
+
+# bench timeline
+
+RTL_HEAD = """module lismon_seq #(
+    parameter int START_CYCLES  = 10,
+    parameter int SETTLE_CYCLES = 35
+) (
+"""
+
+
+def test_counts_come_from_the_rtl_defaults():
+    assert clock.counts(RTL_HEAD) == (10, 35)
+    assert clock.counts(RTL_HEAD.replace("= 10", "= 5").replace("= 35", "= 15")) == (5, 15)
+    with pytest.raises(ValueError):
+        clock.counts(RTL_HEAD.replace("SETTLE_CYCLES = 35", "SETTLE_CYCLES"))
+
+
+def test_timeline_paces_the_end_of_settle_finely():
+    for start_cycles, settle_cycles in ((10, 35), (5, 15)):
+        plan = clock.timeline(start_cycles, settle_cycles)
+        hold = plan["wake_rise"] + (clock.SYNC_CYCLES + start_cycles + settle_cycles) * clock.PERIOD
+        for time in np.arange(hold - clock.ACTIVE_SPAN, hold, 10e-9):
+            assert clock.pacing_at(plan["stretches"], time) == "fine"
+        assert clock.pacing_at(plan["stretches"], plan["wake_rise"] - 50e-9) == "medium"
+        assert clock.pacing_at(plan["stretches"], (plan["wake_rise"] + clock.RESET_RELEASE) / 2 + 0.3e-6) == "coarse"
+        assert plan["wake_fall"] - hold > post.SLEEP_DELAY + clock.WINDOW
+    shorter = clock.timeline(5, 15)["stop"]
+    assert clock.timeline(10, 35)["stop"] - shorter == pytest.approx(2.5e-6)
+
+
+def test_clock_corners_follow_the_pacing():
+    stretches = [(0.0, 100e-9, "fine"), (100e-9, 200e-9, "medium")]
+    corners = clock.clock_corners(300e-9, stretches)
+    starts = [time for time, _ in corners]
+    assert sum(1 for time in starts if time < 100e-9) == 2 * 46
+    assert sum(1 for time in starts if 100e-9 <= time < 200e-9) == 2 * 10
+    assert sum(1 for time in starts if 200e-9 <= time < 300e-9) == 2 * 2
+    assert corners[0] == (0.0, 1.0) and corners[1][1] < 1.0
+    assert all(later > earlier for (earlier, _), (later, _) in zip(corners, corners[1:]))
 
 
 # kit cells
