@@ -21,6 +21,7 @@ RHIGH_TC1 = -2300e-6
 # SLEEP_DELAY after reset is released or the amplifier is powered down, and no window is shorter
 # than LEAST_PERIODS clock periods
 ACTIVE_SPAN = 1.1e-6
+PACING_GUARD = 5e-9
 SLEEP_DELAY = 1.5e-6
 LEAST_PERIODS = 10
 
@@ -137,15 +138,15 @@ def require_levels(data, window, levels, high, name):
             raise MeasureError(f"{trace} is not {'high' if wanted else 'low'} through the {name} window")
 
 
-def require_pacing(data, high):
-    """Refuse a run in which a control line switched in a coarsely stepped stretch, or in which the
-    active window was not finely stepped. The bench's pacing level is 0, 0.5 or 1 for coarse, medium
-    and fine."""
+def require_pacing(data, high, since):
+    """Refuse a run in which a control line switched after since in a coarsely stepped stretch. The
+    bench's pacing level is 0, 0.5 or 1 for coarse, medium and fine. Lines that follow the supply
+    ramp before reset is released are not switching events."""
     time = data["axis"]
     pacing = data["v(pacing)"]
     for trace in ("v(rst_n)", "v(wake)", "v(enable)", "v(preset)", "v(track)", "v(ready)"):
         state = data[trace] > high
-        for index in np.nonzero(state[1:] != state[:-1])[0]:
+        for index in np.nonzero((state[1:] != state[:-1]) & (time[1:] >= since))[0]:
             if not min(pacing[index], pacing[index + 1]) > 0.25:
                 raise MeasureError(f"{trace} switched at {time[index] * 1e6:.4g} us, where the time step "
                                    "was not held fine; the bench timeline does not fit the sequencer")
@@ -178,7 +179,7 @@ def supply_figures(data, high):
     require_levels(data, windows["active"], {"v(enable)": True, "v(preset)": False, "v(track)": True}, high, "active")
     require_levels(data, windows["ready"], {"v(enable)": False, "v(preset)": True, "v(ready)": True}, high, "ready")
     require_levels(data, windows["after"], {"v(enable)": False, "v(preset)": True, "v(ready)": False}, high, "after")
-    require_pacing(data, high)
+    require_pacing(data, high, reset_release - PACING_GUARD)
     keep = (time >= windows["active"][0]) & (time <= windows["active"][1])
     if not np.all(data["v(pacing)"][keep] > 0.75):
         raise MeasureError("the active window was not finely stepped; the bench timeline does not fit the sequencer")

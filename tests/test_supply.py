@@ -169,6 +169,19 @@ def test_supply_figures_reject_switching_in_a_coarse_stretch():
     data = sequence()
     data["v(pacing)"] = np.where((data["axis"] > 7.75e-6) & (data["axis"] < 7.85e-6), 0.5, 1.0)
     post.supply_figures(data, HIGH)
+    data = sequence()
+    data["v(pacing)"] = np.where((data["axis"] > 0.19e-6) & (data["axis"] < 0.21e-6), 0.0, 1.0)
+    with pytest.raises(MeasureError):
+        post.supply_figures(data, HIGH)
+
+
+def test_supply_ramp_before_reset_is_no_switching_event():
+    data = sequence()
+    ramp = np.clip(data["axis"] / 100e-9, 0, 1)
+    data["v(preset)"] = data["v(preset)"] * ramp
+    data["v(pacing)"] = np.where(data["axis"] < 0.15e-6, 0.0, 1.0)
+    figures, _ = report(data)
+    assert figures["idischarged_na"] == pytest.approx(420.0, rel=1e-3)
 
 
 def test_supply_figures_need_a_finely_stepped_active_window():
