@@ -1,52 +1,107 @@
+import numpy as np
 import pytest
 
-from lismon import clock
+from lismon import clock, post
 
 
-def level_at(time):
-    corners = clock.points()
+def level_at(corners, time):
     for (start, low), (stop, high) in zip(corners, corners[1:]):
         if start <= time <= stop:
             return low + (high - low) * (time - start) / (stop - start)
     raise AssertionError(f"no corner around {time}")
 
 
-def test_one_period_from_the_falling_edge():
-    corners = clock.points()
-    assert corners[0] == (0.0, 1.0)
-    assert corners[-1] == (pytest.approx(100e-9), 1.0)
-    times = [time for time, _ in corners]
-    assert times == sorted(times)
+RTL_HEAD = """module lismon_seq #(
+    parameter int START_CYCLES  = 10,
+    parameter int SETTLE_CYCLES = 35
+) (
+"""
+
+
+def test_counts_come_from_the_rtl_defaults():
+    assert clock.counts(RTL_HEAD) == (10, 35)
+    assert clock.counts(RTL_HEAD.replace("= 10", "= 5").replace("= 35", "= 15")) == (5, 15)
+    with pytest.raises(ValueError):
+        clock.counts(RTL_HEAD.replace("SETTLE_CYCLES = 35", "SETTLE_CYCLES"))
+
+
+def test_timeline_paces_the_end_of_settle_finely():
+    for start_cycles, settle_cycles in ((10, 35), (5, 15)):
+        plan = clock.timeline(start_cycles, settle_cycles)
+        hold = plan["wake_rise"] + (clock.SYNC_CYCLES + start_cycles + settle_cycles) * clock.PERIOD
+        for time in np.arange(hold - clock.ACTIVE_SPAN, hold, 10e-9):
+            assert clock.pacing_at(plan["stretches"], time) == "fine"
+        assert clock.pacing_at(plan["stretches"], plan["wake_rise"] - 50e-9) == "medium"
+        assert clock.pacing_at(plan["stretches"], (plan["wake_rise"] + clock.RESET_RELEASE) / 2 + 0.3e-6) == "coarse"
+        assert plan["wake_fall"] - hold > post.SLEEP_DELAY + clock.WINDOW
+    shorter = clock.timeline(5, 15)["stop"]
+    assert clock.timeline(10, 35)["stop"] - shorter == pytest.approx(2.5e-6)
+
+
+def test_clock_corners_follow_the_pacing():
+    stretches = [(0.0, 100e-9, "fine"), (100e-9, 200e-9, "medium")]
+    corners = clock.clock_corners(300e-9, stretches)
+    starts = [time for time, _ in corners]
+    assert sum(1 for time in starts if time < 100e-9) == 2 * 46
+    assert sum(1 for time in starts if 100e-9 <= time < 200e-9) == 2 * 10
+    assert sum(1 for time in starts if 200e-9 <= time < 300e-9) == 2 * 2
+    assert corners[0] == (0.0, 1.0) and corners[1][1] < 1.0
+    assert all(later > earlier for (earlier, _), (later, _) in zip(corners, corners[1:]))
 
 
 def test_edges_cross_half_supply_one_ns_in():
-    assert level_at(1e-9) == pytest.approx(0.5)
-    assert level_at(51e-9) == pytest.approx(0.5)
-    assert level_at(25e-9) == pytest.approx(0.0)
-    assert level_at(75e-9) == pytest.approx(1.0)
+    corners = clock.clock_corners(200e-9, [(0.0, 100e-9, "fine")])
+    assert level_at(corners, 1e-9) == pytest.approx(0.5)
+    assert level_at(corners, 51e-9) == pytest.approx(0.5)
+    assert level_at(corners, 151e-9) == pytest.approx(0.5)
+    assert level_at(corners, 25e-9) == pytest.approx(0.0)
+    assert level_at(corners, 75e-9) == pytest.approx(1.0)
+    assert level_at(corners, 125e-9) == pytest.approx(0.0)
 
 
-def test_corners_every_tenth_of_a_nanosecond_on_both_edges():
-    for start in (0.0, 50e-9):
-        near = [time for time, _ in clock.points() if start <= time <= start + 2e-9]
-        assert len(near) == 21
-        gaps = [later - earlier for earlier, later in zip(near, near[1:])]
-        assert max(gaps) == pytest.approx(0.1e-9)
+def test_pacing_level_steps_between_stretches():
+    stretches = [(100e-9, 200e-9, "fine"), (300e-9, 400e-9, "medium")]
+    corners = clock.pacing_corners(500e-9, stretches)
+    assert level_at(corners, 50e-9) == 0.0
+    assert level_at(corners, 100e-9) == 1.0
+    assert level_at(corners, 199e-9) == 1.0
+    assert level_at(corners, 250e-9) == 0.0
+    assert level_at(corners, 350e-9) == 0.5
+    assert level_at(corners, 450e-9) == 0.0
 
 
-def test_source_line_repeats_and_scales_by_supply():
-    line = clock.source("vclk", "clk_src")
-    assert line.startswith("vclk clk_src 0 pwl(0.00n {vddd*1.00} 0.10n {vddd*0.95} ")
-    assert line.rstrip().endswith(") r=0")
+def test_ramp_reaches_the_supply_in_corners_of_one_ns():
+    corners = clock.ramp_corners()
+    assert corners[0] == (0.0, 0.0)
+    assert corners[-1] == (pytest.approx(clock.RAMP), 1.0)
+    assert len(corners) == round(clock.RAMP / clock.RAMP_STEP) + 1
 
 
-def test_level_source_toggles_on_combed_edges():
-    line = clock.level_source("vwake", "wake_src", [617e-9, 8517e-9])
-    assert line.startswith("vwake wake_src 0 pwl(0.00n {vddd*0.00} 617.00n {vddd*0.00} 617.10n {vddd*0.05} ")
-    assert "619.00n {vddd*1.00}" in line
-    assert "8519.00n {vddd*0.00}" in line
+def test_source_scales_by_supply_on_continuation_lines():
+    text = clock.source("vclk", "clk_src", [(0.0, 1.0), (1e-9, 0.5), (2e-9, 0.0)], "vddd")
+    assert text.startswith("vclk clk_src 0 pwl(\n+ 0.00n {vddd*1.000} 1.00n {vddd*0.500} 2.00n {vddd*0.000})")
 
 
-def test_level_source_refuses_overlapping_edges():
+def test_level_corners_toggle_on_combed_edges():
+    corners = clock.level_corners([617e-9, 8517e-9])
+    assert corners[0] == (0.0, 0.0)
+    assert level_at(corners, 618e-9) == pytest.approx(0.5)
+    assert level_at(corners, 5e-6) == pytest.approx(1.0)
+    assert level_at(corners, 8519e-9) == pytest.approx(0.0)
+    assert sum(1 for time, _ in corners if 617e-9 <= time <= 619e-9) == 21
+
+
+def test_level_corners_refuse_overlapping_edges():
     with pytest.raises(ValueError):
-        clock.level_source("vwake", "wake_src", [617e-9, 618e-9])
+        clock.level_corners([617e-9, 618e-9])
+
+
+def test_bench_needs_the_counts(tmp_path, monkeypatch):
+    text = clock.bench(RTL_HEAD)
+    assert text.count("pwl(") == 7
+    assert ".param tstop=13900n" in text
+    rtl = tmp_path / "lismon_seq.sv"
+    rtl.write_text("module lismon_seq;\nendmodule\n")
+    monkeypatch.setattr(clock, "RTL", rtl)
+    assert clock.main(["clock", str(tmp_path / "clock.spice")]) == 1
+    assert not (tmp_path / "clock.spice").exists()

@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from lismon import clock, kit_cells, post
+from lismon import kit_cells, post
 from lismon.kit_cells import KitCellError
 from lismon.measure import MeasureError
 
@@ -199,46 +199,6 @@ def test_supply_without_raw_file_fails(tmp_path, monkeypatch):
     (tmp_path / "supply.raw").write_bytes(b"Title: garbled\nNo. Points: 10\n\x00\x01")
     with pytest.raises(MeasureError):
         post.supply()
-
-
-# bench timeline
-
-RTL_HEAD = """module lismon_seq #(
-    parameter int START_CYCLES  = 10,
-    parameter int SETTLE_CYCLES = 35
-) (
-"""
-
-
-def test_counts_come_from_the_rtl_defaults():
-    assert clock.counts(RTL_HEAD) == (10, 35)
-    assert clock.counts(RTL_HEAD.replace("= 10", "= 5").replace("= 35", "= 15")) == (5, 15)
-    with pytest.raises(ValueError):
-        clock.counts(RTL_HEAD.replace("SETTLE_CYCLES = 35", "SETTLE_CYCLES"))
-
-
-def test_timeline_paces_the_end_of_settle_finely():
-    for start_cycles, settle_cycles in ((10, 35), (5, 15)):
-        plan = clock.timeline(start_cycles, settle_cycles)
-        hold = plan["wake_rise"] + (clock.SYNC_CYCLES + start_cycles + settle_cycles) * clock.PERIOD
-        for time in np.arange(hold - clock.ACTIVE_SPAN, hold, 10e-9):
-            assert clock.pacing_at(plan["stretches"], time) == "fine"
-        assert clock.pacing_at(plan["stretches"], plan["wake_rise"] - 50e-9) == "medium"
-        assert clock.pacing_at(plan["stretches"], (plan["wake_rise"] + clock.RESET_RELEASE) / 2 + 0.3e-6) == "coarse"
-        assert plan["wake_fall"] - hold > post.SLEEP_DELAY + clock.WINDOW
-    shorter = clock.timeline(5, 15)["stop"]
-    assert clock.timeline(10, 35)["stop"] - shorter == pytest.approx(2.5e-6)
-
-
-def test_clock_corners_follow_the_pacing():
-    stretches = [(0.0, 100e-9, "fine"), (100e-9, 200e-9, "medium")]
-    corners = clock.clock_corners(300e-9, stretches)
-    starts = [time for time, _ in corners]
-    assert sum(1 for time in starts if time < 100e-9) == 2 * 46
-    assert sum(1 for time in starts if 100e-9 <= time < 200e-9) == 2 * 10
-    assert sum(1 for time in starts if 200e-9 <= time < 300e-9) == 2 * 2
-    assert corners[0] == (0.0, 1.0) and corners[1][1] < 1.0
-    assert all(later > earlier for (earlier, _), (later, _) in zip(corners, corners[1:]))
 
 
 # kit cells
