@@ -36,10 +36,10 @@ xseq clk rst_n wake enable preset clamp track ready vddd 0 lismon_seq
 xdut vdda 0 iin vref vout enable preset clamp track rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 lismon
 
 * The kit's cells as transistors stall the transient at clock edges (timestep too small). A 1 pC
-* charge floor turns the charge truncation test off, so the step is set by the corners of the clock,
-* reset and wake sources instead: every 0.1 ns through the active window, every 0.5 ns wherever the
-* sequencer is clocked, and only at the ends of each edge while its clock gate is closed (design
-* notes, supply bench).
+* charge floor turns the charge truncation test off, so the step is set by the corners of the sources
+* instead: every 0.1 ns through the active window, reset release and the wake's fall, every 0.5 ns
+* elsewhere while the sequencer is clocked, and only at the ends of each edge while its clock gate is
+* closed (design notes, supply bench timeline and pacing).
 .option chgtol=1e-12 klu
 .csparam tstop={tstop}
 

@@ -922,3 +922,204 @@ global_connect skipped it (ODB-0383), and the final database had its VDD and VSS
 although the cell abuts the rails. A step after the power grid (flow/connect_clock_gate.tcl) now
 lifts the mark, connects the supplies and sets the mark again. The netlist and the extracted
 capacitance came out the same as before.
+
+Supply bench timeline and pacing
+--------------------------------
+
+The supply bench is one transient of the whole IP: the extracted lismon_core, the feedback network
+and track-and-hold schematics and the routed sequencer as kit cells at transistor level, with clk at
+10 MHz and 2 ns edges throughout and the current of vdda and vddd summed. The supplies ramp up from
+zero in 100 ns with reset held, so every node, and with a power-gated sequencer its rail, starts
+discharged. Reset is released at 0.233 us, the wake request rises 2.8 us later and is held high
+through Ready, then falls. The post script reads four windows from the logic waveforms, never from
+fixed times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - From
+     - To
+     - Figures
+   * - discharged
+     - 1.5 us after reset is released
+     - wake rises
+     - idischarged_vdda_na, idischarged_vddd_na
+   * - active
+     - 1.1 us before the hold edge
+     - hold edge
+     - iactive_ua, iactive_vdda_ua, iactive_vddd_ua
+   * - ready
+     - 1.5 us after ready rises
+     - wake falls
+     - iready_vdda_na, iready_vddd_na
+   * - after
+     - 1.5 us after ready falls
+     - end of run
+     - iafter_vdda_na, iafter_vddd_na
+
+Every window spans whole clock periods, at least ten. isleep_na is the highest of the three
+power-down windows, and the bias current is read in the active window as before. A sequencer rail
+that is still charged after a wake hides its header's leakage, while a rail discharged at the start
+shows the header's leakage at full drain voltage, so the highest of the windows bounds the rail's
+steady state from above. On the present netlist the discharged window is a Sleep from reset.
+
+lismon/clock.py writes the supply ramps, the clock, reset and wake sources and the run's length
+into build/seq/clock.spice, with the wake fitted to the Start and Settle counts that it reads from
+the defaults of rtl/lismon_seq.sv. SYNC_CYCLES in that script is the number of clock periods from
+the wake edge to Start. It is 3 for the present sequencer and must grow by the rail's power-up and
+the reset synchroniser once the sequencer is power-gated. If the timeline does not fit, the post
+script gives no figure (next section).
+
+Pacing of the time step
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The 1 pC charge floor (Supply bench stalls with the sequencer as transistors) leaves the time step
+to the corners of the sources. After every corner ngspice cuts the next step to a tenth of the
+corner spacing, so the first bench, with a corner every 0.1 ns over 4.5 ns of every clock edge,
+took about 190 steps an edge and 430 a period whatever the sequencer did, 51113 time points in
+12 us. A 2 us run at ff_hot (reset, wake and the start of Settle) with those corners took 248 s.
+The same run with corners every 0.5 ns took 88 s, and with corners only at the ends of each edge
+36 s. The clock source now carries one of three pacings per edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pacing
+     - Corners on each edge
+     - Where
+   * - fine
+     - every 0.1 ns for 4.5 ns, as in the first bench
+     - the active window with a period on either side, reset release and the six periods after it,
+       the wake's fall until three periods after ready falls
+   * - medium
+     - every 0.5 ns for 4.5 ns
+     - the wake's rise through Start and Settle up to the fine stretch, and three periods after ready
+       rises
+   * - coarse
+     - at the start and end of the edge
+     - the supply ramp and everywhere the clock gate is closed (Sleep, and Ready with wake high)
+
+A bench source (v(pacing), 0, 0.5 or 1) records the pacing. The post script refuses a run in which
+rst_n, wake, enable, preset, track or ready switched in a coarse stretch, or whose active window is
+not fine throughout. In the discharged window at ff_hot the vddd current was 375.3 nA, close to the
+372.2 nA read after the wake with fine pacing in the first bench. The transient uses KLU. In the 2 us
+run it took the same 8719 time points and 24133 iterations as the default solver and 221 s against
+248 s.
+
+Comparison with the first bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both benches were run on the same netlist (the extracted core and cells of commit 3e797cc, the
+routed sequencer with Start 10 and Settle 35) at ff_hot with ``signoff sim signoff/lismon.toml
+supply --corner ff_hot -j1``, each ngspice run on one thread of the shared 8-core machine, on
+2026-12-26. Wall and user times are from ``/usr/bin/time``. The first bench (commit 3e797cc) ran from
+02:57 UTC at a load average of 3 to 4, the present one (commit 40c34f8) from 03:44 UTC at 4.4 to 5.6,
+so the present bench had the busier machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First bench
+     - Present bench
+     - Difference
+   * - ibias_ua
+     - 1.925
+     - 1.925
+     - 0
+   * - iactive_ua
+     - 50.34
+     - 50.33
+     - -0.02%
+   * - iactive_vdda_ua
+     - 42.68
+     - 42.68
+     - 0
+   * - iactive_vddd_ua
+     - 7.660
+     - 7.649
+     - -0.14%
+   * - isleep_na (Ready with wake high in both)
+     - 413.8
+     - 416.6
+     - +0.68%
+   * - iready_vdda_na
+     - 9.591
+     - 9.619
+     - +0.29%
+   * - iready_vddd_na
+     - 404.2
+     - 407.0
+     - +0.69%
+   * - iafter_vdda_na
+     - 9.196
+     - 9.209
+     - +0.14%
+   * - iafter_vddd_na
+     - 372.2
+     - 375.5
+     - +0.89%
+   * - idischarged_vdda_na
+     -
+     - 8.490
+     -
+   * - idischarged_vddd_na
+     -
+     - 375.4
+     -
+   * - Time points
+     - 51113
+     - 18696
+     -
+   * - Wall time
+     - 21 min 17 s
+     - 8 min 19 s
+     - 2.56 times faster
+   * - User time
+     - 1277 s
+     - 499 s
+     -
+
+The figures come from the extracted core with the other blocks as schematics. The first
+bench's active window was the second half of Settle (17 periods), the present one's the last 1.1 us
+(11 periods). Over the last 1.1 us the first bench's own waveform gives 7.633 uA on vddd.
+
+The present bench reads every figure of the first one within 1%. It is 2.56 times faster, not the
+five times aimed at. The fine stretches take 64% of its time points (444 points a period against
+112 for medium and 31 for coarse), and the active window alone needs 11 fine periods. With the
+counts of about Start 5 and Settle 15 the medium stretch in Start and Settle shortens by 25 periods,
+which saves about 110 s at ff_hot by the rate above (not run).
+
+FILL_CORNERS
+
+Failures met
+~~~~~~~~~~~~
+
+Coarse clock edges everywhere. With corners only at the ends of each clock edge the sequence came
+out wrong at ff_hot (enable never rose). The fine and medium stretches keep the edges combed wherever
+the flops are clocked.
+
+Rising edges alone. Corners every 0.1 ns on the rising edges only gave a wrong sequence as well
+(enable fell at 1.95 us, preset never fell), so both edges are combed.
+
+Sources without corners. A smooth clock (a tanh edge with a 5 ns pacing capacitor whose charge
+error held the step near each edge) and a comb of XSPICE events at 0.1 ns both stalled with
+timestep too small at vref, 1.0 to 1.5 us into the run, once the amplifier was enabled. Corners are
+kept.
+
+Corners every 1 ns stalled at 0.35 us at ff_hot. Corners every 0.5 ns ran, but stalled at the fall
+of ready (10.95 us, node iin) at ff_hot, so the wake's fall is paced fine.
+
+Medium pacing misreads the dynamic current. Over the same windows of the 2 us run, corners every
+0.3 ns and 0.5 ns read the vddd current in Start and Settle 3% to 8% above the 0.1 ns comb. The active
+window is therefore paced fine, and the figures of the wake charge of the model records
+(lismon/records.py), which integrate vddd over the whole wake, now include medium stretches.
+
+Supply ramp at ss_cold. A ramp from zero with corners at its ends only stalled at 38 ns at ss_cold
+(node vref). The ramps now have a corner every nanosecond.
+
+Pacing check tripped by the ramp. preset rises with the supplies during the ramp, and the check
+rejected the run. It now starts 5 ns before reset is released.
+
+A tighter reltol of 1e-3 for the transient saved 6% of the iterations and was not adopted.
