@@ -209,8 +209,8 @@ the clock, reset and wake sources a corner every 0.1 ns along each 2 ns edge and
 switch. On the sequencer alone at tt this gave the same sequence as a run with the project's
 tolerances and a 0.2 ns longest step (enable at 0.852 us, preset low at 1.852 us, track low at
 5.352 us, ready at 5.452 us), and a vddd current in Sleep of 13.2 nA against 12.3 nA. Corners every
-0.25 ns were tried as well and stalled again at tt and ff_hot. A whole supply run takes about 25
-minutes of one core, so the bench is allowed an hour.
+0.25 ns were tried as well and stalled again at tt and ff_hot. A whole run of that bench took about
+25 minutes of one core, so it was allowed an hour (Supply bench timeline and pacing).
 
 Start-up fault lost on the extracted core
 -----------------------------------------
@@ -928,11 +928,11 @@ Supply bench timeline and pacing
 
 The supply bench is one transient of the whole IP: the extracted lismon_core, the feedback network
 and track-and-hold schematics and the routed sequencer as kit cells at transistor level, with clk at
-10 MHz and 2 ns edges throughout and the current of vdda and vddd summed. The supplies ramp up from
-zero in 100 ns with reset held, so every node, and with a power-gated sequencer its rail, starts
-discharged. Reset is released at 0.233 us, the wake request rises 2.8 us later and is held high
-through Ready, then falls. The post script reads four windows from the logic waveforms, never from
-fixed times.
+10 MHz and 2 ns edges throughout and the currents of vdda and vddd summed. The supplies ramp up from
+zero in 100 ns with reset held, so every node starts discharged, and so will the rail of a
+power-gated sequencer. Reset is released at 0.233 us, and the wake request rises about 2.8 us later.
+It is held high through Ready and then falls. The post script reads four windows from the logic
+waveforms, never from fixed times.
 
 .. list-table::
    :header-rows: 1
@@ -959,17 +959,22 @@ fixed times.
      - iafter_vdda_na, iafter_vddd_na
 
 Every window spans whole clock periods, at least ten. isleep_na is the highest of the three
-power-down windows, and the bias current is read in the active window as before. A sequencer rail
-that is still charged after a wake hides its header's leakage, while a rail discharged at the start
-shows the header's leakage at full drain voltage, so the highest of the windows bounds the rail's
-steady state from above. On the present netlist the discharged window is a Sleep from reset.
+power-down windows, and each window's sum is printed as well (idischarged_na, iready_na,
+iafter_na). The bias current is read in the active window, and a dead bias gives no figure. A
+sequencer rail that is still charged after a wake hides its header's leakage, while a rail
+discharged at the start shows the header's leakage at full drain voltage, so the highest window
+bounds the rail's steady state from above. On the present netlist the discharged window is a Sleep
+from reset. The sequencer is instantiated on the pins of lismon_seq, which the power-gated
+lismon_logic keeps.
 
 lismon/clock.py writes the supply ramps, the clock, reset and wake sources and the run's length
-into build/seq/clock.spice, with the wake fitted to the Start and Settle counts that it reads from
-the defaults of rtl/lismon_seq.sv. SYNC_CYCLES in that script is the number of clock periods from
-the wake edge to Start. It is 3 for the present sequencer and must grow by the rail's power-up and
-the reset synchroniser once the sequencer is power-gated. If the timeline does not fit, the post
-script gives no figure (next section).
+into build/seq/clock.spice. It fits the wake to the Start and Settle counts that it reads from the
+defaults of rtl/lismon_seq.sv, so the run is 2.5 us shorter with Start 5 and Settle 15 than with 10
+and 35. SYNC_CYCLES in that script is the number of clock periods from the wake edge to Start, rounded
+up. It is 3 for the present sequencer (2.35 periods measured) and must grow by the rail's power-up and the reset synchroniser once
+the sequencer is power-gated. If the timeline does not fit, the post script gives no figure (next
+section). Note that mk/seq.mk rebuilds clock.spice when lismon/clock.py changes, not when the RTL's
+counts do.
 
 Pacing of the time step
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -978,9 +983,9 @@ The 1 pC charge floor (Supply bench stalls with the sequencer as transistors) le
 to the corners of the sources. After every corner ngspice cuts the next step to a tenth of the
 corner spacing, so the first bench, with a corner every 0.1 ns over 4.5 ns of every clock edge,
 took about 190 steps an edge and 430 a period whatever the sequencer did, 51113 time points in
-12 us. A 2 us run at ff_hot (reset, wake and the start of Settle) with those corners took 248 s.
-The same run with corners every 0.5 ns took 88 s, and with corners only at the ends of each edge
-36 s. The clock source now carries one of three pacings per edge:
+12 us. A 2 us run at ff_hot (reset, wake and the start of Settle) with those corners took 248 s. The
+same run with corners every 0.5 ns took 88 s with KLU, and with corners only at the ends of each
+edge 36 s. The clock source now carries one of three pacings on each edge.
 
 .. list-table::
    :header-rows: 1
@@ -990,32 +995,32 @@ The same run with corners every 0.5 ns took 88 s, and with corners only at the e
      - Where
    * - fine
      - every 0.1 ns for 4.5 ns, as in the first bench
-     - the active window with a period on either side, reset release and the six periods after it,
-       the wake's fall until three periods after ready falls
+     - from a period before reset is released to six after it, the active window with a period
+       on either side, and from a period before the wake falls to six after it (ready falls 2.3
+       periods after the wake)
    * - medium
      - every 0.5 ns for 4.5 ns
-     - the wake's rise through Start and Settle up to the fine stretch, and three periods after ready
-       rises
+     - the rest of the wake from a period before the request to three periods after ready rises
    * - coarse
-     - at the start and end of the edge
-     - the supply ramp and everywhere the clock gate is closed (Sleep, and Ready with wake high)
+     - at both ends of the edge
+     - the supply ramp and wherever the clock gate is closed (Sleep, and Ready with wake high)
 
-A bench source (v(pacing), 0, 0.5 or 1) records the pacing. The post script refuses a run in which
-rst_n, wake, enable, preset, track or ready switched in a coarse stretch, or whose active window is
-not fine throughout. In the discharged window at ff_hot the vddd current was 375.3 nA, close to the
-372.2 nA read after the wake with fine pacing in the first bench. The transient uses KLU. In the 2 us
-run it took the same 8719 time points and 24133 iterations as the default solver and 221 s against
+A bench source, v(pacing), records the pacing as 0, 0.5 or 1. The post script refuses a run in
+which rst_n, wake, enable, preset, track or ready switched in a coarse stretch after reset is
+released, or whose active window is not fine throughout. The transient uses KLU. In the 2 us run
+it took the same 8719 time points and 24133 iterations as the default solver, in 221 s against
 248 s.
 
 Comparison with the first bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Both benches were run on the same netlist (the extracted core and cells of commit 3e797cc, the
-routed sequencer with Start 10 and Settle 35) at ff_hot with ``signoff sim signoff/lismon.toml
-supply --corner ff_hot -j1``, each ngspice run on one thread of the shared 8-core machine, on
-2026-12-26. Wall and user times are from ``/usr/bin/time``. The first bench (commit 3e797cc) ran from
-02:57 UTC at a load average of 3 to 4, the present one (commit 40c34f8) from 03:44 UTC at 4.4 to 5.6,
-so the present bench had the busier machine.
+routed sequencer with Start 10 and Settle 35) with ``signoff sim signoff/lismon.toml supply
+--corner ff_hot -j1`` on 2026-12-26, each ngspice run on one thread of the shared 8-core machine.
+Wall and user times are from ``/usr/bin/time``. The first bench (commit 3e797cc) ran from 02:57 UTC
+at a load average of 3 to 4, the present one (commit 40c34f8) from 03:44 UTC at 4.4 to
+5.6, so the present bench had the busier machine. Every figure comes from the extracted core with
+the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -1040,7 +1045,7 @@ so the present bench had the busier machine.
      - 7.660
      - 7.649
      - -0.14%
-   * - isleep_na (Ready with wake high in both)
+   * - isleep_na
      - 413.8
      - 416.6
      - +0.68%
@@ -1061,60 +1066,111 @@ so the present bench had the busier machine.
      - 375.5
      - +0.89%
    * - idischarged_vdda_na
-     -
+     - none
      - 8.490
      -
    * - idischarged_vddd_na
-     -
+     - none
      - 375.4
      -
-   * - Time points
+   * - time points
      - 51113
      - 18696
      -
-   * - Wall time
+   * - wall time
      - 21 min 17 s
      - 8 min 19 s
      - 2.56 times faster
-   * - User time
+   * - user time
      - 1277 s
      - 499 s
      -
 
-The figures come from the extracted core with the other blocks as schematics. The first
-bench's active window was the second half of Settle (17 periods), the present one's the last 1.1 us
-(11 periods). Over the last 1.1 us the first bench's own waveform gives 7.633 uA on vddd.
+isleep_na is the Ready window in both. The first bench's active window was the second half of Settle
+(17 periods) and the present one's is the last 1.1 us (11 periods), over which the first bench's own
+waveform gives 7.633 uA on vddd. The present bench reads every figure of the first within 1%,
+but it is 2.56 times faster, not the five times aimed at. The fine stretches hold 64% of its
+time points (about 440 a period against 110 for medium and 31 for coarse), and the active
+window alone needs 11 fine periods. With Start 5 and Settle 15 the medium stretch shortens by 25
+periods, which saves about 110 s at ff_hot by the rate measured here (not run).
 
-The present bench reads every figure of the first one within 1%. It is 2.56 times faster, not the
-five times aimed at. The fine stretches take 64% of its time points (444 points a period against
-112 for medium and 31 for coarse), and the active window alone needs 11 fine periods. With the
-counts of about Start 5 and Settle 15 the medium stretch in Start and Settle shortens by 25 periods,
-which saves about 110 s at ff_hot by the rate above (not run).
+The same bench ran at the other corners on the same netlist and machine
+(``signoff sim signoff/lismon.toml supply --corner tt -j1`` from 03:50 UTC, ``--corner ss_cold``
+from 03:36 UTC, both with the sources of commit 40c34f8).
 
-FILL_CORNERS
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Active, vdda
+     - Active, vddd
+     - Power-down (window)
+     - Discharged
+     - Wall time
+     - User time
+   * - tt
+     - 22.80 uA
+     - 5.747 uA
+     - 17.20 nA (ready)
+     - 16.00 nA
+     - 8 min 32 s
+     - 512 s
+   * - ss_cold
+     - 13.89 uA
+     - 5.088 uA
+     - 3.028 nA (after)
+     - 2.886 nA
+     - 9 min 4 s
+     - 544 s
+   * - ff_hot
+     - 42.68 uA
+     - 7.649 uA
+     - 416.6 nA (ready)
+     - 383.9 nA
+     - 8 min 19 s
+     - 499 s
+
+The first bench read 22.80 and 5.751 uA active at tt and 13.89 and 5.089 uA at ss_cold, and
+1.127 plus 15.21 nA and 0.439 plus 1.608 nA asleep on vdda and vddd, in the sign-off run of
+commit cefde7a. The present bench reads vddd in Sleep and Ready about 1 to 3 nA
+high (next section), which is 6% at tt and about twice the first bench's figure at ss_cold, where
+a current of a nanoampere or two is near what the transient resolves.
 
 Failures met
 ~~~~~~~~~~~~
 
 Coarse clock edges everywhere. With corners only at the ends of each clock edge the sequence came
-out wrong at ff_hot (enable never rose). The fine and medium stretches keep the edges combed wherever
-the flops are clocked.
+out wrong at ff_hot (enable never rose). The fine and medium stretches keep the edges combed
+wherever the flops are clocked.
 
 Rising edges alone. Corners every 0.1 ns on the rising edges only gave a wrong sequence as well
-(enable fell at 1.95 us, preset never fell), so both edges are combed.
+(enable fell at 1.95 us and preset never fell), so both edges are combed.
 
-Sources without corners. A smooth clock (a tanh edge with a 5 ns pacing capacitor whose charge
-error held the step near each edge) and a comb of XSPICE events at 0.1 ns both stalled with
+Sources without corners. A smooth clock (a tanh edge, with a pacing capacitor whose charge error
+held the step small near each edge) and a comb of XSPICE events every 0.1 ns both stalled with
 timestep too small at vref, 1.0 to 1.5 us into the run, once the amplifier was enabled. Corners are
 kept.
 
-Corners every 1 ns stalled at 0.35 us at ff_hot. Corners every 0.5 ns ran, but stalled at the fall
-of ready (10.95 us, node iin) at ff_hot, so the wake's fall is paced fine.
+Sparse corners stall. Corners every 1 ns stalled at 0.35 us at ff_hot. Corners every 0.5 ns ran,
+but stalled at the fall of ready (10.95 us, node iin) at ff_hot, so the wake's fall is paced fine.
 
 Medium pacing misreads the dynamic current. Over the same windows of the 2 us run, corners every
 0.3 ns and 0.5 ns read the vddd current in Start and Settle 3% to 8% above the 0.1 ns comb. The active
-window is therefore paced fine, and the figures of the wake charge of the model records
-(lismon/records.py), which integrate vddd over the whole wake, now include medium stretches.
+window is therefore paced fine. The wake charge of the model records (lismon/records.py) integrates
+vddd over the whole wake, which now includes medium stretches, so it reads a few percent high.
+
+Coarse edges misread Sleep (open). With corners only at the ends of each edge in Sleep and Ready,
+vddd reads 2.8 to 3.3 nA high at ff_hot against the first bench (407.0 against 404.2 nA in Ready)
+and 0.9 nA high at tt against its sign-off run. In 1.6 us runs at ss_cold from the discharged start
+the Sleep current on vddd over the same periods was 3.56 nA with those edges, 1.52 nA with the first
+bench's comb on every edge, whose single periods scatter from 1.05 to 2.04 nA, and 0.98 nA with
+corners added every 0.1 ns from 0.8 to 1.5 ns into each coarse edge, where the bench buffer
+switches, which decayed smoothly from 1.5 to 0.77 nA. A bench with those corners, four fine periods
+after reset release and five after the wake's fall, read 413.7 nA in Ready at ff_hot (404.1 nA on
+vddd, every figure within 0.3% of the first bench) in 10 min 11 s (611 s of user time, 2.09 times
+faster) and 1.047 nA at ss_cold, but stalled at tt with timestep too small at 5.10 us in Settle
+(node vref), in a medium stretch that had run at tt without them. It was not adopted, so the error
+stands and overestimates.
 
 Supply ramp at ss_cold. A ramp from zero with corners at its ends only stalled at 38 ns at ss_cold
 (node vref). The ramps now have a corner every nanosecond.
@@ -1122,4 +1178,4 @@ Supply ramp at ss_cold. A ramp from zero with corners at its ends only stalled a
 Pacing check tripped by the ramp. preset rises with the supplies during the ramp, and the check
 rejected the run. It now starts 5 ns before reset is released.
 
-A tighter reltol of 1e-3 for the transient saved 6% of the iterations and was not adopted.
+A looser reltol of 1e-3 for the transient saved 6% of the iterations and was not adopted.

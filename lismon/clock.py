@@ -16,16 +16,12 @@ FINE = 0.1e-9
 MEDIUM = 0.5e-9
 PACING_LEVEL = {"coarse": 0.0, "medium": 0.5, "fine": 1.0}
 
-# a coarse edge still has corners every 0.1 ns where the bench buffer switches. With corners at
-# the edge's ends alone, Sleep read 1 to 3 nA too much on vddd.
-SWITCHING = [0.8e-9 + index * 0.1e-9 for index in range(8)]
-
 # supply bench timeline. Every node starts discharged and the supplies ramp up with reset held.
 # Reset is released, the clock gate closes within a few cycles, and Sleep is read before the wake.
 RAMP = 100e-9
 RAMP_STEP = 1e-9
 RESET_RELEASE = 233e-9
-GATE_CYCLES = 4
+GATE_CYCLES = 6
 SLEEP_DELAY = 1.5e-6
 WINDOW = 1.3e-6
 ACTIVE_SPAN = 1.1e-6
@@ -59,9 +55,9 @@ def timeline(start_cycles, settle_cycles):
     stretches = [
         (RESET_RELEASE - PERIOD, RESET_RELEASE + GATE_CYCLES * PERIOD, "fine"),
         (wake_rise - PERIOD, hold - ACTIVE_SPAN - PERIOD, "medium"),
-        (hold - ACTIVE_SPAN - PERIOD, hold + PERIOD / 2, "fine"),
-        (hold + PERIOD / 2, ready + READY_MARGIN * PERIOD, "medium"),
-        (wake_fall - PERIOD / 2, wake_fall + (SYNC_CYCLES + 2) * PERIOD, "fine"),
+        (hold - ACTIVE_SPAN - PERIOD, hold + PERIOD, "fine"),
+        (hold + PERIOD, ready + READY_MARGIN * PERIOD, "medium"),
+        (wake_fall - PERIOD, wake_fall + (SYNC_CYCLES + READY_MARGIN) * PERIOD, "fine"),
     ]
     return {"wake_rise": wake_rise, "wake_fall": wake_fall, "stop": stop, "stretches": stretches}
 
@@ -76,7 +72,7 @@ def pacing_at(stretches, time):
 def comb(start, spacing):
     """Corner times of one edge and the settling time after it, from the edge's start."""
     if spacing is None:
-        return [start] + [start + time for time in SWITCHING] + [start + EDGE]
+        return [start, start + EDGE]
     count = round((EDGE + SETTLE) / spacing)
     times = [start + index * spacing for index in range(count + 1)]
     if not any(abs(time - start - EDGE) < 1e-15 for time in times):

@@ -44,7 +44,7 @@ def test_clock_corners_follow_the_pacing():
     starts = [time for time, _ in corners]
     assert sum(1 for time in starts if time < 100e-9) == 2 * 46
     assert sum(1 for time in starts if 100e-9 <= time < 200e-9) == 2 * 10
-    assert sum(1 for time in starts if 200e-9 <= time < 300e-9) == 2 * (2 + len(clock.SWITCHING))
+    assert sum(1 for time in starts if 200e-9 <= time < 300e-9) == 2 * 2
     assert corners[0] == (0.0, 1.0) and corners[1][1] < 1.0
     assert all(later > earlier for (earlier, _), (later, _) in zip(corners, corners[1:]))
 
