@@ -1157,7 +1157,8 @@ but stalled at the fall of ready (10.95 us, node iin) at ff_hot, so the wake's f
 Medium pacing misreads the dynamic current. Over the same windows of the 2 us run, corners every
 0.3 ns and 0.5 ns read the vddd current in Start and Settle 3% to 8% above the 0.1 ns comb. The active
 window is therefore paced fine. The wake charge of the model records (lismon/records.py) integrates
-vddd over the whole wake, which now includes medium stretches, so it reads a few percent high.
+vddd over the whole wake, which now includes medium stretches, so it may read a few percent high
+(not run).
 
 Coarse edges misread Sleep (open). With corners only at the ends of each edge in Sleep and Ready,
 vddd reads 2.8 to 3.3 nA high at ff_hot against the first bench (407.0 against 404.2 nA in Ready)
