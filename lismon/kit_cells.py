@@ -9,6 +9,7 @@ from pathlib import Path
 
 SUPPLIES = ("VDD", "VSS")
 SUPPLY_NETS = {"VDD": "vdd", "VSS": "vss"}
+OUTPUT_PINS = ("X", "Y", "Q", "Q_N", "GCLK", "L_HI", "L_LO")
 
 SPEF_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9}
 
@@ -141,6 +142,10 @@ def spice_subcircuit(netlist, top, pins, origin, ports, wires):
                 nodes.append(SUPPLY_NETS[pin])
                 continue
             bits = connections.get(pin)
+            if bits is None and pin in OUTPUT_PINS:
+                # clock tree dummy loads leave their output open
+                nodes.append(f"open_{index}_{pin}")
+                continue
             if bits is None or len(bits) != 1:
                 raise KitCellError(f"pin {pin} of {name} ({kind}) is not connected to one net")
             nodes.append(net(bits[0], f"pin {pin} of {name}"))

@@ -332,3 +332,17 @@ def test_garbled_netlist_fails(tmp_path):
     command = ["kit_cells", "spice", str(garbled), str(spef), "top", "clk,rst_n,q", str(tmp_path / "out.spice")]
     assert kit_cells.main(command) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_open_output_of_a_dummy_load_gets_a_node_of_its_own():
+    module = netlist()
+    module["modules"]["top"]["cells"]["$load"] = {"type": "sg13g2_inv_1", "connections": {"A": [2]}}
+    lines = kit_cells.spice_subcircuit(module, "top", PINS, "top.json", ["q", "clk", "rst_n"], {}).splitlines()
+    assert "x3 open_3_Y clk vdd vss sg13g2_inv_1" in lines
+
+
+def test_open_input_is_refused():
+    module = netlist()
+    module["modules"]["top"]["cells"]["$load"] = {"type": "sg13g2_inv_1", "connections": {"Y": [6]}}
+    with pytest.raises(KitCellError):
+        kit_cells.spice_subcircuit(module, "top", PINS, "top.json", ["q", "clk", "rst_n"], {})
