@@ -7,7 +7,7 @@ set_timing_derate -late 1.05
 # ports
 set clock_port [get_ports clk]
 set async_inputs [get_ports {rst_n wake}]
-set outputs [get_ports {enable preset clamp track ready}]
+set outputs [get_ports {enable preset clamp track ready live}]
 
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [list $clock_port $async_inputs]
 set_load 0.02 $outputs

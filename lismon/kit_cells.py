@@ -162,6 +162,27 @@ def spice_subcircuit(netlist, top, pins, origin, ports, wires):
     return "\n".join(lines) + "\n"
 
 
+# whole logic
+
+LOGIC_PINS = "clk rst_n wake enable preset clamp track ready vddd vssa"
+
+
+def logic_subcircuit(routed, power, origins):
+    """lismon_logic: the always-on part and header of power with the routed sequencer on vddd_seq."""
+    for name, text in (("lismon_seq", routed), ("lismon_power", power)):
+        if not re.search(rf"^\.subckt\s+{name}\s", text, re.MULTILINE | re.IGNORECASE):
+            raise KitCellError(f"no subcircuit {name} to build lismon_logic from")
+    wrapper = f"""
+.subckt lismon_logic {LOGIC_PINS}
+xpower clk rst_n wake seq_enable seq_preset seq_clamp seq_track seq_ready seq_live
++ seq_clk seq_rst_n enable preset clamp track ready vddd vddd_seq vssa lismon_power
+xseq seq_clk seq_rst_n wake seq_enable seq_preset seq_clamp seq_track seq_ready seq_live vddd_seq vssa lismon_seq
+.ends lismon_logic
+"""
+    return "\n".join([f"* lismon_logic, written by lismon/kit_cells.py from {' and '.join(origins)}",
+                      power.rstrip(), "", routed.rstrip(), wrapper])
+
+
 def main(argv):
     try:
         if len(argv) == 4 and argv[1] == "verilog":
@@ -173,8 +194,11 @@ def main(argv):
             wires = spef_capacitance(Path(argv[3]).read_text())
             pins = spice_pins((library() / "spice" / "sg13g2_stdcell.spice").read_text())
             text = spice_subcircuit(netlist, argv[4], pins, argv[2], argv[5].split(","), wires)
+        elif len(argv) == 5 and argv[1] == "logic":
+            text = logic_subcircuit(Path(argv[2]).read_text(), Path(argv[3]).read_text(), argv[2:4])
         else:
             print("usage: python3 -m lismon.kit_cells verilog SOURCE OUT\n"
+                  "       python3 -m lismon.kit_cells logic ROUTED.spice POWER.spice OUT\n"
                   "       python3 -m lismon.kit_cells spice NETLIST.json NETLIST.spef TOP PORT,PORT,... OUT",
                   file=sys.stderr)
             return 2

@@ -5,7 +5,7 @@ SEQ_FLOW  := build/flow
 SEQ_FINAL := $(SEQ_FLOW)/results/ihp-sg13g2/lismon_seq/base
 
 # subcircuit pins, as the supply bench connects them
-SEQ_PINS  := clk,rst_n,wake,enable,preset,clamp,track,ready
+SEQ_PINS  := clk,rst_n,wake,enable,preset,clamp,track,ready,live
 
 # ngspice loads the libvvp of Icarus 13.0, which refuses images from other
 # releases, so the image must come from the iverilog of that release.
@@ -13,7 +13,8 @@ SEQ_IVERILOG ?= iverilog
 
 .PHONY: seq seq-bench seq-lint seq-flow
 
-seq: $(SEQ_BUILD)/lismon_seq_cosim.vvp $(SEQ_BUILD)/lismon_seq_routed.spice $(SEQ_BUILD)/clock.spice
+seq: $(SEQ_BUILD)/lismon_seq_cosim.vvp $(SEQ_BUILD)/lismon_seq_routed.spice $(SEQ_BUILD)/lismon_logic.spice \
+	$(SEQ_BUILD)/clock.spice
 
 # kit models of the cells that the RTL instantiates
 $(SEQ_BUILD)/kit_models.v: $(SEQ_RTL) lismon/kit_cells.py | $(VENV_STAMP)
@@ -37,6 +38,11 @@ $(SEQ_BUILD)/lismon_seq_routed.json: $(SEQ_FINAL)/6_final.v
 
 $(SEQ_BUILD)/lismon_seq_routed.spice: $(SEQ_BUILD)/lismon_seq_routed.json $(SEQ_FINAL)/6_final.spef lismon/kit_cells.py | $(VENV_STAMP)
 	$(PYTHON) -m lismon.kit_cells spice $< $(SEQ_FINAL)/6_final.spef lismon_seq $(SEQ_PINS) $@
+
+# the whole logic at transistor level: the always-on part and header on vddd, the routed sequencer
+# on vddd_seq
+$(SEQ_BUILD)/lismon_logic.spice: $(SEQ_BUILD)/lismon_seq_routed.spice cells/lismon_power.spice lismon/kit_cells.py | $(VENV_STAMP)
+	$(PYTHON) -m lismon.kit_cells logic $(SEQ_BUILD)/lismon_seq_routed.spice cells/lismon_power.spice $@
 
 $(SEQ_BUILD)/clock.spice: lismon/clock.py | $(VENV_STAMP)
 	mkdir -p $(@D)

@@ -11,7 +11,8 @@ module lismon_seq #(
     output logic preset,
     output logic clamp,
     output logic track,
-    output logic ready
+    output logic ready,
+    output logic live
 );
 
     localparam int RUN_CYCLES  = START_CYCLES + SETTLE_CYCLES;
@@ -39,6 +40,10 @@ module lismon_seq #(
             reset_sync <= reset_sync_next;
 
     assign reset_n = reset_sync[1];
+
+    // The always-on part keeps its isolation until this flop has released the sequencer's reset on a
+    // full rail.
+    assign live = reset_n;
 
     // wake synchroniser
     logic [1:0] wake_sync, wake_sync_next;

@@ -2,16 +2,13 @@
 
 module lismon_seq_cosim (
     input  logic [3:0] din,
-    output logic [4:0] dout
+    output logic [5:0] dout
 );
 
-    logic [4:0] product_out;
-    logic [4:0] long_out;
+    logic [5:0] product_out;
+    logic [5:0] long_out;
 
-    lismon_seq #(
-        .START_CYCLES (10),
-        .SETTLE_CYCLES(35)
-    ) product (
+    lismon_seq product (
         .clk   (din[0]),
         .rst_n (din[1]),
         .wake  (din[2]),
@@ -19,12 +16,12 @@ module lismon_seq_cosim (
         .preset(product_out[1]),
         .clamp (product_out[2]),
         .track (product_out[3]),
-        .ready (product_out[4])
+        .ready (product_out[4]),
+        .live  (product_out[5])
     );
 
     // long settle count, for the fully settled reference value
     lismon_seq #(
-        .START_CYCLES (10),
         .SETTLE_CYCLES(120)
     ) long_settle (
         .clk   (din[0]),
@@ -34,7 +31,8 @@ module lismon_seq_cosim (
         .preset(long_out[1]),
         .clamp (long_out[2]),
         .track (long_out[3]),
-        .ready (long_out[4])
+        .ready (long_out[4]),
+        .live  (long_out[5])
     );
 
     assign dout = din[3] ? long_out : product_out;

@@ -2,25 +2,22 @@
 
 module lismon_seq_reset_tb;
 
-    localparam int START_CYCLES  = 10;
-    localparam int SETTLE_CYCLES = 35;
-    localparam int RUN_CYCLES    = START_CYCLES + SETTLE_CYCLES + 1;
-
     logic clk = 1'b0;
     logic clock_on = 1'b0;
     logic rst_n;
     logic wake;
     logic enable, preset, clamp, track, ready;
 
+    // product counts as the rtl sets them, and the power-up's four edges
+    int START_CYCLES = dut.sequencer.START_CYCLES;
+    int RUN_CYCLES   = START_CYCLES + dut.sequencer.SETTLE_CYCLES + 1 + 4;
+
     int checks = 0;
     int unknown_outputs = 0;
 
     always #50 if (clock_on) clk = ~clk;
 
-    lismon_seq #(
-        .START_CYCLES (START_CYCLES),
-        .SETTLE_CYCLES(SETTLE_CYCLES)
-    ) dut (
+    lismon_gated dut (
         .clk   (clk),
         .rst_n (rst_n),
         .wake  (wake),
@@ -53,15 +50,32 @@ module lismon_seq_reset_tb;
         end
     endtask
 
+    // outputs between the clock edges as well
+    always @(enable or preset or clamp or track or ready) begin
+        #0.01;
+        if ($realtime > 1.0)
+            check("output change");
+    end
+
     initial begin
         $timeformat(-9, 1, " ns", 0);
 
-        // power-on reset, inputs known, before the first clock edge
+        // power-up with wake high and rst_n low from time 0
+        rst_n = 1'b0;
+        wake  = 1'b1;
+        #1 check("power-up, wake high");
+        clock_on = 1'b1;
+        check_cycles(4, "in reset, wake high");
+        @(posedge clk) #23 rst_n = 1'b1;
+        check_cycles(RUN_CYCLES + 6, "wake cycle from reset");
+        @(posedge clk) #61 wake = 1'b0;
+        check_cycles(6, "back to sleep");
+
+        // power-on reset, inputs known
         rst_n = 1'b1;
         wake  = 1'b0;
         #10 rst_n = 1'b0;
         #1 check("power-on reset");
-        clock_on = 1'b1;
         check_cycles(4, "in reset");
         @(posedge clk) #23 rst_n = 1'b1;
         check_cycles(8, "after release");

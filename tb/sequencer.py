@@ -9,6 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "seq"
 RTL = ROOT / "rtl" / "lismon_seq.sv"
+POWER = ROOT / "rtl" / "lismon_power.sv"
+GATED = ROOT / "tb" / "lismon_gated.sv"
 
 # Both benches stop themselves by cycle count. This limit only catches a
 # simulator that hangs without advancing time.
@@ -58,7 +60,7 @@ def kit_models():
 
 def simulate(top, source):
     image = BUILD / f"{top}.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", image, "-s", top, RTL,
+    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", image, "-s", top, RTL, POWER, GATED,
          ROOT / "tb" / source, *kit_models()], BUILD / f"{top}.build.log")
     log = BUILD / f"{top}.log"
     output = run(["vvp", "-n", image], log)
