@@ -15,19 +15,35 @@ vclk clk 0 pulse(0 {vddd} 50n 2n 2n 48n 100n)
 vrst rst_n 0 pwl(0 0 333n 0 335n {vddd})
 
 * sequencer
-* d_cosim takes the first node of a list as the top bit of its vector. One threshold in the
-* input bridge keeps clk from passing through x, which Icarus would clock twice.
-aseq_in [long_settle wake rst_n clk] [long_d wake_d rst_d clk_d] seq_adc
+* The always-on part and the header are transistors on vddd. The co-simulated sequencer takes its
+* clock and reset from them and drives the isolation through kit buffers on the switched rail, so it
+* reads as unpowered while the header is off. d_cosim takes the first node of a list as the top bit of
+* its vector. One threshold in the input bridge keeps clk from passing through x, which Icarus would
+* clock twice.
+xpower clk rst_n wake seq_enable seq_preset seq_clamp seq_track seq_ready seq_live
++ seq_clk seq_rst_n enable preset clamp track ready vddd vddd_seq 0 lismon_power
+.include $ROOT/cells/lismon_power.spice
+aseq_in [long_settle wake seq_rst_n seq_clk] [long_d wake_d rst_d clk_d] seq_adc
 .model seq_adc adc_bridge in_low={vddd / 2} in_high={vddd / 2}
-aseq [long_d wake_d rst_d clk_d] [ready_d track_d clamp_d preset_d enable_d] seq_logic
+aseq [long_d wake_d rst_d clk_d] [live_d seq_ready_d seq_track_d seq_clamp_d seq_preset_d seq_enable_d] seq_logic
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/lismon_seq_cosim.vvp"]
-aseq_out [ready_d track_d clamp_d preset_d enable_d] [ready_i track_i clamp_i preset_i enable_i] seq_dac
+aseq_out [live_d seq_ready_d seq_track_d seq_clamp_d seq_preset_d seq_enable_d]
++ [live_i ready_i track_i clamp_i preset_i enable_i] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vddd} t_rise=2n t_fall=2n
-xbuf_enable enable enable_i vddd 0 sg13g2_buf_1
-xbuf_preset preset preset_i vddd 0 sg13g2_buf_1
-xbuf_clamp clamp clamp_i vddd 0 sg13g2_buf_1
-xbuf_track track track_i vddd 0 sg13g2_buf_1
-xbuf_ready ready ready_i vddd 0 sg13g2_buf_1
+xbuf_live seq_live live_i vddd_seq 0 sg13g2_buf_1
+xbuf_enable seq_enable enable_i vddd_seq 0 sg13g2_buf_1
+xbuf_preset seq_preset preset_i vddd_seq 0 sg13g2_buf_1
+xbuf_clamp seq_clamp clamp_i vddd_seq 0 sg13g2_buf_1
+xbuf_track seq_track track_i vddd_seq 0 sg13g2_buf_1
+xbuf_ready seq_ready ready_i vddd_seq 0 sg13g2_buf_1
+
+* Rail load of the routed sequencer's cells and wires: the charge that the routed netlist at
+* transistor level took through the header as the rail rose (power gating characterisation, ff_hot),
+* over the supply. The rail's own wiring and decoupling are in lismon_power.
+xrail_load vddd_seq 0 cparasitic c=0.95p
+
+* the receiver's controls as the adc switch below reads them
+apins_in [enable preset track ready] [enable_d preset_d track_d ready_d] seq_adc
 
 * trim code
 vrtrim5 rtrim5 0 {vdd * floor(code / 32)}

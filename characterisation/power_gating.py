@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from lismon import measure, spice
+from lismon import clock, measure, spice
 from lismon.measure import MeasureError
 
 POWER_CELLS = spice.ROOT / "cells" / "lismon_power.spice"
@@ -19,9 +19,9 @@ OUTPUTS = ["enable", "preset", "clamp", "track", "ready"]
 
 # wake cycles of the transient: one that aborts in Start, one shorter than the rail's rise, and one
 # that runs to Ready and falls
-ABORT_WAKE = (0.2e-6, 1.2e-6)
-SHORT_WAKE = (1.6e-6, 1.61e-6)
-FULL_WAKE = 2.0e-6
+ABORT_WAKE = (0.217e-6, 1.217e-6)
+SHORT_WAKE = (1.617e-6, 1.627e-6)
+FULL_WAKE = 2.017e-6
 STOP_AFTER_READY = 0.4e-6
 
 
@@ -52,6 +52,11 @@ def metered_gates(lines):
     return names, out
 
 
+# The rail with its decoupling stalls the operating point at ss_cold unless it starts near ground,
+# where the header's off state leaves it.
+RAIL_NODESET = ".nodeset v(vddd_seq)=0"
+
+
 def deck_text(signoff, names, gates, analysis):
     logic = LOGIC.read_text()
     if ".subckt lismon_seq " not in logic:
@@ -66,9 +71,33 @@ def deck_text(signoff, names, gates, analysis):
         *gates,
         "* controls load the receiver's inputs",
         *[f"xload_{name} load_{name} {name} vddd 0 sg13g2_inv_1" for name in OUTPUTS],
+        RAIL_NODESET,
         analysis,
     ])
     return "\n".join(["lismon power gating at transistor level", signoff.header, body, spice.kit_cells(body), ".end", ""])
+
+
+# The rail rises after the wake edge, not on it, so the wake source keeps its corners for longer than
+# the clock's.
+RAIL_COMB = 60e-9
+
+
+def wake_source(edges):
+    """Wake toggling at each time in edges, with 2 ns edges and a corner every 0.1 ns for RAIL_COMB or up
+    to the next edge."""
+    corners = [(0.0, 0.0)]
+    level = 0.0
+    for start, following in zip(edges, [*edges[1:], float("inf")]):
+        target = 1.0 - level
+        span = min(RAIL_COMB, following - start - clock.STEP)
+        for index in range(round(span / clock.STEP) + 1):
+            fraction = min(1.0, index * clock.STEP / clock.EDGE)
+            corners.append((start + index * clock.STEP, level + (target - level) * fraction))
+        level = target
+    if any(later[0] <= earlier[0] for earlier, later in zip(corners, corners[1:])):
+        raise MeasureError("wake edges closer than the rail's comb")
+    text = " ".join(f"{time * 1e9:.2f}n {{vddd*{value:.2f}}}" for time, value in corners)
+    return f"vwake wake_src 0 pwl({text})"
 
 
 def kit_buffered(name, source):
@@ -93,7 +122,7 @@ def leakage(signoff, names, gates):
         output = spice.run(deck_text(signoff, names, gates, analysis), signoff.folder, state)
         values = {}
         for name in names + ["vmh"]:
-            values[name] = -spice.printed(output, f"i(vm_{name})" if name != "vmh" else "i(vmh)")
+            values[name] = spice.printed(output, f"i(vm_{name})" if name != "vmh" else "i(vmh)")
         for node in ("vddd_seq", "ready", "header_off", "preset", "enable"):
             values[node] = spice.printed(output, f"v({node})")
         results[state] = values
@@ -102,23 +131,23 @@ def leakage(signoff, names, gates):
 
 def transient(signoff, names, gates):
     """Power-up, abort, a wake shorter than the rail's rise, and a whole wake to Ready and back."""
-    wake_points = [(0, 0)]
-    for rise, fall in (ABORT_WAKE, SHORT_WAKE):
-        wake_points += [(rise, 0), (rise + 2e-9, 1), (fall, 1), (fall + 2e-9, 0)]
-    wake_points += [(FULL_WAKE, 0), (FULL_WAKE + 2e-9, 1)]
-    wake_pwl = "pwl(" + " ".join(f"{time:.6g} {{vddd*{level}}}" for time, level in wake_points) + ")"
+    edges = [*ABORT_WAKE, *SHORT_WAKE, FULL_WAKE]
     meters = " ".join(f"i(vm_{name})" for name in names)
     stop = FULL_WAKE + 5.5e-6 + STOP_AFTER_READY
     analysis = "\n".join([
-        kit_buffered("wake", wake_pwl), kit_buffered("rst_n", "dc {vddd}"),
-        kit_buffered("clk", "pulse(0 {vddd} 50n 2n 2n 48n 100n)"),
+        # Sources with a corner every 0.1 ns along each edge and a 1 pC charge floor, as in the supply
+        # bench, keep ngspice from stalling where the flops switch.
+        ".option chgtol=1e-12",
+        wake_source(edges), "xbuf_wake wake wake_src vddd 0 sg13g2_buf_1",
+        kit_buffered("rst_n", "dc {vddd}"),
+        clock.source("vclk", "clk_src").strip(), "xbuf_clk clk clk_src vddd 0 sg13g2_buf_1",
         ".control", "set num_threads=1",
-        f"save v(vddd_seq) v(wake) v(header_off) v(seq_rst_n) v(seq_live) i(vmh) {' '.join('v(' + n + ')' for n in OUTPUTS)} {meters}",
-        f"tran 0.1n {stop:.6g}",
+        f"save v(vddd_seq) v(wake) v(header_off) v(seq_rst_n) v(seq_live) v(iso) i(vmh) {' '.join('v(' + n + ')' for n in OUTPUTS)} {meters}",
+        f"tran 1n {stop:.6g}",
         "write power_gating.raw",
         ".endc"])
     spice.run(deck_text(signoff, names, gates, analysis), signoff.folder, "transient")
-    wanted = ["v(vddd_seq)", "v(wake)", "v(header_off)", "v(seq_rst_n)", "v(seq_live)", "i(vmh)"]
+    wanted = ["v(vddd_seq)", "v(wake)", "v(header_off)", "v(seq_rst_n)", "v(seq_live)", "v(iso)", "i(vmh)"]
     wanted += [f"v({name})" for name in OUTPUTS] + [f"i(vm_{name})" for name in names]
     return measure.read_raw(signoff.folder / "power_gating.raw", wanted)
 
@@ -132,7 +161,7 @@ def window_currents(data, names, start, stop):
     span = time[keep][-1] - time[keep][0]
     values = {}
     for name in names + ["h"]:
-        values[name] = -float(np.trapezoid(data[f"i(vm{'_' + name if name != 'h' else 'h'})"][keep], time[keep])) / span
+        values[name] = float(np.trapezoid(data[f"i(vm{'_' + name if name != 'h' else 'h'})"][keep], time[keep])) / span
     values["vddd_seq"] = float(np.mean(data["v(vddd_seq)"][keep]))
     values["ready"] = float(np.mean(data["v(ready)"][keep]))
     return values
@@ -151,8 +180,8 @@ def transient_figures(data, vdd):
     running = (time > release) & (time < ready)
     figures["header_drop_peak_mv"] = (vdd - np.min(rail[running])) * 1e3
     figures["header_drop_mean_mv"] = (vdd - np.mean(rail[running])) * 1e3
-    figures["header_peak_ua"] = -np.min(data["i(vmh)"][running]) * 1e6
-    figures["rail_mean_ua"] = -float(np.trapezoid(data["i(vmh)"][running], time[running])
+    figures["header_peak_ua"] = np.max(data["i(vmh)"][running]) * 1e6
+    figures["rail_mean_ua"] = float(np.trapezoid(data["i(vmh)"][running], time[running])
                                      / (time[running][-1] - time[running][0])) * 1e6
 
     # rail rise: header on to 90% of the supply, and the charge it took
@@ -160,23 +189,21 @@ def transient_figures(data, vdd):
     rail_up = measure.crossing(time, rail, 0.9 * vdd, rising=True, after=header_on)
     figures["rail_rise_ns"] = (rail_up - header_on) * 1e9
     charging = (time >= header_on) & (time <= rail_up + 20e-9)
-    charge = -float(np.trapezoid(data["i(vmh)"][charging], time[charging]))
+    charge = float(np.trapezoid(data["i(vmh)"][charging], time[charging]))
     figures["rail_charge_pc"] = charge * 1e12
     figures["rail_capacitance_pf"] = charge / vdd * 1e12
     figures["wake_to_live_ns"] = (measure.crossing(time, live, half, rising=True, after=FULL_WAKE) - FULL_WAKE) * 1e9
 
-    # controls while isolated: before each release of the isolation and after each cut of the rail
-    iso_windows = []
-    for rise, fall in (ABORT_WAKE, SHORT_WAKE):
-        iso_windows.append((rise, min(fall + 0.3e-6, rise + 0.35e-6)))
-        iso_windows.append((fall, fall + 0.3e-6))
-    iso_windows.append((FULL_WAKE, FULL_WAKE + 0.35e-6))
+    # controls while isolated, from 10 ns after the isolation is asserted until it is released, and
+    # ready until the whole wake's ready
+    iso = data["v(iso)"] > half
+    settled = np.interp(time - 10e-9, time, data["v(iso)"]) > half
+    isolated = iso & settled & (time > 10e-9)
     worst = 0.0
-    for start, stop in iso_windows:
-        window = (time >= start) & (time <= stop)
-        for name in ("enable", "clamp", "track", "ready"):
-            worst = max(worst, float(np.max(data[f"v({name})"][window])))
-        worst = max(worst, vdd - float(np.min(data["v(preset)"][window])))
+    for name in ("enable", "clamp", "track"):
+        worst = max(worst, float(np.max(data[f"v({name})"][isolated])))
+    worst = max(worst, vdd - float(np.min(data["v(preset)"][isolated])))
+    worst = max(worst, float(np.max(data["v(ready)"][isolated & (time < ready)])))
     figures["isolated_glitch_mv"] = worst * 1e3
     return figures
 
@@ -196,7 +223,7 @@ def main():
                 print(f"{state}_{name}_pa = {values[name] * 1e12:.4g}")
         data = transient(signoff, names, gates)
         stop = data["axis"][-1]
-        windows = {"sleep_clk_running": (0.1e-6, ABORT_WAKE[0] - 5e-9), "ready_clk_running": (stop - 0.2e-6, stop)}
+        windows = {"sleep_clk_running": (0.105e-6, 0.205e-6), "ready_clk_running": (stop - 0.2e-6, stop)}
         for state, (start, end) in windows.items():
             values = window_currents(data, names, start, end)
             values["vmh"] = values.pop("h")

@@ -514,8 +514,7 @@ MODEL_RECEIVER = ("ndut vdda 0 iin vref vout enable preset clamp track rtrim5 rt
 def model_deck(signoff, code, values, sources, stop, supply=False):
     if not MODEL_IMAGE.is_file():
         raise MeasureError(f"{MODEL_IMAGE} is missing: run make model")
-    fixture = spice.bench_file("sequenced.spice").replace(
-        "$ROOT/build/seq/lismon_seq_cosim.vvp", spice.sequencer_link(signoff.folder))
+    fixture = spice.sequenced_fixture(signoff.folder)
     _, fixture = sequenced.receiver_first(fixture)
     names = " ".join(MODEL_TRACES)
     saves, current, written = ("i(vdda)", "let isupply = -i(vdda)", "isupply") if supply else ("", "", "")
@@ -523,9 +522,10 @@ def model_deck(signoff, code, values, sources, stop, supply=False):
 .control
 pre_osdi {MODEL_IMAGE}
 set num_threads=1
-save {names} v(preset) {saves}
+save {names} v(preset) v(seq_live) {saves}
 tran 10n {stop:.6g}
-meas tran preset_sleep find v(preset) at=300n
+meas tran live_peak max v(seq_live)
+echo "live_seen = $&live_peak"
 {current}
 write model_wake.raw {names} {written}
 .endc

@@ -83,18 +83,18 @@ def bias_nodes(signoff):
 
 
 def sequenced_deck(signoff, code, sources, stop):
-    fixture = spice.bench_file("sequenced.spice").replace(
-        "$ROOT/build/seq/lismon_seq_cosim.vvp", spice.sequencer_link(signoff.folder))
+    fixture = spice.sequenced_fixture(signoff.folder)
     traces = " ".join(trace for trace in WAKE_TRACES if trace != "vrbias")
     source2, rbottom = bias_nodes(signoff)
     control = f"""
 .control
 set num_threads=1
-save {traces} v(preset) {source2} {rbottom}
+save {traces} v(preset) v(seq_live) {source2} {rbottom}
 tran 10n {stop:.6g}
 let vrbias = {source2} - {rbottom}
-* a dead co-simulation leaves every sequencer output low, so preset must be high in sleep
-meas tran preset_sleep find v(preset) at=300n
+* a dead co-simulation never releases the sequencer's reset
+meas tran live_peak max v(seq_live)
+echo "live_seen = $&live_peak"
 write wake.raw {traces} vrbias
 .endc
 """
@@ -108,8 +108,8 @@ write wake.raw {traces} vrbias
 
 
 def check_sequencer(output, signoff):
-    if spice.printed(output, "preset_sleep") < signoff.vdd / 2:
-        raise MeasureError("the sequencer's outputs are not driven: the co-simulation did not run")
+    if spice.printed(output, "live_seen") < signoff.vdd / 2:
+        raise MeasureError("the sequencer never released its reset: the co-simulation did not run")
 
 
 def window(data, start, stop):

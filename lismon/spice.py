@@ -10,6 +10,7 @@ from lismon.measure import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 SEQUENCER_IMAGE = ROOT / "build" / "seq" / "lismon_seq_cosim.vvp"
+POWER_CELLS = ROOT / "cells" / "lismon_power.spice"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -83,6 +84,15 @@ def sequencer_link(folder):
         link.unlink()
     link.symlink_to(SEQUENCER_IMAGE)
     return "./sequencer.vvp"
+
+
+def sequenced_fixture(folder):
+    """benches/sequenced.spice with the sequencer's image linked and the always-on cells in line."""
+    text = bench_file("sequenced.spice").replace("$ROOT/build/seq/lismon_seq_cosim.vvp", sequencer_link(folder))
+    include = ".include $ROOT/cells/lismon_power.spice"
+    if include not in text:
+        raise MeasureError("benches/sequenced.spice does not include the always-on cells")
+    return text.replace(include, POWER_CELLS.read_text())
 
 
 def run(text, folder, name):

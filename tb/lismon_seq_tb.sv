@@ -330,9 +330,11 @@ module lismon_seq_tb;
         #1 compare("reset");
     end
 
-    // rail rise times of 10 to 80 ns, drawn for the next wake
-    always @(negedge wake)
+    // rail rise times of 10 to 80 ns and fall times of 2 to 200 ns, drawn for the next wake
+    always @(negedge wake) begin
         dut.rise_ns = 10.0 + $unsigned($random(seed)) % 70;
+        dut.fall_ns = 2.0 + $unsigned($random(seed)) % 198;
+    end
 
     // stimulus
     task automatic idle(int count);

@@ -42,6 +42,8 @@ runs of the results below). That meets the 0.5 uA power-down limit but not its 5
 | lismon_feedback | cells/lismon_feedback.spice | Rf of rhigh with 64 taps in a coarse and a fine section, a tap decoder powered only while enabled, Cf of cap_cmim, preset, clamp and park switches |
 | lismon_th | cells/lismon_th.spice | CMOS switch with half-size dummies, 2 pF cap_cmim |
 | lismon_seq | rtl/lismon_seq.sv | Sequencer |
+| lismon_power | rtl/lismon_power.sv, cells/lismon_power.spice | Header of the sequencer's rail, and the always-on gates: rail sense, reset and clock stop, isolation, ready hold |
+| lismon_logic | build/seq/lismon_logic.spice, written by `make seq` | lismon_power with the routed sequencer on its rail, at transistor level |
 
 The devices are sized from gm/ID tables that `make sizing` extracts from ngspice sweeps of the kit's
 devices into sizing/.
