@@ -922,3 +922,158 @@ global_connect skipped it (ODB-0383), and the final database had its VDD and VSS
 although the cell abuts the rails. A step after the power grid (flow/connect_clock_gate.tcl) now
 lifts the mark, connects the supplies and sets the mark again. The netlist and the extracted
 capacitance came out the same as before.
+
+Power gating of the sequencer
+-----------------------------
+
+The sequencer runs on its own rail, vddd_seq, behind a header of sg13_lv_pmos 8/0.3 um from vddd. The
+header closes while wake and rst_n are high and the ready hold is clear, and opens otherwise, so a
+wake that falls before ready cuts the rail, which is the abort. The always-on part (lismon_power) is
+23 gates of three hand-drawn kinds on vddd (cells/lismon_power.spice, with the same netlist of
+modules in rtl/lismon_power.sv), and holds no flop. While the header is off, a 0.3/0.13 um NMOS
+empties the rail, so every wake starts from 0 V, the rail sense never rests at mid-supply and no
+charge left on the rail hides the header's leakage. The whole logic at transistor level is
+lismon_logic (build/seq/lismon_logic.spice, written by ``make seq`` from cells/lismon_power.spice and
+the routed netlist), with the pins of lismon_seq's instance in the supply testbench.
+
+============  ==========================================================================
+Signal        Function
+============  ==========================================================================
+request_n     NAND of wake and rst_n
+ready hold    SR latch of two NOR gates, set by the sequencer's ready through its
+              isolation gate, cleared while request_n is high, the clear dominant. It is
+              the IP's ready pin through two inverters
+header_off    Inverse of (request and not hold). Drives the header and the rail pull-down
+seq_rst_n     NOR of header_off and the inverted rail sense. The sequencer's reset
+seq_clk       clk OR the inverse of seq_rst_n, so the clock stops high while the reset is
+              held. clk reaches one NOR gate and nothing else
+iso           NAND of seq_rst_n and the sequencer's live output (the second stage of its
+              reset synchroniser). Holds enable, clamp and track low and preset high
+============  ==========================================================================
+
+Power-up runs in this order: wake rises, the header closes, the rail rises (2.5 ns to 90% at ff_hot
+without the decoupling below), the rail sense releases seq_rst_n and starts seq_clk, the reset
+synchroniser releases on its second edge and raises live, the isolation releases while the
+sequencer sits in Sleep, so no output moves, and the wake synchroniser starts Start two edges later.
+Power-down is the reverse in one step: header_off rises, which asserts the reset, stops the clock
+high and asserts the isolation before the rail falls. In Ready the sequencer's ready sets the hold,
+the hold opens the header, and the isolated outputs equal the Ready outputs, so Ready with wake high
+draws what Sleep draws. A wake low in Ready clears the hold at once, and the next wake starts from
+reset (design review, V4). A reset in Ready clears the hold, and with wake high during power-up
+the clear keeps the hold from starting set (design review, P3).
+
+Every gate input that comes from the unpowered sequencer meets a gate whose other input holds it:
+the isolation NANDs have iso_n low and the preset NOR has iso high, so neither stack conducts
+whatever level the unpowered output sits at. The clock gate is the only always-on gate that clk
+reaches. Its output stays low in Sleep and Ready and clk sits next to the output in its PMOS stack,
+so its edges charge no node from vddd.
+
+Header and rail
+~~~~~~~~~~~~~~~
+
+The header leaks 1.70 nA at ff_hot and 1.3 pA at ss_cold with its full supply across it (figures of
+the power gating characterisation below), against a budget of 3 nA. A header of minimum length with the same leakage would be
+0.7 um wide. The routed sequencer takes
+1.32 pC through the header as its rail rises at ff_hot, 1.0 pF over the supply, which is the rail
+load of the wake testbench.
+
+The sequencer draws 6.72 uA on average from its rail at ff_hot while it runs, with peaks of 0.5 mA
+at the clock edges. On its own 1 pF the rail dipped by 312 mV at an edge at ff_hot, and by 31 mV on
+average. Ten NMOS capacitors of 8/5 um (about 6 pF) now decouple the rail. They conduct only while
+the rail is up.
+
+Always-on gates
+~~~~~~~~~~~~~~~
+
+Every always-on gate has PMOS of 0.3/0.3 um and pairs of stacked NMOS of 0.3/0.13 um. The table
+gives each gate's current from vddd at ff_hot, from
+``signoff sim characterisation/lismon_datasheet.toml power_gating --corner ff_hot`` (schematic,
+before the rail's decoupling was added), in Sleep by operating point with clk low and with clk high,
+and in Ready with wake high as the mean over the last two clock periods of the transient, 0.4 us
+after ready.
+
+=============  ===========  ===========  ===========
+Gate           Sleep, clk   Sleep, clk   Ready,
+               low (pA)     high (pA)    wake high
+                                         (pA)
+=============  ===========  ===========  ===========
+request_gate   532.3        532.3        290.5
+hold_gate      70.1         70.1         522.4
+hold_keep      322.9        322.9        182.2
+on_gate        182.2        182.2        143.6
+header_gate    300.1        300.1        278.3
+rail_sense     209.2        209.2        187.2
+run_gate       70.1         70.1         71.3
+run_invert     210.2        209.2        218.8
+clock_gate     143.5        70.0         168.2
+clock_drive    249.7        249.7        175.8
+iso_gate       345.2        345.2        294.5
+iso_invert     145.2        145.2        145.2
+enable_gate    247.9        247.9        186.2
+enable_drive   145.2        145.2        145.2
+clamp_gate     247.9        247.9        163.5
+clamp_drive    145.2        145.2        145.2
+track_gate     247.9        247.9        171.6
+track_drive    145.2        145.2        145.2
+ready_gate     247.9        247.9        122.7
+ready_drive    145.2        145.2        145.2
+preset_gate    143.5        143.5        144.5
+preset_drive   309.8        309.8        312.5
+ready_invert   210.6        210.6        145.3
+ready_out      145.2        145.2        312.5
+all gates      5162         5088         4818
+header         1699         1699         1699
+=============  ===========  ===========  ===========
+
+A gate whose output is high leaks through its on PMOS gate as much as through its off NMOS stack,
+so the NAND gates with both PMOS on (request_gate in Sleep, iso_gate) and the NOR gates with both
+PMOS on (hold_keep in Sleep, hold_gate in Ready) lead the table. The always-on gates come to 5.2 nA
+against their budget of 5 nA, and with the header to 6.9 nA against 8 nA.
+
+Testbenches
+~~~~~~~~~~~
+
+The sequencer testbench (``python3 tb/sequencer.py``) runs the always-on modules and the sequencer
+with a model of the rail (tb/lismon_gated.sv). The rail rises 10 to 80 ns after the header closes
+and falls 2 to 200 ns after it opens, both drawn at random for every wake. The sequencer's cells
+work from half the rise, the rail sense sees the rail at its end, and while the rail is down every
+flop of the sequencer is set to x and every input and output of it reads x. The counts are the RTL's
+defaults. Besides the checks of the sequencer clock gate, the testbench checks that:
+
+- the reset is released only with the rail up and every flop in its reset state (467 releases),
+- no output is unknown, and enable, preset, clamp and track sit at their Sleep values, whenever
+  the isolation is asserted, sampled 10 ps after any change,
+- the release of the isolation changes no output,
+- ready is low whenever wake or rst_n is low, and rises only with the sequencer's ready,
+- a reset in Ready with wake high clears ready,
+- the sequencer's clock rises only with clk while the reset is released, and stays still while the
+  rail is off,
+- wakes abort while the rail rises (12 in the run) and while the reset synchroniser runs (80).
+
+It counts no failure. The reset test holds rst_n low with wake high from time 0 and counts no
+unknown output. Three slips were tried on copies of the always-on module: preset isolated by a NAND
+with iso_n (16355 failures), the hold's clear removed (49778 failures, 228 unknown outputs) and the
+reset released by the header alone without the rail sense (34190 failures, 865 unknown outputs in
+the reset test). The last is the planted fault tests/faults/reset_before_rail.patch.
+
+Design failures met in the power gating
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Gate leakage of long PMOS. The first always-on gates had PMOS of 1/0.5 um, chosen for their off
+current (0.17 nA each at ff_hot). Together they drew 10.2 nA at ff_hot in Sleep, because an on PMOS
+of 0.5 um² of gate leaks about 0.5 nA through its gate oxide, and most gates hold one or two PMOS
+on. PMOS of 0.3/0.3 um and NMOS of 0.3/0.13 um took the gates to 5.2 nA.
+
+Rail dips at the clock edges. With the rail's own 1 pF the routed sequencer dipped the rail by 312
+mV at ff_hot. The rail now carries about 6 pF of NMOS capacitors, which cost nothing in Sleep and
+Ready because the rail is then at 0 V.
+
+Operating point of the decoupled rail. With the NMOS capacitors the operating point at ss_cold
+went through every stepping method without converging. A nodeset of the rail at 0 V, where the
+open header leaves it, lets it converge at once.
+
+Timestep too small on the rail. The transient of the routed sequencer behind the header stopped
+with timestep too small at vddd_seq 5 ns after the wake edge at ss_cold, while the rail rose. The
+characterisation takes the supply testbench's remedy (1 pC charge floor and sources with a corner
+every 0.1 ns), and the wake source keeps its corners for 60 ns after each edge, because the rail
+rises after the edge and not on it.
