@@ -54,5 +54,7 @@ seq-bench: venv
 seq-lint: $(SEQ_BUILD)/kit_models.v
 	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-SPECIFYIGN --top-module lismon_seq $(SEQ_RTL) $(SEQ_BUILD)/kit_models.v
 	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-SPECIFYIGN --top-module lismon_seq_cosim $(SEQ_RTL) tb/lismon_seq_cosim.sv $(SEQ_BUILD)/kit_models.v
+	# the ready hold is a latch of two gates, so its loop is meant
+	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNOPTFLAT --top-module lismon_power rtl/lismon_power.sv
 
 seq-flow: $(SEQ_BUILD)/lismon_seq_routed.spice
