@@ -22,7 +22,6 @@ OUTPUTS = ["enable", "preset", "clamp", "track", "ready"]
 ABORT_WAKE = (0.217e-6, 1.217e-6)
 SHORT_WAKE = (1.617e-6, 1.627e-6)
 FULL_WAKE = 2.017e-6
-STOP_AFTER_READY = 0.4e-6
 
 
 def gates_body(text):
@@ -133,7 +132,7 @@ def transient(signoff, names, gates):
     """Power-up, abort, a wake shorter than the rail's rise, and a whole wake to Ready and back."""
     edges = [*ABORT_WAKE, *SHORT_WAKE, FULL_WAKE]
     meters = " ".join(f"i(vm_{name})" for name in names)
-    stop = FULL_WAKE + 5.5e-6 + STOP_AFTER_READY
+    stop = FULL_WAKE + 8e-6
     analysis = "\n".join([
         # Sources with a corner every 0.1 ns along each edge and a 1 pC charge floor, as in the supply
         # bench, keep ngspice from stalling where the flops switch.
@@ -143,6 +142,9 @@ def transient(signoff, names, gates):
         clock.source("vclk", "clk_src").strip(), "xbuf_clk clk clk_src vddd 0 sg13g2_buf_1",
         ".control", "set num_threads=1",
         f"save v(vddd_seq) v(wake) v(header_off) v(seq_rst_n) v(seq_live) v(iso) i(vmh) {' '.join('v(' + n + ')' for n in OUTPUTS)} {meters}",
+        # The rail's fall after ready stops ngspice with timestep too small at ss_cold, where no source
+        # corner is near, so the run ends as ready rises and Ready is read in its own run.
+        f"stop when v(ready) > {signoff.vdd / 2:.4g}",
         f"tran 1n {stop:.6g}",
         "write power_gating.raw",
         ".endc"])
@@ -150,6 +152,25 @@ def transient(signoff, names, gates):
     wanted = ["v(vddd_seq)", "v(wake)", "v(header_off)", "v(seq_rst_n)", "v(seq_live)", "v(iso)", "i(vmh)"]
     wanted += [f"v({name})" for name in OUTPUTS] + [f"i(vm_{name})" for name in names]
     return measure.read_raw(signoff.folder / "power_gating.raw", wanted)
+
+
+def ready_state(signoff, names, gates):
+    """Ready with wake high: the hold set from the start, clk running, 0.5 us."""
+    meters = " ".join(f"i(vm_{name})" for name in names)
+    analysis = "\n".join([
+        ".option chgtol=1e-12",
+        f".ic v(hold)={signoff.vdd:.4g} v(hold_n)=0",
+        kit_buffered("wake", "dc {vddd}"), kit_buffered("rst_n", "dc {vddd}"),
+        clock.source("vclk", "clk_src").strip(), "xbuf_clk clk clk_src vddd 0 sg13g2_buf_1",
+        ".control", "set num_threads=1",
+        f"save v(vddd_seq) v(ready) i(vmh) {meters}",
+        "tran 1n 0.5u",
+        "write ready_state.raw",
+        ".endc"])
+    spice.run(deck_text(signoff, names, gates, analysis), signoff.folder, "ready_state")
+    wanted = ["v(vddd_seq)", "v(ready)", "i(vmh)"] + [f"i(vm_{name})" for name in names]
+    data = measure.read_raw(signoff.folder / "ready_state.raw", wanted)
+    return window_currents(data, names, 0.3e-6, 0.5e-6)
 
 
 def window_currents(data, names, start, stop):
@@ -222,10 +243,9 @@ def main():
             for name in names:
                 print(f"{state}_{name}_pa = {values[name] * 1e12:.4g}")
         data = transient(signoff, names, gates)
-        stop = data["axis"][-1]
-        windows = {"sleep_clk_running": (0.105e-6, 0.205e-6), "ready_clk_running": (stop - 0.2e-6, stop)}
-        for state, (start, end) in windows.items():
-            values = window_currents(data, names, start, end)
+        windows = {"sleep_clk_running": window_currents(data, names, 0.105e-6, 0.205e-6),
+                   "ready_clk_running": ready_state(signoff, names, gates)}
+        for state, values in windows.items():
             values["vmh"] = values.pop("h")
             states[state] = values
         for state in windows:
