@@ -1056,6 +1056,31 @@ with iso_n (16355 failures), the hold's clear removed (49778 failures, 228 unkno
 reset released by the header alone without the rail sense (34190 failures, 865 unknown outputs in
 the reset test). The last is the planted fault tests/faults/reset_before_rail.patch.
 
+Wake through the header
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The wake testbench keeps the sequencer in d_cosim and runs lismon_power at transistor level on vddd:
+the co-simulated sequencer takes seq_clk and seq_rst_n from it, and its outputs reach the isolation
+through kit buffers on vddd_seq, so they fall to 0 V with the rail. The rail carries the header's own
+wiring and decoupling and a 0.95 pF load for the routed cells and wires, the charge that the routed
+netlist took through the header at ff_hot over the supply, less the 50 fF of rail wiring counted in
+lismon_power. The receiver's controls come from the always-on gates, and the testbench's ADC switch
+reads them, ready included, through a bridge. A co-simulation that never runs is caught by live, which
+must rise during the run.
+
+With the product counts of 10 and 35 cycles, ``signoff sim signoff/lismon.toml wake --corner X``
+(extracted core, schematic feedback network and track-and-hold, always-on part and header as
+schematic) gives the following. The power-up adds 0.201 us at both corners, the two edges of the
+reset synchroniser, to the 4.837 us of the sign-off run of commit cefde7a with the sequencer always
+powered.
+
+=========  ========  ===============  ========  ==========
+Corner     wake_us   ready_margin_us  settle_us  held_v
+=========  ========  ===============  ========  ==========
+tt         5.038     1.982            3.055     0.59995 V
+ss_cold    5.038     1.762            3.276     0.62045 V
+=========  ========  ===============  ========  ==========
+
 Design failures met in the power gating
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1077,3 +1102,9 @@ with timestep too small at vddd_seq 5 ns after the wake edge at ss_cold, while t
 characterisation takes the supply testbench's remedy (1 pC charge floor and sources with a corner
 every 0.1 ns), and the wake source keeps its corners for 60 ns after each edge, because the rail
 rises after the edge and not on it.
+
+Timestep too small as the rail falls after ready. With the rail's decoupling, the transient at
+ss_cold stopped again with timestep too small at vddd_seq as the header opened after ready, where no
+source corner forces small steps. The characterisation now ends its transient as ready rises and
+reads Ready in a run of its own that starts with the hold set. The rail's fall is still shown by the
+two aborts of the same transient.
