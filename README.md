@@ -105,15 +105,16 @@ kit OR, which the flow leaves untouched, and the clock tree lies behind it. The 
 fails as installed, so LVS of the sequencer is not run.
 
 The flow testbench runs the flow from scratch and gives the following, from the final layout with
-the flow's own extraction (`signoff sim signoff/lismon.toml flow --out build/sim/flow`).
+the flow's own extraction (`signoff sim signoff/lismon.toml flow --out build/sim/flow`, run on the
+sequencer with its live output for the power gating).
 
 | Figure | Limit | Result |
 |---|---|---|
-| Worst setup slack, slow and fast | at least 0 ns | 9.286 ns (slow) |
-| Worst hold slack, slow and fast | at least 0 ns | 0.1360 ns (fast) |
+| Worst setup slack, slow and fast | at least 0 ns | 9.288 ns (slow) |
+| Worst hold slack, slow and fast | at least 0 ns | 0.1387 ns (fast) |
 | Detailed-route violations | 0 | 0 |
-| Cells, fill left out | | 75 |
-| Cell area | | 1348 um² |
+| Cells, fill left out | | 80 |
+| Cell area | | 1401 um² |
 
 The setup figure is the 10 ns bound on the asynchronous wake paths. The constraints and the
 layout are described in the design notes (Sequencer through the OpenROAD flow).
