@@ -87,6 +87,8 @@ def wake_source(edges):
     corners = [(0.0, 0.0)]
     level = 0.0
     for start, following in zip(edges, [*edges[1:], float("inf")]):
+        if following - start < clock.EDGE + clock.STEP:
+            raise MeasureError("wake edges closer than the length of an edge")
         target = 1.0 - level
         span = min(RAIL_COMB, following - start - clock.STEP)
         for index in range(round(span / clock.STEP) + 1):
