@@ -196,11 +196,14 @@ def transient_figures(data, vdd):
     half = vdd / 2
     figures = {}
 
-    # the header's drop while the sequencer runs, from its release until the rail is cut at ready
+    # The reset is released once the rail sense sees the rail, part way up. The header's drop is read
+    # while the sequencer runs, from live until ready.
     live = data["v(seq_live)"]
     release = measure.crossing(time, data["v(seq_rst_n)"], half, rising=True, after=FULL_WAKE)
+    figures["rail_at_release_v"] = float(np.interp(release, time, rail))
+    started = measure.crossing(time, live, half, rising=True, after=FULL_WAKE)
     ready = measure.crossing(time, data["v(ready)"], half, rising=True, after=FULL_WAKE)
-    running = (time > release) & (time < ready)
+    running = (time > started) & (time < ready)
     figures["header_drop_peak_mv"] = (vdd - np.min(rail[running])) * 1e3
     figures["header_drop_mean_mv"] = (vdd - np.mean(rail[running])) * 1e3
     figures["header_peak_ua"] = np.max(data["i(vmh)"][running]) * 1e6
@@ -215,7 +218,7 @@ def transient_figures(data, vdd):
     charge = float(np.trapezoid(data["i(vmh)"][charging], time[charging]))
     figures["rail_charge_pc"] = charge * 1e12
     figures["rail_capacitance_pf"] = charge / vdd * 1e12
-    figures["wake_to_live_ns"] = (measure.crossing(time, live, half, rising=True, after=FULL_WAKE) - FULL_WAKE) * 1e9
+    figures["wake_to_live_ns"] = (started - FULL_WAKE) * 1e9
 
     # controls while isolated, from 10 ns after the isolation is asserted until it is released, and
     # ready until the whole wake's ready

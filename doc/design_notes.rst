@@ -971,26 +971,42 @@ so its edges charge no node from vddd.
 Header and rail
 ~~~~~~~~~~~~~~~
 
-The header leaks 1.70 nA at ff_hot and 1.3 pA at ss_cold with its full supply across it (figures of
-the power gating characterisation below), against a budget of 3 nA. A header of minimum length with the same leakage would be
-0.7 um wide. The routed sequencer takes
-1.32 pC through the header as its rail rises at ff_hot, 1.0 pF over the supply, which is the rail
-load of the wake testbench.
+The figures of this section and the next come from
+``signoff sim characterisation/lismon_datasheet.toml power_gating --corner X`` (schematic of
+lismon_power, routed sequencer at transistor level, every control loaded by a kit inverter). Its
+drop and rail figures were read again from the same runs' waveforms after the window of the drop was
+moved to start at live, which is how the script now reads them.
 
-The sequencer draws 6.72 uA on average from its rail at ff_hot while it runs, with peaks of 0.5 mA
-at the clock edges. On its own 1 pF the rail dipped by 312 mV at an edge at ff_hot, and by 31 mV on
-average. Ten NMOS capacitors of 8/5 um (about 6 pF) now decouple the rail. They conduct only while
-the rail is up.
+The header leaks 1.70 nA at ff_hot and 1.3 pA at ss_cold with its full supply across it, against a
+budget of 3 nA. A header of minimum length with the same leakage would be 0.7 um wide. Ten NMOS
+capacitors of 8/5 um decouple the rail. They conduct only while the rail is up. The rail sense
+releases the reset with the rail at 0.72 V at ss_cold and 0.76 V at ff_hot, and the rail is full
+well before the reset synchroniser's first edge.
+
+=================================================  ========  ========
+Figure                                             ss_cold   ff_hot
+=================================================  ========  ========
+Rail rise, header on to 90% of the supply          13.3 ns   10.3 ns
+Charge into the rail at power-up                   4.78 pC   7.08 pC
+The same over the supply                           4.42 pF   5.36 pF
+Rail current while the sequencer runs, mean        4.95 uA   8.46 uA
+Header current while it runs, peak                 85 uA     150 uA
+Rail drop while it runs, mean                      12.0 mV   19.7 mV
+Rail drop while it runs, deepest (at a clock edge)  60.5 mV   82.3 mV
+Wake edge to live                                  135.8 ns  134.8 ns
+=================================================  ========  ========
+
+At ss_cold the rail stays above 1.02 V at the clock edges. The kit's Liberty has no corner below
+1.08 V, so the flops' timing at that level is not checked by the flow. The transistor-level run
+gives the expected sequence with ready at the expected edge.
 
 Always-on gates
 ~~~~~~~~~~~~~~~
 
 Every always-on gate has PMOS of 0.3/0.3 um and pairs of stacked NMOS of 0.3/0.13 um. The table
-gives each gate's current from vddd at ff_hot, from
-``signoff sim characterisation/lismon_datasheet.toml power_gating --corner ff_hot`` (schematic,
-before the rail's decoupling was added), in Sleep by operating point with clk low and with clk high,
-and in Ready with wake high as the mean over the last two clock periods of the transient, 0.4 us
-after ready.
+gives each gate's current from vddd at ff_hot, in Sleep by operating point with clk low and with clk
+high, and in Ready with wake high as the mean over the last 0.2 us of a 0.5 us run that starts with
+the hold set and clk running.
 
 =============  ===========  ===========  ===========
 Gate           Sleep, clk   Sleep, clk   Ready,
@@ -998,37 +1014,46 @@ Gate           Sleep, clk   Sleep, clk   Ready,
                                          (pA)
 =============  ===========  ===========  ===========
 request_gate   532.3        532.3        290.5
-hold_gate      70.1         70.1         522.4
+hold_gate      70.1         70.1         517.5
 hold_keep      322.9        322.9        182.2
-on_gate        182.2        182.2        143.6
-header_gate    300.1        300.1        278.3
-rail_sense     209.2        209.2        187.2
-run_gate       70.1         70.1         71.3
-run_invert     210.2        209.2        218.8
-clock_gate     143.5        70.0         168.2
-clock_drive    249.7        249.7        175.8
-iso_gate       345.2        345.2        294.5
+on_gate        182.2        182.2        143.5
+header_gate    300.1        300.1        300.1
+rail_sense     209.2        209.2        209.1
+run_gate       70.1         70.1         69.8
+run_invert     210.2        209.2        217.2
+clock_gate     143.5        70.0         170.0
+clock_drive    249.7        249.7        172.9
+iso_gate       345.2        345.2        344.1
 iso_invert     145.2        145.2        145.2
-enable_gate    247.9        247.9        186.2
+enable_gate    247.9        247.9        247.9
 enable_drive   145.2        145.2        145.2
-clamp_gate     247.9        247.9        163.5
+clamp_gate     247.9        247.9        247.9
 clamp_drive    145.2        145.2        145.2
-track_gate     247.9        247.9        171.6
+track_gate     247.9        247.9        247.9
 track_drive    145.2        145.2        145.2
-ready_gate     247.9        247.9        122.7
+ready_gate     247.9        247.9        247.9
 ready_drive    145.2        145.2        145.2
-preset_gate    143.5        143.5        144.5
-preset_drive   309.8        309.8        312.5
+preset_gate    143.5        143.5        143.4
+preset_drive   309.8        309.8        309.7
 ready_invert   210.6        210.6        145.3
-ready_out      145.2        145.2        312.5
-all gates      5162         5088         4818
+ready_out      145.2        145.2        309.8
+all gates      5162         5088         5243
 header         1699         1699         1699
 =============  ===========  ===========  ===========
 
-A gate whose output is high leaks through its on PMOS gate as much as through its off NMOS stack,
-so the NAND gates with both PMOS on (request_gate in Sleep, iso_gate) and the NOR gates with both
-PMOS on (hold_keep in Sleep, hold_gate in Ready) lead the table. The always-on gates come to 5.2 nA
-against their budget of 5 nA, and with the header to 6.9 nA against 8 nA.
+With clk running, Sleep reads 5.14 nA over one whole clock period at ff_hot, so the clock's edges on
+the clock gate cost nothing measurable. At ss_cold the gates draw 46.6 pA in Sleep and 30.6 pA in
+Ready, and the header 1.3 pA. A gate whose output is high leaks through its on PMOS gate as much as
+through its off NMOS stack, so the NAND gates with both PMOS on (request_gate in Sleep, iso_gate)
+and the NOR gates with both PMOS on (hold_keep in Sleep, hold_gate in Ready) lead the table. The
+always-on gates come to 5.24 nA at most against their budget of 5 nA, and with the header to 6.94 nA
+against 8 nA.
+
+The transient of the same runs aborts one wake in Start and one while the rail rises, then runs a
+whole wake to ready. While the isolation is asserted (from 10 ns after it rises, so that an output
+that was legitimately high has fallen) enable, clamp and track stay within 1.7 mV of ground at
+ss_cold and 2.7 mV at ff_hot, preset within the same of the supply, and ready low until the whole
+wake's ready.
 
 Testbenches
 ~~~~~~~~~~~
@@ -1062,9 +1087,10 @@ Wake through the header
 The wake testbench keeps the sequencer in d_cosim and runs lismon_power at transistor level on vddd:
 the co-simulated sequencer takes seq_clk and seq_rst_n from it, and its outputs reach the isolation
 through kit buffers on vddd_seq, so they fall to 0 V with the rail. The rail carries the header's own
-wiring and decoupling and a 0.95 pF load for the routed cells and wires, the charge that the routed
-netlist took through the header at ff_hot over the supply, less the 50 fF of rail wiring counted in
-lismon_power. The receiver's controls come from the always-on gates, and the testbench's ADC switch
+wiring and decoupling and a 0.95 pF load for the routed cells and wires. That is the charge the
+routed netlist took through the header as its rail rose at ff_hot, in the power gating
+characterisation before the decoupling was added (1.32 pC, 1.0 pF over the supply), less the 50 fF
+of rail wiring counted in lismon_power. The receiver's controls come from the always-on gates, and the testbench's ADC switch
 reads them, ready included, through a bridge. A co-simulation that never runs is caught by live, which
 must rise during the run.
 
