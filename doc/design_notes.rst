@@ -951,8 +951,8 @@ iso           NAND of seq_rst_n and the sequencer's live output (the second stag
               reset synchroniser). Holds enable, clamp and track low and preset high
 ============  ==========================================================================
 
-Power-up runs in this order: wake rises, the header closes, the rail rises (2.5 ns to 90% at ff_hot
-without the decoupling below), the rail sense releases seq_rst_n and starts seq_clk, the reset
+Power-up runs in this order: wake rises, the header closes, the rail rises (13.3 ns to 90% at
+ss_cold), the rail sense releases seq_rst_n and starts seq_clk, the reset
 synchroniser releases on its second edge and raises live, the isolation releases while the
 sequencer sits in Sleep, so no output moves, and the wake synchroniser starts Start two edges later.
 Power-down is the reverse in one step: header_off rises, which asserts the reset, stops the clock
@@ -1065,7 +1065,7 @@ work from half the rise, the rail sense sees the rail at its end, and while the 
 flop of the sequencer is set to x and every input and output of it reads x. The counts are the RTL's
 defaults. Besides the checks of the sequencer clock gate, the testbench checks that:
 
-- the reset is released only with the rail up and every flop in its reset state (467 releases),
+- the reset is released only with the rail up and every flop in its reset state (463 releases, 445 rail rises),
 - no output is unknown, and enable, preset, clamp and track sit at their Sleep values, whenever
   the isolation is asserted, sampled 10 ps after any change,
 - the release of the isolation changes no output,
@@ -1073,7 +1073,7 @@ defaults. Besides the checks of the sequencer clock gate, the testbench checks t
 - a reset in Ready with wake high clears ready,
 - the sequencer's clock rises only with clk while the reset is released, and stays still while the
   rail is off,
-- wakes abort while the rail rises (12 in the run) and while the reset synchroniser runs (80).
+- wakes abort while the rail rises (14 in the run) and while the reset synchroniser runs (70).
 
 It counts no failure. The reset test holds rst_n low with wake high from time 0 and counts no
 unknown output. Three slips were tried on copies of the always-on module: preset isolated by a NAND
