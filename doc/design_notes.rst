@@ -929,7 +929,7 @@ Power gating of the sequencer
 The sequencer runs on its own rail, vddd_seq, behind a header of sg13_lv_pmos 8/0.3 um from vddd. The
 header closes while wake and rst_n are high and the ready hold is clear, and opens otherwise, so a
 wake that falls before ready cuts the rail, which is the abort. The always-on part (lismon_power) is
-23 gates of three hand-drawn kinds on vddd (cells/lismon_power.spice, with the same netlist of
+24 gates of three hand-written kinds on vddd (cells/lismon_power.spice, with the same netlist of
 modules in rtl/lismon_power.sv), and holds no flop. While the header is off, a 0.3/0.13 um NMOS
 empties the rail, so every wake starts from 0 V, the rail sense never rests at mid-supply and no
 charge left on the rail hides the header's leakage. The whole logic at transistor level is
