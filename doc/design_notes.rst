@@ -977,24 +977,30 @@ lismon_power, routed sequencer at transistor level, every control loaded by a ki
 drop and rail figures were read again from the same runs' waveforms after the window of the drop was
 moved to start at live, which is how the script now reads them.
 
-The header leaks 1.70 nA at ff_hot and 1.3 pA at ss_cold with its full supply across it, against a
-budget of 3 nA. A header of minimum length with the same leakage would be 0.7 um wide. Ten NMOS
+The header leaks 1.70 nA at ff_hot, 44 pA at tt and 1.3 pA at ss_cold with its full supply across
+it, against a budget of 3 nA. A header of minimum length with the same leakage would be 0.7 um wide. Ten NMOS
 capacitors of 8/5 um decouple the rail. They conduct only while the rail is up. The rail sense
 releases the reset with the rail at 0.72 V at ss_cold and 0.76 V at ff_hot, and the rail is full
 well before the reset synchroniser's first edge.
 
-=================================================  ========  ========
-Figure                                             ss_cold   ff_hot
-=================================================  ========  ========
-Rail rise, header on to 90% of the supply          13.3 ns   10.3 ns
-Charge into the rail at power-up                   4.78 pC   7.08 pC
-The same over the supply                           4.42 pF   5.36 pF
-Rail current while the sequencer runs, mean        4.95 uA   8.46 uA
-Header current while it runs, peak                 85 uA     150 uA
-Rail drop while it runs, mean                      12.0 mV   19.7 mV
-Rail drop while it runs, deepest (at a clock edge)  60.5 mV   82.3 mV
-Wake edge to live                                  135.8 ns  134.8 ns
-=================================================  ========  ========
+==================================================  ========  ========  ========
+Figure                                              tt        ss_cold   ff_hot
+==================================================  ========  ========  ========
+Rail rise, header on to 90% of the supply           11.3 ns   13.3 ns   10.3 ns
+Rail at the release of the reset                    0.73 V    0.72 V    0.76 V
+Charge into the rail at power-up                    5.85 pC   4.78 pC   7.08 pC
+The same over the supply                            4.88 pF   4.42 pF   5.36 pF
+Rail current while the sequencer runs, mean         5.77 uA   4.95 uA   8.46 uA
+Header current while it runs, peak                  115 uA    85 uA     150 uA
+Rail drop while it runs, mean                       15.7 mV   12.0 mV   19.7 mV
+Rail drop while it runs, deepest (at a clock edge)  70.0 mV   60.5 mV   82.3 mV
+Wake edge to live                                   135.1 ns  135.8 ns  134.8 ns
+Isolated controls, largest excursion                2.4 mV    1.7 mV    2.7 mV
+Always-on gates, Sleep, clk low                     0.384 nA  0.047 nA  5.162 nA
+Always-on gates, Sleep, clk high                    0.382 nA  0.047 nA  5.088 nA
+Always-on gates, Ready with wake high, clk running  0.168 nA  0.031 nA  5.243 nA
+Header, Sleep and Ready                             0.044 nA  0.001 nA  1.699 nA
+==================================================  ========  ========  ========
 
 At ss_cold the rail stays above 1.02 V at the clock edges. The kit's Liberty has no corner below
 1.08 V, so the flops' timing at that level is not checked by the flow. The transistor-level run
@@ -1042,8 +1048,7 @@ header         1699         1699         1699
 =============  ===========  ===========  ===========
 
 With clk running, Sleep reads 5.14 nA over one whole clock period at ff_hot, so the clock's edges on
-the clock gate cost nothing measurable. At ss_cold the gates draw 46.6 pA in Sleep and 30.6 pA in
-Ready, and the header 1.3 pA. A gate whose output is high leaks through its on PMOS gate as much as
+the clock gate cost nothing measurable. A gate whose output is high leaks through its on PMOS gate as much as
 through its off NMOS stack, so the NAND gates with both PMOS on (request_gate in Sleep, iso_gate)
 and the NOR gates with both PMOS on (hold_keep in Sleep, hold_gate in Ready) lead the table. The
 always-on gates come to 5.24 nA at most against their budget of 5 nA, and with the header to 6.94 nA
@@ -1051,9 +1056,8 @@ against 8 nA.
 
 The transient of the same runs aborts one wake in Start and one while the rail rises, then runs a
 whole wake to ready. While the isolation is asserted (from 10 ns after it rises, so that an output
-that was legitimately high has fallen) enable, clamp and track stay within 1.7 mV of ground at
-ss_cold and 2.7 mV at ff_hot, preset within the same of the supply, and ready low until the whole
-wake's ready.
+that was legitimately high has fallen) enable, clamp and track stay near ground, preset near the
+supply and ready low until the whole wake's ready, within the largest excursion of the table above.
 
 Testbenches
 ~~~~~~~~~~~
