@@ -1081,8 +1081,8 @@ defaults. Besides the checks of the sequencer clock gate, the testbench checks t
 
 It counts no failure. The reset test holds rst_n low with wake high from time 0 and counts no
 unknown output. Three slips were tried on copies of the always-on module: preset isolated by a NAND
-with iso_n (16355 failures), the hold's clear removed (49778 failures, 228 unknown outputs) and the
-reset released by the header alone without the rail sense (34190 failures, 865 unknown outputs in
+with iso_n (17119 failures), the hold's clear removed (50460 failures, 228 unknown outputs) and the
+reset released by the header alone without the rail sense (33533 failures, 865 unknown outputs in
 the reset test). The last is the planted fault tests/faults/reset_before_rail.patch.
 
 Wake through the header
