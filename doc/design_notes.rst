@@ -1374,3 +1374,219 @@ Pacing check tripped by the ramp. preset rises with the supplies during the ramp
 rejected the run. It now starts 5 ns before reset is released.
 
 A looser reltol of 1e-3 for the transient saved 6% of the iterations and was not adopted.
+
+Power gating of the sequencer
+-----------------------------
+
+The sequencer runs on its own rail, vddd_seq, behind a header of sg13_lv_pmos 8/0.3 um from vddd. The
+header closes while wake and rst_n are high and the ready hold is clear, and opens otherwise, so a
+wake that falls before ready cuts the rail, which is the abort. The always-on part (lismon_power) is
+24 gates of three hand-written kinds on vddd (cells/lismon_power.spice, with the same netlist of
+modules in rtl/lismon_power.sv), and holds no flop. While the header is off, a 0.3/0.13 um NMOS
+empties the rail, so every wake starts from 0 V, the rail sense never rests at mid-supply and no
+charge left on the rail hides the header's leakage. The whole logic at transistor level is
+lismon_logic (build/seq/lismon_logic.spice, written by ``make seq`` from cells/lismon_power.spice and
+the routed netlist), with the pins of lismon_seq's instance in the supply testbench.
+
+============  ==========================================================================
+Signal        Function
+============  ==========================================================================
+request_n     NAND of wake and rst_n
+ready hold    SR latch of two NOR gates, set by the sequencer's ready through its
+              isolation gate, cleared while request_n is high, the clear dominant. It is
+              the IP's ready pin through two inverters
+header_off    Inverse of (request and not hold). Drives the header and the rail pull-down
+seq_rst_n     NOR of header_off and the inverted rail sense. The sequencer's reset
+seq_clk       clk OR the inverse of seq_rst_n, so the clock stops high while the reset is
+              held. clk reaches one NOR gate and nothing else
+iso           NAND of seq_rst_n and the sequencer's live output (the second stage of its
+              reset synchroniser). Holds enable, clamp and track low and preset high
+============  ==========================================================================
+
+Power-up runs in this order: wake rises, the header closes, the rail rises (13.3 ns to 90% at
+ss_cold), the rail sense releases seq_rst_n and starts seq_clk, the reset
+synchroniser releases on its second edge and raises live, the isolation releases while the
+sequencer sits in Sleep, so no output moves, and the wake synchroniser starts Start two edges later.
+Power-down is the reverse in one step: header_off rises, which asserts the reset, stops the clock
+high and asserts the isolation before the rail falls. In Ready the sequencer's ready sets the hold,
+the hold opens the header, and the isolated outputs equal the Ready outputs, so Ready with wake high
+draws what Sleep draws. A wake low in Ready clears the hold at once, and the next wake starts from
+reset (design review, V4). A reset in Ready clears the hold, and with wake high during power-up
+the clear keeps the hold from starting set (design review, P3).
+
+Every gate input that comes from the unpowered sequencer meets a gate whose other input holds it:
+the isolation NANDs have iso_n low and the preset NOR has iso high, so neither stack conducts
+whatever level the unpowered output sits at. The clock gate is the only always-on gate that clk
+reaches. Its output stays low in Sleep and Ready and clk sits next to the output in its PMOS stack,
+so its edges charge no node from vddd.
+
+Header and rail
+~~~~~~~~~~~~~~~
+
+The figures of this section and the next come from
+``signoff sim characterisation/lismon_datasheet.toml power_gating --corner X`` (schematic of
+lismon_power, routed sequencer at transistor level, every control loaded by a kit inverter). Its
+drop and rail figures were read again from the same runs' waveforms after the window of the drop was
+moved to start at live, which is how the script now reads them.
+
+The header leaks 1.70 nA at ff_hot, 44 pA at tt and 1.3 pA at ss_cold with its full supply across
+it, against a budget of 3 nA. A header of minimum length with the same leakage would be 0.7 um wide. Ten NMOS
+capacitors of 8/5 um decouple the rail. They conduct only while the rail is up. The rail sense
+releases the reset with the rail at 0.72 V at ss_cold and 0.76 V at ff_hot, and the rail is full
+well before the reset synchroniser's first edge.
+
+==================================================  ========  ========  ========
+Figure                                              tt        ss_cold   ff_hot
+==================================================  ========  ========  ========
+Rail rise, header on to 90% of the supply           11.3 ns   13.3 ns   10.3 ns
+Rail at the release of the reset                    0.73 V    0.72 V    0.76 V
+Charge into the rail at power-up                    5.85 pC   4.78 pC   7.08 pC
+The same over the supply                            4.88 pF   4.42 pF   5.36 pF
+Rail current while the sequencer runs, mean         5.77 uA   4.95 uA   8.46 uA
+Header current while it runs, peak                  115 uA    85 uA     150 uA
+Rail drop while it runs, mean                       15.7 mV   12.0 mV   19.7 mV
+Rail drop while it runs, deepest (at a clock edge)  70.0 mV   60.5 mV   82.3 mV
+Wake edge to live                                   135.1 ns  135.8 ns  134.8 ns
+Isolated controls, largest excursion                2.4 mV    1.7 mV    2.7 mV
+Always-on gates, Sleep, clk low                     0.384 nA  0.047 nA  5.162 nA
+Always-on gates, Sleep, clk high                    0.382 nA  0.047 nA  5.088 nA
+Always-on gates, Ready with wake high, clk running  0.168 nA  0.031 nA  5.243 nA
+Header, Sleep and Ready                             0.044 nA  0.001 nA  1.699 nA
+==================================================  ========  ========  ========
+
+At ss_cold the rail stays above 1.02 V at the clock edges. The kit's Liberty has no corner below
+1.08 V, so the flops' timing at that level is not checked by the flow. The transistor-level run
+gives the expected sequence with ready at the expected edge.
+
+Always-on gates
+~~~~~~~~~~~~~~~
+
+Every always-on gate has PMOS of 0.3/0.3 um and pairs of stacked NMOS of 0.3/0.13 um. The table
+gives each gate's current from vddd at ff_hot, in Sleep by operating point with clk low and with clk
+high, and in Ready with wake high as the mean over the last 0.2 us of a 0.5 us run that starts with
+the hold set and clk running.
+
+=============  ===========  ===========  ===========
+Gate           Sleep, clk   Sleep, clk   Ready,
+               low (pA)     high (pA)    wake high
+                                         (pA)
+=============  ===========  ===========  ===========
+request_gate   532.3        532.3        290.5
+hold_gate      70.1         70.1         517.5
+hold_keep      322.9        322.9        182.2
+on_gate        182.2        182.2        143.5
+header_gate    300.1        300.1        300.1
+rail_sense     209.2        209.2        209.1
+run_gate       70.1         70.1         69.8
+run_invert     210.2        209.2        217.2
+clock_gate     143.5        70.0         170.0
+clock_drive    249.7        249.7        172.9
+iso_gate       345.2        345.2        344.1
+iso_invert     145.2        145.2        145.2
+enable_gate    247.9        247.9        247.9
+enable_drive   145.2        145.2        145.2
+clamp_gate     247.9        247.9        247.9
+clamp_drive    145.2        145.2        145.2
+track_gate     247.9        247.9        247.9
+track_drive    145.2        145.2        145.2
+ready_gate     247.9        247.9        247.9
+ready_drive    145.2        145.2        145.2
+preset_gate    143.5        143.5        143.4
+preset_drive   309.8        309.8        309.7
+ready_invert   210.6        210.6        145.3
+ready_out      145.2        145.2        309.8
+all gates      5162         5088         5243
+header         1699         1699         1699
+=============  ===========  ===========  ===========
+
+With clk running, Sleep reads 5.14 nA over one whole clock period at ff_hot, so the clock's edges on
+the clock gate cost nothing measurable. A gate whose output is high leaks through its on PMOS gate as much as
+through its off NMOS stack, so the NAND gates with both PMOS on (request_gate in Sleep, iso_gate)
+and the NOR gates with both PMOS on (hold_keep in Sleep, hold_gate in Ready) lead the table. The
+always-on gates come to 5.24 nA at most against their budget of 5 nA, and with the header to 6.94 nA
+against 8 nA.
+
+The transient of the same runs aborts one wake in Start and one while the rail rises, then runs a
+whole wake to ready. While the isolation is asserted (from 10 ns after it rises, so that an output
+that was legitimately high has fallen) enable, clamp and track stay near ground, preset near the
+supply and ready low until the whole wake's ready, within the largest excursion of the table above.
+
+Testbenches
+~~~~~~~~~~~
+
+The sequencer testbench (``python3 tb/sequencer.py``) runs the always-on modules and the sequencer
+with a model of the rail (tb/lismon_gated.sv). The rail rises 10 to 80 ns after the header closes
+and falls 2 to 200 ns after it opens, both drawn at random for every wake. The sequencer's cells
+work from half the rise, the rail sense sees the rail at its end, and while the rail is down every
+flop of the sequencer is set to x and every input and output of it reads x. The counts are the RTL's
+defaults. Besides the checks of the sequencer clock gate, the testbench checks that:
+
+- the reset is released only with the rail up and every flop in its reset state (463 releases, 445 rail rises),
+- no output is unknown, and enable, preset, clamp and track sit at their Sleep values, whenever
+  the isolation is asserted, sampled 10 ps after any change,
+- the release of the isolation changes no output,
+- ready is low whenever wake or rst_n is low, and rises only with the sequencer's ready,
+- a reset in Ready with wake high clears ready,
+- the sequencer's clock rises only with clk while the reset is released, and stays still while the
+  rail is off,
+- wakes abort while the rail rises (14 in the run) and while the reset synchroniser runs (70).
+
+It counts no failure. The reset test holds rst_n low with wake high from time 0 and counts no
+unknown output. Three slips were tried on copies of the always-on module: preset isolated by a NAND
+with iso_n (17119 failures), the hold's clear removed (50460 failures, 228 unknown outputs) and the
+reset released by the header alone without the rail sense (33533 failures, 865 unknown outputs in
+the reset test). The last is the planted fault tests/faults/reset_before_rail.patch.
+
+Wake through the header
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The wake testbench keeps the sequencer in d_cosim and runs lismon_power at transistor level on vddd:
+the co-simulated sequencer takes seq_clk and seq_rst_n from it, and its outputs reach the isolation
+through kit buffers on vddd_seq, so they fall to 0 V with the rail. The rail carries the header's own
+wiring and decoupling and a 0.95 pF load for the routed cells and wires. That is the charge the
+routed netlist took through the header as its rail rose at ff_hot, in the power gating
+characterisation before the decoupling was added (1.32 pC, 1.0 pF over the supply), less the 50 fF
+of rail wiring counted in lismon_power. The receiver's controls come from the always-on gates, and the testbench's ADC switch
+reads them, ready included, through a bridge. A co-simulation that never runs is caught by live, which
+must rise during the run.
+
+With the product counts of 10 and 35 cycles, ``signoff sim signoff/lismon.toml wake --corner X``
+(extracted core, schematic feedback network and track-and-hold, always-on part and header as
+schematic) gives the following. The power-up adds 0.201 us at both corners, the two edges of the
+reset synchroniser, to the 4.837 us of the sign-off run of commit cefde7a with the sequencer always
+powered.
+
+=========  ========  ===============  ========  ==========
+Corner     wake_us   ready_margin_us  settle_us  held_v
+=========  ========  ===============  ========  ==========
+tt         5.038     1.982            3.055     0.59995 V
+ss_cold    5.038     1.762            3.276     0.62045 V
+=========  ========  ===============  ========  ==========
+
+Design failures met in the power gating
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Gate leakage of long PMOS. The first always-on gates had PMOS of 1/0.5 um, chosen for their off
+current (0.17 nA each at ff_hot). Together they drew 10.2 nA at ff_hot in Sleep, because an on PMOS
+of 0.5 um² of gate leaks about 0.5 nA through its gate oxide, and most gates hold one or two PMOS
+on. PMOS of 0.3/0.3 um and NMOS of 0.3/0.13 um took the gates to 5.2 nA.
+
+Rail dips at the clock edges. With the rail's own 1 pF the routed sequencer dipped the rail by 312
+mV at ff_hot. The rail now carries about 6 pF of NMOS capacitors, which cost nothing in Sleep and
+Ready because the rail is then at 0 V.
+
+Operating point of the decoupled rail. With the NMOS capacitors the operating point at ss_cold
+went through every stepping method without converging. A nodeset of the rail at 0 V, where the
+open header leaves it, lets it converge at once.
+
+Timestep too small on the rail. The transient of the routed sequencer behind the header stopped
+with timestep too small at vddd_seq 5 ns after the wake edge at ss_cold, while the rail rose. The
+characterisation takes the supply testbench's remedy (1 pC charge floor and sources with a corner
+every 0.1 ns), and the wake source keeps its corners for 60 ns after each edge, because the rail
+rises after the edge and not on it.
+
+Timestep too small as the rail falls after ready. With the rail's decoupling, the transient at
+ss_cold stopped again with timestep too small at vddd_seq as the header opened after ready, where no
+source corner forces small steps. The characterisation now ends its transient as ready rises and
+reads Ready in a run of its own that starts with the hold set. The rail's fall is still shown by the
+two aborts of the same transient.

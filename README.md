@@ -42,6 +42,8 @@ runs of the results below). That meets the 0.5 uA power-down limit but not its 5
 | lismon_feedback | cells/lismon_feedback.spice | Rf of rhigh with 64 taps in a coarse and a fine section, a tap decoder powered only while enabled, Cf of cap_cmim, preset, clamp and park switches |
 | lismon_th | cells/lismon_th.spice | CMOS switch with half-size dummies, 2 pF cap_cmim |
 | lismon_seq | rtl/lismon_seq.sv | Sequencer |
+| lismon_power | rtl/lismon_power.sv, cells/lismon_power.spice | Header of the sequencer's rail, and the always-on gates: rail sense, reset and clock stop, isolation, ready hold |
+| lismon_logic | build/seq/lismon_logic.spice, written by `make seq` | lismon_power with the routed sequencer on its rail, at transistor level |
 
 The devices are sized from gm/ID tables that `make sizing` extracts from ngspice sweeps of the kit's
 devices into sizing/.
@@ -103,15 +105,16 @@ kit OR, which the flow leaves untouched, and the clock tree lies behind it. The 
 fails as installed, so LVS of the sequencer is not run.
 
 The flow testbench runs the flow from scratch and gives the following, from the final layout with
-the flow's own extraction (`signoff sim signoff/lismon.toml flow --out build/sim/flow`).
+the flow's own extraction (`signoff sim signoff/lismon.toml flow --out build/sim/flow`, run on the
+sequencer with its live output for the power gating).
 
 | Figure | Limit | Result |
 |---|---|---|
-| Worst setup slack, slow and fast | at least 0 ns | 9.286 ns (slow) |
-| Worst hold slack, slow and fast | at least 0 ns | 0.1360 ns (fast) |
+| Worst setup slack, slow and fast | at least 0 ns | 9.288 ns (slow) |
+| Worst hold slack, slow and fast | at least 0 ns | 0.1387 ns (fast) |
 | Detailed-route violations | 0 | 0 |
-| Cells, fill left out | | 75 |
-| Cell area | | 1348 um² |
+| Cells, fill left out | | 80 |
+| Cell area | | 1401 um² |
 
 The setup figure is the 10 ns bound on the asynchronous wake paths. The constraints and the
 layout are described in the design notes (Sequencer through the OpenROAD flow).
