@@ -87,13 +87,13 @@ def wake_source(edges):
     corners = [(0.0, 0.0)]
     level = 0.0
     for start, following in zip(edges, [*edges[1:], float("inf")]):
-        if following - start < clock.EDGE + clock.STEP:
+        if following - start < clock.EDGE + clock.FINE:
             raise MeasureError("wake edges closer than the length of an edge")
         target = 1.0 - level
-        span = min(RAIL_COMB, following - start - clock.STEP)
-        for index in range(round(span / clock.STEP) + 1):
-            fraction = min(1.0, index * clock.STEP / clock.EDGE)
-            corners.append((start + index * clock.STEP, level + (target - level) * fraction))
+        span = min(RAIL_COMB, following - start - clock.FINE)
+        for index in range(round(span / clock.FINE) + 1):
+            fraction = min(1.0, index * clock.FINE / clock.EDGE)
+            corners.append((start + index * clock.FINE, level + (target - level) * fraction))
         level = target
     if any(later[0] <= earlier[0] for earlier, later in zip(corners, corners[1:])):
         raise MeasureError("wake edges closer than the rail's comb")
@@ -141,7 +141,7 @@ def transient(signoff, names, gates):
         ".option chgtol=1e-12",
         wake_source(edges), "xbuf_wake wake wake_src vddd 0 sg13g2_buf_1",
         kit_buffered("rst_n", "dc {vddd}"),
-        clock.source("vclk", "clk_src").strip(), "xbuf_clk clk clk_src vddd 0 sg13g2_buf_1",
+        clock.periodic_source("vclk", "clk_src").strip(), "xbuf_clk clk clk_src vddd 0 sg13g2_buf_1",
         ".control", "set num_threads=1",
         f"save v(vddd_seq) v(wake) v(header_off) v(seq_rst_n) v(seq_live) v(iso) i(vmh) {' '.join('v(' + n + ')' for n in OUTPUTS)} {meters}",
         # The rail's fall after ready stops ngspice with timestep too small at ss_cold, where no source
@@ -163,7 +163,7 @@ def ready_state(signoff, names, gates):
         ".option chgtol=1e-12",
         f".ic v(hold)={signoff.vdd:.4g} v(hold_n)=0",
         kit_buffered("wake", "dc {vddd}"), kit_buffered("rst_n", "dc {vddd}"),
-        clock.source("vclk", "clk_src").strip(), "xbuf_clk clk clk_src vddd 0 sg13g2_buf_1",
+        clock.periodic_source("vclk", "clk_src").strip(), "xbuf_clk clk clk_src vddd 0 sg13g2_buf_1",
         ".control", "set num_threads=1",
         f"save v(vddd_seq) v(ready) i(vmh) {meters}",
         "tran 1n 0.5u",

@@ -133,6 +133,19 @@ def source(name, node, corners, scale):
     return f"{name} {node} 0 pwl(\n+ " + "\n+ ".join(lines) + ")\n"
 
 
+def periodic_source(name, node, supply="vddd"):
+    """A free-running clock with every edge combed finely, as one period repeated (r=0), for short
+    characterisation runs."""
+    corners = []
+    for start, falling in ((0.0, True), (PERIOD / 2, False)):
+        for time in comb(start, FINE):
+            fraction = min(1.0, (time - start) / EDGE)
+            corners.append((time, 1 - fraction if falling else fraction))
+    corners.append((PERIOD, 1.0))
+    text = " ".join(f"{time * 1e9:.2f}n {{{supply}*{level:.2f}}}" for time, level in corners)
+    return f"{name} {node} 0 pwl({text}) r=0\n"
+
+
 def bench(rtl_text):
     start_cycles, settle_cycles = counts(rtl_text)
     plan = timeline(start_cycles, settle_cycles)

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -105,3 +107,14 @@ def test_bench_needs_the_counts(tmp_path, monkeypatch):
     monkeypatch.setattr(clock, "RTL", rtl)
     assert clock.main(["clock", str(tmp_path / "clock.spice")]) == 1
     assert not (tmp_path / "clock.spice").exists()
+
+
+def test_periodic_clock_falls_at_zero_and_rises_half_a_period_later():
+    text = clock.periodic_source("vclk", "clk_src")
+    corners = [(float(time[:-1]), float(level)) for time, level in
+               re.findall(r"([0-9.]+n) \{vddd\*([0-9.]+)\}", text)]
+    assert text.strip().endswith("r=0")
+    assert corners[0] == (0.0, 1.0)
+    assert (2.0, 0.0) in corners and (52.0, 1.0) in corners
+    assert corners[-1] == (100.0, 1.0)
+    assert all(later[0] > earlier[0] for earlier, later in zip(corners, corners[1:]))
