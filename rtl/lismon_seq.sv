@@ -2,7 +2,7 @@
 
 module lismon_seq #(
     parameter int START_CYCLES  = 7,
-    parameter int SETTLE_CYCLES = 20
+    parameter int SETTLE_CYCLES = 18
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -46,13 +46,15 @@ module lismon_seq #(
     assign live = reset_n;
 
     // wake synchroniser
+    // It is cleared by rst_n itself, not by reset_n, so that it fills on the same two edges as the
+    // reset synchroniser: the rail comes up only on a wake, and a serial pair would add 0.2 us.
     logic [1:0] wake_sync, wake_sync_next;
     logic       request;
 
     assign wake_sync_next = {wake_sync[0], wake};
 
-    always_ff @(posedge gated_clk or negedge reset_n)
-        if (!reset_n)
+    always_ff @(posedge gated_clk or negedge rst_n)
+        if (!rst_n)
             wake_sync <= 2'b00;
         else
             wake_sync <= wake_sync_next;

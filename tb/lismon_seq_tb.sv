@@ -41,9 +41,9 @@ module lismon_seq_tb;
 
     // Wake as the synchronisers see it: the run of rising clk edges at which wake and rst_n were high
     // with no fall between, counted from the latest edge back. Outputs after edge m follow from the run
-    // at edge m - 2 alone, with no model of the phases. The rail's rise and the reset synchroniser add
-    // two edges, or three when the rise spans an edge, to a whole sequence.
-    int FULL_RUN = START_CYCLES + SETTLE_CYCLES + 2;
+    // at edge m - 2 alone, with no model of the phases. The reset synchroniser fills on the same edges
+    // as the wake synchroniser, and the rail's rise adds one edge to a whole sequence when it spans one.
+    int FULL_RUN = START_CYCLES + SETTLE_CYCLES;
 
     int seen_run[3];
     logic run_broken = 1'b1;
@@ -154,8 +154,8 @@ module lismon_seq_tb;
                     P_READY:
                         if (!request) enter(P_SLEEP);
                 endcase
-                model_wake = {model_wake[0], wake};
             end
+            model_wake = {model_wake[0], wake};
             model_reset = {model_reset[0], 1'b1};
 
             // the ready hold takes ready and the rail goes off
@@ -385,8 +385,8 @@ module lismon_seq_tb;
         return low + $unsigned($random(seed)) % (high - low + 1);
     endfunction
 
-    // the rail's rise, the reset synchroniser and the wake synchroniser
-    localparam int POWER_UP_CYCLES = 4;
+    // the rail's rise and the two synchronisers, which fill together
+    localparam int POWER_UP_CYCLES = 3;
 
     // pulse and gap widths in ns: 0.5, 1, 1.5 and 2.5 periods
     function automatic realtime width(int index);
