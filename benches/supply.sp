@@ -1,7 +1,7 @@
-lismon supply current of vdda and vddd, routed sequencer as kit cells, from a discharged start through one wake
+lismon supply current of vdda and vddd, power-gated routed sequencer as kit cells, from a discharged start through one wake
 .param code=32
 .include ../cells/lismon.spice
-.include ../build/seq/lismon_seq_routed.spice
+.include ../build/seq/lismon_logic.spice
 
 * reference with its source resistance
 vref_src vref_src 0 0.3
@@ -32,14 +32,14 @@ radc vout adc 1k
 cadc adc 0 2p
 
 * device under test
-xseq clk rst_n wake enable preset clamp track ready vddd 0 lismon_seq
+xlogic clk rst_n wake enable preset clamp track ready vddd 0 lismon_logic
 xdut vdda 0 iin vref vout enable preset clamp track rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 lismon
 
 * The kit's cells as transistors stall the transient at clock edges (timestep too small). A 1 pC
 * charge floor turns the charge truncation test off, so the step is set by the corners of the sources
-* instead: every 0.1 ns through the active window, reset release and the wake's fall, every 0.5 ns
-* elsewhere while the sequencer is clocked, and only at the ends of each edge while its clock gate is
-* closed (design notes, supply bench timeline and pacing).
+* instead: every 0.1 ns through the active window, every 0.5 ns elsewhere while the sequencer's rail
+* is up and where the always-on gates switch, and only at the ends of each edge while the rail is
+* off (design notes, supply bench timeline and pacing).
 .option chgtol=1e-12 klu
 .csparam tstop={tstop}
 
@@ -48,11 +48,11 @@ xdut vdda 0 iin vref vout enable preset clamp track rtrim5 rtrim4 rtrim3 rtrim2 
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(clk) v(rst_n) v(wake) v(enable) v(preset) v(track) v(ready) v(pacing) v(xdut.xcore.xbias_source2) v(xdut.xcore.xbias_rbottom)
+save i(vdda) i(vddd) v(xlogic.vddd_seq) v(clk) v(rst_n) v(wake) v(enable) v(preset) v(track) v(ready) v(pacing) v(xdut.xcore.xbias_source2) v(xdut.xcore.xbias_rbottom)
 tran 10n $&tstop
 let vrbias = v(xdut.xcore.xbias_source2) - v(xdut.xcore.xbias_rbottom)
 let ianalog = -i(vdda)
 let ilogic = -i(vddd)
-write supply.raw ianalog ilogic vrbias v(clk) v(rst_n) v(wake) v(enable) v(preset) v(track) v(ready) v(pacing)
+write supply.raw ianalog ilogic vrbias v(xlogic.vddd_seq) v(clk) v(rst_n) v(wake) v(enable) v(preset) v(track) v(ready) v(pacing)
 .endc
 .end

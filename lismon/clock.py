@@ -17,17 +17,27 @@ MEDIUM = 0.5e-9
 PACING_LEVEL = {"coarse": 0.0, "medium": 0.5, "fine": 1.0}
 
 # supply bench timeline. Every node starts discharged and the supplies ramp up with reset held.
-# Reset is released, the clock gate closes within a few cycles, and Sleep is read before the wake.
+# Reset is released and Sleep is read before the wake. The sequencer's rail is up only from the wake
+# to ready, and outside that only the always-on gates switch, at reset release and the wake's fall.
 RAMP = 100e-9
 RAMP_STEP = 1e-9
 RESET_RELEASE = 233e-9
-GATE_CYCLES = 6
+RESET_CYCLES = 2
 SLEEP_DELAY = 1.5e-6
 WINDOW = 1.3e-6
-ACTIVE_SPAN = 1.1e-6
+ACTIVE_SPAN = 0.6e-6
 SYNC_CYCLES = 3
 READY_MARGIN = 3
+FALL_CYCLES = 2
 WAKE_OFFSET = 17e-9
+
+# The wake's rising edge is combed for RAIL_COMB, while the header charges the sequencer's rail and
+# its decoupling. With the usual 4.5 ns comb the run stalled there at ff_hot (timestep too small).
+RAIL_COMB = 60e-9
+
+# The rail's rise, the reset and isolation release and the first Start edge are stepped finely. With
+# medium steps there the run stalled at ff_hot as isolation released (timestep too small).
+POWER_UP_CYCLES = 4
 
 
 def counts(text):
@@ -53,11 +63,12 @@ def timeline(start_cycles, settle_cycles):
     stop = wake_fall + (SYNC_CYCLES + 1) * PERIOD + SLEEP_DELAY + WINDOW
     stop = round(stop / PERIOD) * PERIOD
     stretches = [
-        (RESET_RELEASE - PERIOD, RESET_RELEASE + GATE_CYCLES * PERIOD, "fine"),
-        (wake_rise - PERIOD, hold - ACTIVE_SPAN - PERIOD, "medium"),
+        (RESET_RELEASE - PERIOD, RESET_RELEASE + RESET_CYCLES * PERIOD, "medium"),
+        (wake_rise - PERIOD, wake_rise + POWER_UP_CYCLES * PERIOD, "fine"),
+        (wake_rise + POWER_UP_CYCLES * PERIOD, hold - ACTIVE_SPAN - PERIOD, "medium"),
         (hold - ACTIVE_SPAN - PERIOD, hold + PERIOD, "fine"),
         (hold + PERIOD, ready + READY_MARGIN * PERIOD, "medium"),
-        (wake_fall - PERIOD, wake_fall + (SYNC_CYCLES + READY_MARGIN) * PERIOD, "fine"),
+        (wake_fall - PERIOD, wake_fall + FALL_CYCLES * PERIOD, "medium"),
     ]
     return {"wake_rise": wake_rise, "wake_fall": wake_fall, "stop": stop, "stretches": stretches}
 
@@ -69,11 +80,11 @@ def pacing_at(stretches, time):
     return "coarse"
 
 
-def comb(start, spacing):
+def comb(start, spacing, length=EDGE + SETTLE):
     """Corner times of one edge and the settling time after it, from the edge's start."""
     if spacing is None:
         return [start, start + EDGE]
-    count = round((EDGE + SETTLE) / spacing)
+    count = round(length / spacing)
     times = [start + index * spacing for index in range(count + 1)]
     if not any(abs(time - start - EDGE) < 1e-15 for time in times):
         times.append(start + EDGE)
@@ -94,15 +105,16 @@ def clock_corners(stop, stretches):
     return corners
 
 
-def level_corners(edges):
-    """A level that starts low and toggles at each time in edges, with 2 ns edges combed finely."""
+def level_corners(edges, rising_length=EDGE + SETTLE):
+    """A level that starts low and toggles at each time in edges, with 2 ns edges combed finely, each
+    rising edge for rising_length."""
     corners = [(0.0, 0.0)]
     level = 0.0
     for start in edges:
         if start <= corners[-1][0]:
             raise ValueError("edges must rise in time and leave room for each ramp")
         target = 1.0 - level
-        for time in comb(start, FINE):
+        for time in comb(start, FINE, rising_length if target else EDGE + SETTLE):
             fraction = min(1.0, (time - start) / EDGE)
             corners.append((time, level + (target - level) * fraction))
         level = target
@@ -158,7 +170,7 @@ def bench(rtl_text):
         source("vbench", "vbench", ramp_corners(), "vddd"),
         source("vclk", "clk_src", clock_corners(stop, stretches), "vddd"),
         source("vrst", "rst_src", level_corners([RESET_RELEASE]), "vddd"),
-        source("vwake", "wake_src", level_corners([plan["wake_rise"], plan["wake_fall"]]), "vddd"),
+        source("vwake", "wake_src", level_corners([plan["wake_rise"], plan["wake_fall"]], RAIL_COMB), "vddd"),
         source("vpacing", "pacing", pacing_corners(stop, stretches), "1"),
     ])
 

@@ -18,9 +18,10 @@ RHIGH_SHEET = {"typ": 1360.0, "wcs": 1700.0, "bcs": 1020.0}
 RHIGH_TC1 = -2300e-6
 
 # supply bench: the active window is the last ACTIVE_SPAN of Settle, a sleep window opens
-# SLEEP_DELAY after reset is released or the amplifier is powered down, and no window is shorter
-# than LEAST_PERIODS clock periods
-ACTIVE_SPAN = 1.1e-6
+# SLEEP_DELAY after reset is released or the amplifier is powered down, and no sleep window is
+# shorter than LEAST_PERIODS clock periods
+ACTIVE_SPAN = 0.6e-6
+ACTIVE_LEAST_PERIODS = 5
 PACING_GUARD = 5e-9
 SLEEP_DELAY = 1.5e-6
 LEAST_PERIODS = 10
@@ -121,12 +122,12 @@ def rising_edges(time, values, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def clock_window(edges, start, stop, name):
+def clock_window(edges, start, stop, name, least=LEAST_PERIODS):
     """The whole clock periods within [start, stop]."""
     inside = edges[(edges >= start) & (edges <= stop)]
-    if len(inside) < LEAST_PERIODS + 1:
+    if len(inside) < least + 1:
         raise MeasureError(f"the {name} window from {start * 1e6:.4g} to {stop * 1e6:.4g} us "
-                           f"holds fewer than {LEAST_PERIODS} clock periods")
+                           f"holds fewer than {least} clock periods")
     return float(inside[0]), float(inside[-1])
 
 
@@ -170,7 +171,7 @@ def supply_figures(data, high):
     # end of Settle, amplifier on
     windows = {
         "discharged": clock_window(edges, reset_release + SLEEP_DELAY, wake_rise, "discharged"),
-        "active": clock_window(edges, max(release, hold - ACTIVE_SPAN), hold, "active"),
+        "active": clock_window(edges, max(release, hold - ACTIVE_SPAN), hold, "active", ACTIVE_LEAST_PERIODS),
         "ready": clock_window(edges, ready_rise + SLEEP_DELAY, wake_fall, "ready"),
         "after": clock_window(edges, ready_fall + SLEEP_DELAY, time[-1], "after"),
     }

@@ -44,7 +44,7 @@ $(SEQ_BUILD)/lismon_seq_routed.spice: $(SEQ_BUILD)/lismon_seq_routed.json $(SEQ_
 $(SEQ_BUILD)/lismon_logic.spice: $(SEQ_BUILD)/lismon_seq_routed.spice cells/lismon_power.spice lismon/kit_cells.py | $(VENV_STAMP)
 	$(PYTHON) -m lismon.kit_cells logic $(SEQ_BUILD)/lismon_seq_routed.spice cells/lismon_power.spice $@
 
-$(SEQ_BUILD)/clock.spice: lismon/clock.py | $(VENV_STAMP)
+$(SEQ_BUILD)/clock.spice: lismon/clock.py $(SEQ_RTL) | $(VENV_STAMP)
 	mkdir -p $(@D)
 	$(PYTHON) -m lismon.clock $@
 

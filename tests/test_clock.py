@@ -33,7 +33,8 @@ def test_timeline_paces_the_end_of_settle_finely():
         hold = plan["wake_rise"] + (clock.SYNC_CYCLES + start_cycles + settle_cycles) * clock.PERIOD
         for time in np.arange(hold - clock.ACTIVE_SPAN, hold, 10e-9):
             assert clock.pacing_at(plan["stretches"], time) == "fine"
-        assert clock.pacing_at(plan["stretches"], plan["wake_rise"] - 50e-9) == "medium"
+        assert clock.pacing_at(plan["stretches"], plan["wake_rise"] - 50e-9) == "fine"
+        assert clock.pacing_at(plan["stretches"], plan["wake_rise"] + (clock.POWER_UP_CYCLES + 1) * clock.PERIOD) == "medium"
         assert clock.pacing_at(plan["stretches"], (plan["wake_rise"] + clock.RESET_RELEASE) / 2 + 0.3e-6) == "coarse"
         assert plan["wake_fall"] - hold > post.SLEEP_DELAY + clock.WINDOW
     shorter = clock.timeline(5, 15)["stop"]
@@ -118,3 +119,13 @@ def test_periodic_clock_falls_at_zero_and_rises_half_a_period_later():
     assert (2.0, 0.0) in corners and (52.0, 1.0) in corners
     assert corners[-1] == (100.0, 1.0)
     assert all(later[0] > earlier[0] for earlier, later in zip(corners, corners[1:]))
+
+
+def test_wake_rise_is_combed_while_the_rail_rises():
+    corners = clock.level_corners([100e-9, 300e-9], clock.RAIL_COMB)
+    rising = [time for time, _ in corners if 100e-9 <= time <= 100e-9 + clock.RAIL_COMB]
+    falling = [time for time, _ in corners if 300e-9 <= time <= 300e-9 + clock.RAIL_COMB]
+    assert len(rising) == round(clock.RAIL_COMB / clock.FINE) + 1
+    assert len(falling) == round((clock.EDGE + clock.SETTLE) / clock.FINE) + 1
+    assert level_at(corners, 101e-9) == pytest.approx(0.5)
+    assert level_at(corners, 301e-9) == pytest.approx(0.5)

@@ -109,7 +109,7 @@ def test_active_window_is_the_end_of_settle():
     data["ilogic"] = data["ilogic"] + np.where(early_settle, 1e-6, 0)
     figures, _ = report(data)
     assert figures["iactive_vddd_ua"] == pytest.approx(2.1, rel=1e-3)
-    data["v(preset)"] = levels(data["axis"], [6.8e-6, 7.8e-6], start_high=True)
+    data["v(preset)"] = levels(data["axis"], [7.3e-6, 7.8e-6], start_high=True)
     with pytest.raises(MeasureError):
         report(data)
 
@@ -186,7 +186,7 @@ def test_supply_ramp_before_reset_is_no_switching_event():
 
 def test_supply_figures_need_a_finely_stepped_active_window():
     data = sequence()
-    data["v(pacing)"] = np.where((data["axis"] > 7.0e-6) & (data["axis"] < 7.1e-6), 0.5, 1.0)
+    data["v(pacing)"] = np.where((data["axis"] > 7.3e-6) & (data["axis"] < 7.4e-6), 0.5, 1.0)
     with pytest.raises(MeasureError):
         post.supply_figures(data, HIGH)
 
