@@ -65,7 +65,7 @@ crossing-vddd: seq gds venv
 # make crossings CROSSING=ss_low_hot BENCH=loop re-runs one case and rewrites its row of the table.
 CROSSING_CONFIG := crossings/lismon_crossings.toml
 CROSSING ?= ss_low_hot ff_low_hot ff_high_cold ss_high_cold ss_bcs_low_hot ff_wcs_low_cold ff_hot_vddd_low
-BENCH ?= startup loop linearity switches supply
+BENCH ?= startup loop linearity switches wake supply
 CROSSING_RUNS := $(foreach corner,$(CROSSING),$(foreach bench,$(BENCH),crossing/$(corner)/$(bench)))
 
 crossings: seq gds venv
@@ -103,7 +103,7 @@ mismatch: seq gds venv
 DATASHEET_CONFIG := characterisation/lismon_datasheet.toml
 DATASHEET_CORNERS := tt ss_cold ff_hot
 DATASHEET_SAMPLES := 30
-DATASHEET_RUNS ?= transimpedance/tt_mismatch $(foreach bench,linearity wake wake_6ua loop_load noise transimpedance trim_network,\
+DATASHEET_RUNS ?= transimpedance/tt_mismatch $(foreach bench,linearity wake wake_6ua loop_load noise transimpedance trim_network sleep_branches power_gating,\
 	$(foreach corner,$(DATASHEET_CORNERS),$(bench)/$(corner))) offset/tt_mismatch
 
 .PHONY: datasheet datasheet-runs $(addprefix datasheet/,$(DATASHEET_RUNS))

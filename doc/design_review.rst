@@ -6,6 +6,8 @@ plan and worked failing cases through it by hand. A second reading of the plan a
 first circuit was reviewed in turn, with the sequencer synthesised onto the kit's cells and run at
 transistor level on benches kept apart from the project's, which added V1 to V5. The drawn core,
 the model and the flow were then run as CI runs them and on separate benches, which added W1 to W6.
+The change for the finer trim, the power-gated sequencer and the faster wake was reviewed as a plan,
+which added P1 to P3, and then as RTL and cells (see Review of the power-gated sequencer below).
 Every finding that held is below, with the test or run that now covers it. The figures of the
 failing cases of R and S are the reviewers' hand figures for the plan, and those of V and W come from
 the reviewers' own runs.
@@ -222,6 +224,40 @@ another run.
      - minor
      - Every figure of the datasheet and the README names its own run.
      - reading
+   * - P1
+     - The power-down budget did not close at ff_hot. The 4-bit tap decoder of kit cells leaked about
+       22 nA, half of the receiver's 41.7 nA asleep, and four kit isolation gates with their outputs
+       held low would add about 12 nA, so the whole IP would come to 53 to 58 nA against the 50 nA
+       stretch.
+     - serious
+     - The tap decoder sits on a rail powered only while enable is high, and a park switch holds the
+       output in Sleep and Ready (W1). The sequencer sits behind a header switch, and its always-on
+       part uses 24 hand-drawn gates with stacked NMOS and 0.3 um PMOS, each counted in its state in
+       Sleep and in Ready (design notes, Power gating of the sequencer). The track-and-hold's delay
+       inverter has a long PMOS, which removed 2.7 nA (design notes, Sleep current by branch).
+     - row sleep_current_stretch and sleep_current (supply bench with the always-on part, the header
+       and the routed sequencer at transistor level) in ``signoff run signoff/lismon.toml``, the
+       sleep_branches and power_gating runs of ``make datasheet-runs`` (tables in the design notes)
+   * - P2
+     - A Cf of 2.3 pF rings at ss_cold (damping 0.73, 3.4% overshoot against a band of about 1% of the
+       step) and leaves about 0.1 us of ready margin with 15 Settle cycles.
+     - serious
+     - Cf is 3.12 pF, chosen from the step response at ss_cold: 2.60 pF never settled into the band,
+       3.04 pF put the hold edge on the overshoot's peak, 3.12 pF overshoots by 0.48% of the step
+       (design notes, Cf from the step response at ss_cold). Start is 7 cycles and Settle 18, set by
+       the follower at ss_cold and by the full-scale step there.
+     - row ready_after_settling at every corner in ``signoff run signoff/lismon.toml``, the
+       crossings below and ``make mismatch``
+   * - P3
+     - A ready hold without a flop, cleared only by wake low, can power up set while vddd ramps with
+       wake high and rst_n low, so ready would be high on a hold capacitor that never tracked.
+     - serious
+     - The ready hold is a latch of two NOR gates whose clear, wake low or rst_n low, dominates its
+       set. The sequencer's reset is held while its rail is off and released only once the rail has
+       risen.
+     - rows logic_bench and logic_reset (``python3 tb/sequencer.py``, with the always-on part and a
+       modelled rail, and the reset test with wake high from time 0) and the planted fault
+       reset_before_rail in ``signoff run signoff/lismon.toml``
 
 The R6 crossing, vddd 50 mV below vdda at ff_hot, is the case ff_hot_vddd_low of the crossings
 below (``make crossing-vddd`` runs the supply testbench alone there). An earlier run of it, with the

@@ -92,7 +92,7 @@ def build(project):
 def cells_of(text, crossing):
     lines = text.splitlines()
     start = lines.index(f"   * - {crossing}")
-    return [line[len("     - "):] for line in lines[start + 1:start + 9]]
+    return [line[len("     - "):] for line in lines[start + 1:start + 10]]
 
 
 def test_rows_bound_at_every_corner():
@@ -118,13 +118,13 @@ def test_table_of_met_and_missed_crossings(project):
     assert ss[0] == "ss, 1.08 V, 70 C, wcs passives"
     assert ss[2] == "97.8, 95.72, 90.88, 97.75"
     assert ss[4] == "0 (end code)"
-    assert "linearity not run" in ss[7] and "phase_margin" not in ss[7]
+    assert "linearity not run" in ss[8] and "phase_margin" not in ss[8]
     ff = cells_of(text, "ff_hot_vddd_low")
     assert ff[0] == "ff, 1.32 V, 70 C, bcs passives, vddd 1.27 V"
     assert ff[6] == "42.68 uA, 612.5 nA"
     # active current binds at typical alone, the stretch row gates nothing
-    assert "sleep_current missed on the schematic (612.5 nA)" in ff[7]
-    assert "active_current" not in ff[7] and "stretch" not in ff[7]
+    assert "sleep_current missed on the schematic (612.5 nA)" in ff[8]
+    assert "active_current" not in ff[8] and "stretch" not in ff[8]
 
 
 def test_every_case_met(project):
@@ -136,16 +136,18 @@ def test_every_case_met(project):
             write_case(project, corner, bench, {"trim_code": 7, "isleep_na": 40.31}, rows)
     text, failed = build(project)
     assert not failed
-    assert cells_of(text, "ss_low_hot")[7] == "none"
+    assert cells_of(text, "ss_low_hot")[8] == "none"
 
 
 def test_run_without_figures_is_a_failure(project):
     write_case(project, "ss_low_hot", "loop", {}, [], exit_code=1)
+    write_case(project, "ss_low_hot", "wake", {"wake_us": 2.838, "ready_margin_us": 0.6607}, [])
     text, failed = build(project)
     assert failed
     cells = cells_of(text, "ss_low_hot")
     assert cells[2] == "no figure (exit 1)"
-    assert "phase_margin no figure" in cells[7]
+    assert cells[7] == "2.838, 0.6607"
+    assert "phase_margin no figure" in cells[8]
 
 
 def test_trim_codes_that_differ_are_both_given(project):
