@@ -1010,7 +1010,7 @@ band with at least 0.4 us of ready margin.
 Counts and time budget
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Start is 7 cycles and Settle 20. Start ends when the follower is within the 10 mV of the
+Start is 7 cycles and Settle 18. Start ends when the follower is within the 10 mV of the
 start_follower row at ss_cold. The bias is within 5% 0.2075 us after enable there (``signoff sim
 signoff/lismon.toml startup --corner ss_cold``), but on the first wake the follower then charges the
 hold and ADC capacitors from ground and overshoots vref by 58 mV, and the error falls with a time
@@ -1032,9 +1032,12 @@ Settle   Hold edge after release      Held at 6 uA       Ready margin at 6 uA
 =======  ===========================  =================  ==============================
 
 With 16 cycles the wake row at 3 uA gave 2.637 us and 0.460 us of margin at ss_cold, but ready rose
-at 6 uA before the output had settled. With 20 cycles the wake at 3 uA is 0.4 us longer.
+at 6 uA before the output had settled. 20 cycles were chosen first. Once the power-up of the
+sequencer's rail was added (next paragraphs), Settle went to 18, which leaves about 0.28 us of
+margin at 6 uA at ss_cold by the table (settled 1.62 us after release, ready 1.9 us after it).
 
-From ``signoff sim signoff/lismon.toml wake`` at each corner (3 uA, Start 7 and Settle 20):
+From ``signoff sim signoff/lismon.toml wake`` at each corner (3 uA, Start 7 and Settle 20, the
+sequencer always powered, before the header switch was added):
 
 ========================================  ==========  ==========  ==========
 Step                                      tt          ss_cold     ff_hot
@@ -1050,10 +1053,15 @@ start_headroom_mv                         178.4 mV    168.6 mV    185.1 mV
 held_v                                    0.60006 V   0.62146 V   0.57047 V
 ========================================  ==========  ==========  ==========
 
-The wake bench's sequencer is always powered. With the header switch the rail's power-up (budget
-0.1 us) and the reset synchroniser (two more edges, 0.2 us) come before Start, so the wake comes to
-about 3.34 us, and at most 3.4 us when the request just misses a clock edge. That is above the 3.0
-us aimed at and below the 5 us stretch. These two steps were not simulated here.
+With the header switch the sequencer is reset on every wake. The rail rises within about 13 ns of
+the request at every corner (design notes, Power gating of the sequencer), but with the wake
+synchroniser cleared by the synchronised reset the two synchronisers ran one after the other, which
+added 0.201 us and gave 3.238 us with 20 Settle cycles. The wake synchroniser is now cleared by the
+sequencer's rst_n itself, so both fill on the same two edges after the rail is up, and Start begins
+on the third edge, as it did with the sequencer always powered. With Settle 18 the wake at ss_cold
+is 2.838 us with 0.661 us of ready margin and the nonlinearity there is 0.08376% of full scale
+(``signoff sim signoff/lismon.toml wake --corner ss_cold`` and ``linearity --corner ss_cold`` at
+commit 976ef57, extracted core). The figures of every corner are in the README's results.
 
 Other rows at the corners run, with the 3.12 pF Cf. The loop, noise and start-up rows do not depend
 on the counts and were run with Settle 16:
@@ -1094,10 +1102,10 @@ Supply bench timeline and pacing
 --------------------------------
 
 The supply bench is one transient of the whole IP: the extracted lismon_core, the feedback network
-and track-and-hold schematics and the routed sequencer as kit cells at transistor level, with clk at
-10 MHz and 2 ns edges throughout and the currents of vdda and vddd summed. The supplies ramp up from
-zero in 100 ns with reset held, so every node starts discharged, and so will the rail of a
-power-gated sequencer. Reset is released at 0.233 us, and the wake request rises about 2.8 us later.
+and track-and-hold schematics, and lismon_logic (the always-on part, the header and the routed
+sequencer as kit cells on its switched rail) at transistor level, with clk at 10 MHz and 2 ns edges
+throughout and the currents of vdda and vddd summed. The supplies ramp up from zero in 100 ns with
+reset held, so every node starts discharged, the sequencer's rail included. Reset is released at 0.233 us, and the wake request rises about 2.8 us later.
 It is held high through Ready and then falls. The post script reads four windows from the logic
 waveforms, never from fixed times.
 
@@ -1113,7 +1121,7 @@ waveforms, never from fixed times.
      - wake rises
      - idischarged_vdda_na, idischarged_vddd_na
    * - active
-     - 1.1 us before the hold edge
+     - 0.6 us before the hold edge
      - hold edge
      - iactive_ua, iactive_vdda_ua, iactive_vddd_ua
    * - ready
@@ -1125,23 +1133,22 @@ waveforms, never from fixed times.
      - end of run
      - iafter_vdda_na, iafter_vddd_na
 
-Every window spans whole clock periods, at least ten. isleep_na is the highest of the three
+Every window spans whole clock periods, at least ten in the power-down windows and at least five
+in the active one. isleep_na is the highest of the three
 power-down windows, and each window's sum is printed as well (idischarged_na, iready_na,
 iafter_na). The bias current is read in the active window, and a dead bias gives no figure. A
 sequencer rail that is still charged after a wake hides its header's leakage, while a rail
 discharged at the start shows the header's leakage at full drain voltage, so the highest window
-bounds the rail's steady state from above. On the present netlist the discharged window is a Sleep
-from reset. The sequencer is instantiated on the pins of lismon_seq, which the power-gated
-lismon_logic keeps.
+bounds the rail's steady state from above. The header's pull-down holds the rail at 0 V whenever the
+header is open, so the rail reaches its steady state within about 0.1 us of ready and every
+power-down window reads it there.
 
 lismon/clock.py writes the supply ramps, the clock, reset and wake sources and the run's length
 into build/seq/clock.spice. It fits the wake to the Start and Settle counts that it reads from the
-defaults of rtl/lismon_seq.sv, so the run is 2.5 us shorter with Start 5 and Settle 15 than with 10
-and 35. SYNC_CYCLES in that script is the number of clock periods from the wake edge to Start, rounded
-up. It is 3 for the present sequencer (2.35 periods measured) and must grow by the rail's power-up and the reset synchroniser once
-the sequencer is power-gated. If the timeline does not fit, the post script gives no figure (next
-section). Note that mk/seq.mk rebuilds clock.spice when lismon/clock.py changes, not when the RTL's
-counts do.
+defaults of rtl/lismon_seq.sv. SYNC_CYCLES in that script is the number of clock periods from the
+wake edge to Start, rounded up. It is 3, because the rail rises within about 15 ns and both
+synchronisers fill on the next two edges. If the timeline does not fit, the post script gives no
+figure (next section). mk/seq.mk rebuilds clock.spice when lismon/clock.py or the RTL changes.
 
 Pacing of the time step
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1162,17 +1169,23 @@ edge 36 s. The clock source now carries one of three pacings on each edge.
      - Where
    * - fine
      - every 0.1 ns for 4.5 ns, as in the first bench
-     - from a period before reset is released to six after it, the active window with a period
-       on either side, and from a period before the wake falls to six after it (ready falls 2.3
-       periods after the wake)
+     - from a period before the wake to four periods after it (the rail's rise, the release of
+       reset and isolation, the first Start edge), and the active window with a period before it
+   * - rail
+     - every 0.5 ns through the whole half period
+     - from the hold edge to two periods after ready, while the header opens and the rail falls
    * - medium
-     - every 0.5 ns for 4.5 ns
-     - the rest of the wake from a period before the request to three periods after ready rises
+     - every 0.25 ns for 4.5 ns
+     - the rest of the wake, one period at reset release and two at the wake's fall, where only
+       the always-on gates switch
    * - coarse
      - at both ends of the edge
-     - the supply ramp and wherever the clock gate is closed (Sleep, and Ready with wake high)
+     - the supply ramp, Sleep, and Ready with wake high, where the sequencer's rail is off
 
-A bench source, v(pacing), records the pacing as 0, 0.5 or 1. The post script refuses a run in
+The wake's rising edge is combed every 0.1 ns for 4.5 ns and then every 0.5 ns to 60 ns after it,
+while the header charges the rail and its decoupling.
+
+A bench source, v(pacing), records the pacing as 0, 0.5 or 1 (1 for rail as well). The post script refuses a run in
 which rst_n, wake, enable, preset, track or ready switched in a coarse stretch after reset is
 released, or whose active window is not fine throughout. The transient uses KLU. In the 2 us run
 it took the same 8719 time points and 24133 iterations as the default solver, in 221 s against

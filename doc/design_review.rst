@@ -264,6 +264,105 @@ below (``make crossing-vddd`` runs the supply testbench alone there). An earlier
 supply testbench measuring vdda alone and the sequencer co-simulated, gave 40.31 nA, which left the
 sequencer out (V1).
 
+Review of the power-gated sequencer
+-----------------------------------
+
+One reviewer who saw only the specification, the plan and the changed RTL and cells (the sequencer,
+the always-on part and its cells, the feedback network and the track-and-hold) worked the cases of
+power-up, power-down, abort, wake glitches and a dead rail. The reviewer's runs were kept apart from
+the project's: the RTL of both parts in Icarus with a behavioural rail, and the always-on part with
+the header and a Yosys netlist of the sequencer at transistor level in ngspice, with mismatch samples
+at power-up. The feedback network and the track-and-hold were not reviewed. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - A1
+     - With rst_n and wake rising with vddd from time 0, the clear of the ready hold is never
+       applied, and the two NOR gates of the hold power up by mismatch alone: 6 of 40 samples at
+       tt, 2 of 20 at ss 1.08 V 0 C and 6 of 20 at ff 1.32 V 70 C came up with ready high, the header
+       open and no sequence run. With nominal models the hold came up clear at every corner and ramp
+       tried.
+     - blocking
+     - rst_n must be held low until vdda and vddd are within their range, as the pin table now
+       requires, so the clear dominates at power-up, which is the case of P3. A power-on detector on
+       vddd would remove the requirement at the cost of always-on current, and is not built.
+     - row logic_reset (the Icarus reset test with wake high from time 0 and rst_n low) in ``signoff
+       run signoff/lismon.toml``, and the pin table of the README and the datasheet. The power-up
+       with rst_n held low was not run at transistor level with mismatch samples
+   * - A2
+     - With wake and rst_n high while vddd ramps over 10 us at tt, the rail sense, which compares the
+       rail with vddd itself, released the sequencer at vddd 0.47 V, and ready rose at 0.79 V on a
+       sample taken far below the 1.08 V minimum.
+     - serious
+     - The same requirement as A1: with rst_n low until the supplies are in range, no sequence starts
+       below 1.08 V.
+     - as A1
+   * - A3
+     - At ss 1.08 V 0 C the header and its decoupling hold the rail at 1.0745 V on average and 1.053 V
+       at a clock edge, in the reviewer's model of the sequencer's current. Kit cells at 1.053 V and 0 C
+       are 7.8 to 9.7% slower than at the flow's slow Liberty corner (1.08 V, 125 C), more than the 5%
+       derate.
+     - minor
+     - No change. The worst setup slack is 9.3 ns of the 100 ns period at the slow corner, and a
+       slower cell only adds to the hold slack. The drop measured with the routed sequencer is in the
+       design notes (Power gating of the sequencer).
+     - logic_setup_slack (flow bench) in ``signoff run signoff/lismon.toml``, and the power_gating run
+       of ``make datasheet-runs`` (rail drop at ss_cold)
+   * - A4
+     - A transient that starts from an operating point at full vddd with wake high leaves the hold
+       latch metastable at mid-supply, where the always-on gates draw 8.1 uA at tt and 23.1 uA at
+       ff_hot, a simulator artefact that a supply bench would report as current.
+     - information
+     - Every project bench that runs the always-on part ramps the supplies or starts with wake low.
+     - the supply bench (supplies ramped from zero with reset held), the wake bench (wake low at the
+       start)
+   * - A5
+     - A rail that stalls near the sense threshold (0.57 to 0.63 V) draws 1.8 uA at tt and 10.9 uA at
+       ff_hot in the always-on gates. A header that never closes leaves every output at its Sleep
+       value and ready low until wake falls, with no time-out.
+     - information
+     - No change. Either case needs a defective header or a shorted rail.
+     - reading
+   * - A6
+     - During the first 0.4 V of a 1 us supply ramp at tt with wake low, enable, clamp and track reach
+       0.236 V and ready 0.319 V before the gates have enough supply to hold them low. Above 0.6 V
+       every output is below 0.1 mV.
+     - information
+     - No switch conducts at those levels. The datasheet notes that ready is valid only once the
+       supplies are in range and rst_n has been released.
+     - reading
+   * - A7
+     - The 23 always-on gates leak 4.91 nA at ff 1.32 V 70 C in Sleep and 4.84 nA in Ready with
+       nominal models, 98% of the plan's 5 nA, and the header 1.70 nA of its 3 nA.
+     - information
+     - No change. The whole IP's power-down current is judged by the sleep rows.
+     - rows sleep_current and sleep_current_stretch (supply bench) in ``signoff run
+       signoff/lismon.toml``
+   * - A8
+     - A wake that falls 4 to 35 ns after the clock edge that enters Start gives enable, clamp and
+       track pulses of that width, and a wake that falls just after Settle begins a preset-low pulse
+       as short.
+     - information
+     - No change. The abort follows wake through the isolation at once, and a runt enable neither
+       holds a sample nor raises ready.
+     - row logic_bench (aborts in every phase) in ``signoff run signoff/lismon.toml``
+
+The reviewer found these to hold: power-up with wake low, and with wake high at nominal models at
+every corner and ramp tried; the rail's rise (90% within 16 ns at ss_cold) with reset released at
+0.70 V and no extra clock edge; the power-down order, with isolation in place 46 ns before the rail
+is at half supply at ss_cold; no crowbar from the unpowered rail, since every gate that reads a
+sequencer output has the isolation or the held reset on its series device; an abort in every phase
+(472 wake falls in RTL); rst_n low in every phase (328 cases); wake pulses in Sleep and gaps in Ready
+of 0.5 to 2.5 periods (V4), in RTL and at transistor level at ss_cold; and a hand bound of 2.93 us
+from request to ready.
+
 Crossings
 ---------
 

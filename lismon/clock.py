@@ -13,8 +13,9 @@ RTL = Path(__file__).resolve().parent.parent / "rtl" / "lismon_seq.sv"
 # corner spacing along a clock edge and the 2.5 ns after it, by pacing. ngspice cuts the step to a
 # tenth of the spacing after every corner, so the spacing sets the cost of an edge.
 FINE = 0.1e-9
-MEDIUM = 0.5e-9
-PACING_LEVEL = {"coarse": 0.0, "medium": 0.5, "fine": 1.0}
+MEDIUM = 0.25e-9
+RAIL_SPACING = 0.5e-9
+PACING_LEVEL = {"coarse": 0.0, "medium": 0.5, "fine": 1.0, "rail": 1.0}
 
 # supply bench timeline. Every node starts discharged and the supplies ramp up with reset held.
 # Reset is released and Sleep is read before the wake. The sequencer's rail is up only from the wake
@@ -22,7 +23,7 @@ PACING_LEVEL = {"coarse": 0.0, "medium": 0.5, "fine": 1.0}
 RAMP = 100e-9
 RAMP_STEP = 1e-9
 RESET_RELEASE = 233e-9
-RESET_CYCLES = 2
+RESET_CYCLES = 1
 SLEEP_DELAY = 1.5e-6
 WINDOW = 1.3e-6
 ACTIVE_SPAN = 0.6e-6
@@ -38,6 +39,10 @@ RAIL_COMB = 60e-9
 # The rail's rise, the reset and isolation release and the first Start edge are stepped finely. With
 # medium steps there the run stalled at ff_hot as isolation released (timestep too small).
 POWER_UP_CYCLES = 4
+
+# After ready the header opens and the rail falls through its pull-down for tens of nanoseconds,
+# away from any clock edge, so both clock edges there are combed through the whole half period.
+RAIL_FALL_CYCLES = 2
 
 
 def counts(text):
@@ -66,8 +71,9 @@ def timeline(start_cycles, settle_cycles):
         (RESET_RELEASE - PERIOD, RESET_RELEASE + RESET_CYCLES * PERIOD, "medium"),
         (wake_rise - PERIOD, wake_rise + POWER_UP_CYCLES * PERIOD, "fine"),
         (wake_rise + POWER_UP_CYCLES * PERIOD, hold - ACTIVE_SPAN - PERIOD, "medium"),
-        (hold - ACTIVE_SPAN - PERIOD, hold + PERIOD, "fine"),
-        (hold + PERIOD, ready + READY_MARGIN * PERIOD, "medium"),
+        (hold - ACTIVE_SPAN - PERIOD, hold, "fine"),
+        (hold, ready + RAIL_FALL_CYCLES * PERIOD, "rail"),
+        (ready + RAIL_FALL_CYCLES * PERIOD, ready + READY_MARGIN * PERIOD, "medium"),
         (wake_fall - PERIOD, wake_fall + FALL_CYCLES * PERIOD, "medium"),
     ]
     return {"wake_rise": wake_rise, "wake_fall": wake_fall, "stop": stop, "stretches": stretches}
@@ -93,12 +99,16 @@ def comb(start, spacing, length=EDGE + SETTLE):
 
 def clock_corners(stop, stretches):
     """The clock as explicit corners: falling edges at whole periods, rising edges half a period later."""
-    spacing = {"coarse": None, "medium": MEDIUM, "fine": FINE}
+    spacing = {"coarse": None, "medium": MEDIUM, "fine": FINE, "rail": RAIL_SPACING}
     corners = []
     for index in range(round(stop / (PERIOD / 2))):
         start = index * PERIOD / 2
         falling = index % 2 == 0
-        for time in comb(start, spacing[pacing_at(stretches, start)]):
+        pacing = pacing_at(stretches, start)
+        times = comb(start, FINE if pacing == "rail" else spacing[pacing])
+        if pacing == "rail":
+            times += comb(start + EDGE + SETTLE, RAIL_SPACING, PERIOD / 2 - EDGE - SETTLE - RAIL_SPACING)[1:]
+        for time in sorted(set(times)):
             fraction = min(1.0, (time - start) / EDGE)
             corners.append((time, 1 - fraction if falling else fraction))
     corners.append((stop, 0.0 if round(stop / (PERIOD / 2)) % 2 else 1.0))
@@ -114,7 +124,10 @@ def level_corners(edges, rising_length=EDGE + SETTLE):
         if start <= corners[-1][0]:
             raise ValueError("edges must rise in time and leave room for each ramp")
         target = 1.0 - level
-        for time in comb(start, FINE, rising_length if target else EDGE + SETTLE):
+        times = comb(start, FINE)
+        if target and rising_length > EDGE + SETTLE:
+            times += comb(start + EDGE + SETTLE, RAIL_SPACING, rising_length - EDGE - SETTLE)[1:]
+        for time in sorted(set(times)):
             fraction = min(1.0, (time - start) / EDGE)
             corners.append((time, level + (target - level) * fraction))
         level = target

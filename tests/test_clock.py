@@ -46,7 +46,7 @@ def test_clock_corners_follow_the_pacing():
     corners = clock.clock_corners(300e-9, stretches)
     starts = [time for time, _ in corners]
     assert sum(1 for time in starts if time < 100e-9) == 2 * 46
-    assert sum(1 for time in starts if 100e-9 <= time < 200e-9) == 2 * 10
+    assert sum(1 for time in starts if 100e-9 <= time < 200e-9) == 2 * (round((clock.EDGE + clock.SETTLE) / clock.MEDIUM) + 1)
     assert sum(1 for time in starts if 200e-9 <= time < 300e-9) == 2 * 2
     assert corners[0] == (0.0, 1.0) and corners[1][1] < 1.0
     assert all(later > earlier for (earlier, _), (later, _) in zip(corners, corners[1:]))
@@ -125,7 +125,17 @@ def test_wake_rise_is_combed_while_the_rail_rises():
     corners = clock.level_corners([100e-9, 300e-9], clock.RAIL_COMB)
     rising = [time for time, _ in corners if 100e-9 <= time <= 100e-9 + clock.RAIL_COMB]
     falling = [time for time, _ in corners if 300e-9 <= time <= 300e-9 + clock.RAIL_COMB]
-    assert len(rising) == round(clock.RAIL_COMB / clock.FINE) + 1
+    settle = clock.EDGE + clock.SETTLE
+    assert len(rising) == round(settle / clock.FINE) + round((clock.RAIL_COMB - settle) / clock.RAIL_SPACING) + 1
     assert len(falling) == round((clock.EDGE + clock.SETTLE) / clock.FINE) + 1
     assert level_at(corners, 101e-9) == pytest.approx(0.5)
     assert level_at(corners, 301e-9) == pytest.approx(0.5)
+
+
+def test_rail_pacing_combs_the_whole_half_period():
+    corners = clock.clock_corners(200e-9, [(0.0, 100e-9, "rail")])
+    starts = [time for time, _ in corners if time < 100e-9]
+    settle = clock.EDGE + clock.SETTLE
+    assert len(starts) == 2 * (round(settle / clock.FINE) + round((clock.PERIOD / 2 - settle) / clock.RAIL_SPACING))
+    assert max(later - earlier for earlier, later in zip(starts, starts[1:])) == pytest.approx(clock.RAIL_SPACING)
+    assert starts[1] - starts[0] == pytest.approx(clock.FINE)

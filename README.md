@@ -53,16 +53,16 @@ devices into sizing/.
 | Pin | Type | Description |
 |---|---|---|
 | vdda | supply | Analog supply, 1.08 V to 1.32 V |
-| vddd | supply | Sequencer supply, the vdda rail on its own pin, within 50 mV of it |
+| vddd | supply | Supply of the always-on gates and, through the header, of the sequencer's rail. The vdda rail on its own pin, within 50 mV of it |
 | vssa | ground | Ground and substrate |
 | iin | analog input | Photodiode cathode, 0 to 6 uA, 5 pF, anode at vssa |
 | vref | analog input | 0.30 V reference, which carries the photocurrent in sleep and in Start |
 | vout | analog output | Held output |
 | rtrim[5:0] | static input | Transimpedance trim code from the production trim at 27 C and 1.2 V. Rf is 0.728 R0 plus the code times 1.1% of R0 at typical |
 | clk | digital input | 10 MHz |
-| rst_n | digital input | Asynchronous reset, active low, released synchronously |
+| rst_n | digital input | Asynchronous reset, active low, released synchronously. Must be held low until vdda and vddd are within 1.08 V to 1.32 V, so that the ready hold powers up clear |
 | wake | digital input | Request, a level, asynchronous to clk |
-| ready | digital output | High while vout holds a settled sample |
+| ready | digital output | High while vout holds a settled sample, from the always-on ready hold. Cleared while wake or rst_n is low |
 
 The ADC must connect its 2 pF sampling capacitor (through its 1 kOhm) to vout no later than the wake
 request and keep it connected until it samples. A discharged capacitor connected after ready shares
@@ -70,22 +70,36 @@ its charge with the hold capacitor and halves the held value.
 
 ## Operation
 
-The sequencer counts 100 ns cycles of clk after wake has passed its two-stage synchroniser.
+The sequencer runs on its own rail, which a PMOS header from vddd powers only from a wake request
+until ready. On the request the rail rises within about 15 ns, the sequencer's reset and wake
+synchronisers fill on the next two clk edges, and it then counts 100 ns cycles of clk.
 
 | Phase | Cycles | enable | preset | clamp | track | ready |
 |---|---|---|---|---|---|---|
-| Sleep | until wake | 0 | 1 | 0 | 0 | 0 |
+| Sleep | until wake, sequencer unpowered | 0 | 1 | 0 | 0 | 0 |
+| Power-up | rail rise and two edges | 0 | 1 | 0 | 0 | 0 |
 | Start | 7 | 1 | 1 | 1 | 1 | 0 |
-| Settle | 20 | 1 | 0 | 0 | 1 | 0 |
+| Settle | 18 | 1 | 0 | 0 | 1 | 0 |
 | Hold | 1 | 1 | 0 | 0 | 0 | 0 |
-| Ready | until wake falls | 0 | 1 | 0 | 0 | 1 |
+| Ready | until wake falls, sequencer unpowered | 0 | 1 | 0 | 0 | 1 |
 
 In Start the clamp shorts Rf and Cf, so the OTA follows vref while the bias comes up, and the hold
 and ADC capacitors are precharged to vref. Releasing preset and clamp together leaves one step of
 100 kOhm times the photocurrent, which settles in the closed loop. A wake that falls before ready
 aborts to Sleep, and a wake held high after ready starts nothing until it has fallen. The
-sequencer's flops are clocked only while one of them is to change. In Sleep, and in Ready while
-wake stays high, clk stops at one kit OR gate (design notes, Sequencer clock gate).
+sequencer's flops are clocked only while one of them is to change (design notes, Sequencer clock
+gate).
+
+The always-on part, lismon_power, sits on vddd. It closes the header while wake and rst_n are high
+and the ready hold is clear, so a wake that falls before ready removes the rail, which is the abort.
+While the header is open the sequencer's reset is held and clk stops at one always-on NOR gate.
+Isolation gates, each with the isolation signal as its controlling input, hold enable, clamp and
+track low and preset high until the sequencer has been reset on a full rail and its reset
+synchroniser has released. The ready hold, a latch of two NOR gates, is set by the sequencer's ready
+and cleared while wake or rst_n is low, with the clear dominant. Once it is set the header opens, so
+Ready with wake held high costs what Sleep costs. Every always-on gate is hand-drawn with stacked
+NMOS and 0.3 um PMOS, and the SystemVerilog of rtl/lismon_power.sv gives the same functions (design
+notes, Power gating of the sequencer).
 
 Rf is a fixed rhigh of 0.728 R0 (R0 is the drawn 100 kOhm at typical) followed by a coarse and a fine
 string of identical 1.1 kOhm rhigh units, so code 8k + j on rtrim[5:0] adds 8k + j units (1.1% of R0
