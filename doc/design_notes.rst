@@ -1098,6 +1098,36 @@ and its stop from 33.3 us to 29.3 us, the held bench's stop from 8.5 us to 6.8 u
 bench's period from 8.6 us to 6.5 us. The long cycle still counts 120 Settle cycles, so the final
 value is read 12 us after release, where the 3 uA output has been still for about 9 us at ss_cold.
 
+Failures met in the loop and the counts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Start of 5 cycles. The follower was 23.3 mV from vref at release at ss_cold (3.04 pF, 5 and 15
+cycles), against 10 mV for start_follower. Its overshoot from charging the hold and ADC
+capacitors decays with about 0.17 us. Start is now 7 cycles (7.4 mV).
+
+Cf of 2.60 pF. At ss_cold the output overshot by 2% of the step, stood 5.0 mV above final at the
+hold edge and never settled into the band, so the wake bench gave no figure. Cf is 3.12 pF.
+
+Hold edge at the overshoot's peak. With 3.04 pF and 16 Settle cycles the hold edge fell 1.6 us after
+release, on the peak of the overshoot (+2.1 mV), and the kick of the hold edge took vout for about 1
+ns to 3.14 mV, outside the 3.10 mV band, so ready_margin_us fell from 0.408 to 0.100 us. Cf is now
+3.12 pF, which lowers the peak to 1.5 mV, and the delay inverter's PMOS has the gate area of the
+kit's (0.3/0.5 um). The 0.5/1 um PMOS first tried loaded track_n and raised the kick from 0.91 to
+1.09 mV.
+
+Settle of 16 cycles at full scale. The counts were first set from the 3 uA wake alone (7 and 16,
+2.637 us and 0.460 us of margin at ss_cold). The linearity bench at ss_cold then gave 0.1711% of
+full scale against 0.003839% in the sign-off run before the change, and the 6 uA wake at ss_cold
+gave no figure because the held output stood 4.97 mV above final, outside its 4.71 mV band. The
+full-scale step is slew-limited and its overshoot decays with Rf Cf. Settle is now 20 cycles. A
+larger Cf helps little: 3.20 pF with 16 cycles gave 0.1576%.
+
+Device currents in the sleep bench. The first sum of the vdda terminals came to 5.34 nA against
+8.99 nA at vdda. The kit's PSP model reports a PMOS's terminal currents with the sign reversed, and
+with drain and source exchanged where the device runs reversed (its sdint is -1), which is the case
+for every PMOS whose drawn drain sits on vdda. The bench now reads sdint and swaps the two, and
+the sum matches the supply to 0.01 nA.
+
 Supply bench timeline and pacing
 --------------------------------
 
@@ -1316,35 +1346,8 @@ commit cefde7a. The present bench reads vddd in Sleep and Ready about 1 to 3 nA
 high (next section), which is 6% at tt and about twice the first bench's figure at ss_cold, where
 a current of a nanoampere or two is near what the transient resolves.
 
-Failures met
-~~~~~~~~~~~~
-
-Start of 5 cycles. The follower was 23.3 mV from vref at release at ss_cold (3.04 pF, 5 and 15
-cycles), against 10 mV for start_follower. Its overshoot from charging the hold and ADC
-capacitors decays with about 0.17 us. Start is now 7 cycles (7.4 mV).
-
-Cf of 2.60 pF. At ss_cold the output overshot by 2% of the step, stood 5.0 mV above final at the
-hold edge and never settled into the band, so the wake bench gave no figure. Cf is 3.12 pF.
-
-Hold edge at the overshoot's peak. With 3.04 pF and 16 Settle cycles the hold edge fell 1.6 us after
-release, on the peak of the overshoot (+2.1 mV), and the kick of the hold edge took vout for about 1
-ns to 3.14 mV, outside the 3.10 mV band, so ready_margin_us fell from 0.408 to 0.100 us. Cf is now
-3.12 pF, which lowers the peak to 1.5 mV, and the delay inverter's PMOS has the gate area of the
-kit's (0.3/0.5 um). The 0.5/1 um PMOS first tried loaded track_n and raised the kick from 0.91 to
-1.09 mV.
-
-Settle of 16 cycles at full scale. The counts were first set from the 3 uA wake alone (7 and 16,
-2.637 us and 0.460 us of margin at ss_cold). The linearity bench at ss_cold then gave 0.1711% of
-full scale against 0.003839% in the sign-off run before the change, and the 6 uA wake at ss_cold
-gave no figure because the held output stood 4.97 mV above final, outside its 4.71 mV band. The
-full-scale step is slew-limited and its overshoot decays with Rf Cf. Settle is now 20 cycles. A
-larger Cf helps little: 3.20 pF with 16 cycles gave 0.1576%.
-
-Device currents in the sleep bench. The first sum of the vdda terminals came to 5.34 nA against
-8.99 nA at vdda. The kit's PSP model reports a PMOS's terminal currents with the sign reversed, and
-with drain and source exchanged where the device runs reversed (its sdint is -1), which is the case
-for every PMOS whose drawn drain sits on vdda. The bench now reads sdint and swaps the two, and
-the sum matches the supply to 0.01 nA.
+Failures met in the supply bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Coarse clock edges everywhere. With corners only at the ends of each clock edge the sequence came
 out wrong at ff_hot (enable never rose). The fine and medium stretches keep the edges combed
@@ -1387,6 +1390,49 @@ Pacing check tripped by the ramp. preset rises with the supplies during the ramp
 rejected the run. It now starts 5 ns before reset is released.
 
 A looser reltol of 1e-3 for the transient saved 6% of the iterations and was not adopted.
+
+Stalls through the power-gated wake. On lismon_logic the bench above stalled with timestep too small
+(node vref) at ff_hot four times, each at a place where a node of the logic moves away from a
+clock edge. At the wake's rise (3.05 us), while the header charges the rail and its decoupling, the
+wake edge is now combed for 60 ns. At a medium falling edge 0.15 us later, as isolation was
+released, the first four periods after the wake are now fine. At a medium edge in Start (3.60 us),
+medium corners are now every 0.25 ns instead of 0.5 ns. At the rail's fall after ready (5.87 us,
+20 ns after ready rose), the two periods after the hold edge are now combed every 0.5 ns through
+the whole half period, with 0.1 ns over each clock edge. A comb of 0.5 ns over the clock edge itself
+stalled at the edge that raises ready (5.85 us).
+
+Present bench on the power-gated IP. With those corners the bench ran at every corner on commit
+7f1d488 (``signoff sim signoff/lismon.toml supply --corner C -j1``, 05:41 UTC, extracted core, other
+blocks schematic, lismon_logic at transistor level, three corners side by side with other runs at
+nice 15 on the same machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Active, vdda and vddd
+     - Power-down, vdda and vddd (window)
+     - Discharged, vdda and vddd
+     - Wall time
+   * - tt
+     - 22.80 and 5.106 uA
+     - 1.039 and 0.436 nA (ready)
+     - 0.347 and 0.458 nA
+     - 8 min 6 s
+   * - ss_cold
+     - 13.89 and 4.244 uA
+     - 0.383 and 0.079 nA (ready)
+     - 0.053 and 0.017 nA
+     - 8 min 23 s
+   * - ff_hot
+     - 42.68 and 7.781 uA
+     - 6.923 and 6.724 nA (ready)
+     - 5.791 and 6.914 nA
+     - 8 min 13 s
+
+The bench is about 2.7 times faster than the first bench's 1325 s at ff_hot in CI, not five times.
+The fine and rail stretches that the power-gated wake needs take the time that the shorter wake
+and the quiet Sleep and Ready saved. The time of the bench in the CI run is in the README.
 
 Power gating of the sequencer
 -----------------------------
@@ -1575,6 +1621,22 @@ Corner     wake_us   ready_margin_us  settle_us  held_v
 tt         5.038     1.982            3.055     0.59995 V
 ss_cold    5.038     1.762            3.276     0.62045 V
 =========  ========  ===============  ========  ==========
+
+With Start 7 and Settle 18, Cf of 3.12 pF and the two synchronisers filling together (Counts and time
+budget), the wake bench of the sign-off run of commit 7f1d488 gives the following (extracted core,
+other blocks and the always-on part schematic, sequencer in d_cosim).
+
+=========  ========  ===============  ========  ==========
+Corner     wake_us   ready_margin_us  settle_us  held_v
+=========  ========  ===============  ========  ==========
+tt         2.838     0.8163           2.021     0.60015 V
+ss_cold    2.838     0.6607           2.178     0.62191 V
+ff_hot     2.837     0.9829           1.854     0.57047 V
+=========  ========  ===============  ========  ==========
+
+The request falls 33 ns before a rising clk edge in this bench. A request just after an edge waits
+up to one more period, so the wake time is at most about 2.93 us at every corner (the hand bound of
+the design review of the power-gated sequencer).
 
 Design failures met in the power gating
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -157,7 +157,8 @@ def supply_stamp(supply):
     out = supply.folder.parents[2].relative_to(spice.ROOT)
     return [f"# vddd run = {finished:%Y-%m-%dT%H:%M:%SZ} signoff sim signoff/lismon.toml supply --corner {supply.corner}"
             f" --out {out}",
-            "# vddd source = the routed sequencer as kit cells at transistor level beside the extracted lismon_core"]
+            "# vddd source = lismon_logic (always-on gates, header and routed sequencer as kit cells) at transistor"
+            " level beside the extracted lismon_core"]
 
 
 def stamp(run, command):

@@ -11,10 +11,12 @@ by the method of Design and Comparative analysis of a Two-Stage Ultra-Low-Power 
 Operational Amplifier in 180nm, 90nm, and 45nm technology (Sections II.A and II.C). Its bias is a
 beta multiplier with an rhigh resistor and a start-up branch, after A Versatile Design of Low Power
 and High-Speed Operational Amplifier using Nano Scale Transistors (Section III.A). Every supply branch
-of the amplifier is switched off in sleep, and the sequencer's clock stops at one gate. With the
-sequencer included the receiver draws 413.8 nA between wakes at ff_hot, 404.2 nA of it in the
-sequencer's leakage (extracted core, routed sequencer as kit cells at transistor level, in the supply
-runs of the results below). That meets the 0.5 uA power-down limit but not its 50 nA stretch.
+of the amplifier is switched off in sleep. The sequencer sits on its own rail behind a PMOS header
+that is closed only from the wake request until ready, and a few hand-drawn always-on gates on vddd
+hold the outputs at their Sleep values and keep ready while it is unpowered. Between wakes the
+whole IP draws 13.65 nA at ff_hot (supply runs of the results below, extracted core, the
+always-on part, the header and the routed sequencer at transistor level), against the 0.5 uA
+power-down limit and its 50 nA stretch.
 
 ```
                  vdda                              clamp (Start only)
@@ -28,7 +30,9 @@ runs of the results below). That meets the 0.5 uA power-down limit but not its 5
               |            +---------+              ota_out          track       |
        preset: iin -> vref                                                      = Chold 2 pF
                                                                                  |
-  clk, rst_n, wake --> lismon_seq --> enable, preset, clamp, track, ready       vssa
+  clk, rst_n, wake --> lismon_power (vddd) --> vddd_seq, reset, clock --> lismon_seq  vssa
+                       isolation, ready hold <-- enable, preset, clamp, track, ready, live
+                       --> enable, preset, clamp, track (to the blocks), ready (pin)
 ```
 
 ## Blocks
@@ -136,68 +140,70 @@ layout are described in the design notes (Sequencer through the OpenROAD flow).
 ## Results
 
 Every figure below comes from `signoff run signoff/lismon.toml` and `signoff run
-signoff/lismon_core.toml`, run by `bash .ci/run` on a clean clone of commit cefde7a (started
-2026-12-26 00:12 UTC), where both ended in SIGNOFF PASS with every planted fault caught. The same
-run on commit efa7145, which changed documents, a comment of the feedback cell with the matching
-context line of the Cf fault, and make targets outside CI, gave the same figures. lismon_core
-is simulated as extracted from its layout (Magic, capacitance only), the feedback network and the
-track-and-hold as schematics, and the sequencer as the routed kit cells at transistor level in the
-supply testbench, so every row's source is the extracted core with schematic blocks around it. Each
-figure is the worst over the typical (tt, 1.2 V, 27 C), slow (ss_cold, 1.08 V, 0 C) and fast
-(ff_hot, 1.32 V, 70 C) corners unless the row binds at typical alone. Rf is trimmed at each corner's
-process before the wake, linearity, loop and noise runs (codes 25, 7 and 54 at tt, ss_cold and
-ff_hot).
+signoff/lismon_core.toml`, run by `bash .ci/run` on a clean clone of commit 7f1d488 (started
+2026-12-26 05:50 UTC), where both ended in SIGNOFF PASS with every planted fault caught. lismon_core
+is simulated as extracted from its layout (Magic, capacitance only), the feedback network, the
+track-and-hold and the always-on part with its header as schematics, the sequencer in d_cosim in the
+wake, held, linearity and model testbenches, and the routed sequencer as kit cells at transistor
+level behind its header in the supply testbench, so every row's source is the extracted core with
+schematic blocks around it. Each figure is the worst over the typical (tt, 1.2 V, 27 C), slow
+(ss_cold, 1.08 V, 0 C) and fast (ff_hot, 1.32 V, 70 C) corners unless the row binds at typical
+alone. Rf is trimmed at each corner's process before the wake, linearity, loop and noise runs
+(codes 25, 7 and 54 at tt, ss_cold and ff_hot).
 
 | Parameter | Limit | Result | Corner |
 |---|---|---|---|
-| Wake time, request to settled and held, 3 uA | at most 10 us | 4.837 us | every corner |
-| Ready after settling (margin) | at least 0 us | 1.761 us | ss_cold |
-| Held output at 3 uA | 0.594 V to 0.606 V | 0.59995 V | tt |
-| Held output at 3 uA less 0.600 V, mean of 10 mismatch samples | within 1.5 mV | -0.137 mV | tt |
-| Held output at 3 uA less 0.600 V, 3 sigma of 10 mismatch samples | at most 4.5 mV | 1.865 mV | tt |
-| Nonlinearity, 60 nA to 6 uA | at most 0.2% of full scale | 0.003839% | ss_cold |
-| Phase margin, 0, 3 and 6 uA | at least 55 deg | 84.81 deg | ss_cold |
+| Wake time, request to settled and held, 3 uA, the rail's power-up included | at most 10 us (stretch 5 us) | 2.838 us | every corner |
+| Ready after settling (margin) | at least 0 us | 0.6607 us | ss_cold |
+| Held output at 3 uA | 0.594 V to 0.606 V | 0.60015 V | tt |
+| Held output at 3 uA less 0.600 V, mean of 10 mismatch samples | within 1.5 mV | 0.060 mV | tt |
+| Held output at 3 uA less 0.600 V, 3 sigma of 10 mismatch samples | at most 4.5 mV | 1.996 mV | tt |
+| Nonlinearity, 60 nA to 6 uA | at most 0.2% of full scale | 0.08376% | ss_cold |
+| Phase margin, 0, 3 and 6 uA | at least 55 deg | 81.43 deg | ss_cold |
 | Input offset sigma, 30 fixed-seed samples | at most 2 mV | 0.909 mV | tt |
-| Output noise, 1 Hz to 400 kHz, from .noise | at most 300 uVrms | 58.64 uVrms | tt |
-| Active supply current, zero photocurrent | at most 30 uA | 28.55 uA | tt |
-| Power-down supply current | at most 500 nA | 413.8 nA | ff_hot |
+| Output noise, 1 Hz to 400 kHz, from .noise | at most 300 uVrms | 59.4 uVrms | tt |
+| Active supply current, zero photocurrent | at most 30 uA | 27.9 uA | tt |
+| Power-down supply current | at most 500 nA (stretch 50 nA at ff_hot) | 13.65 nA | ff_hot |
 | Bias start-up to within 5% | at most 2 us | 0.2075 us | ss_cold |
 | Bias start-up of the drawn core alone | at most 2 us | 0.2075 us | ss_cold |
-| Model's settling against the transistors' | at most 10% | 0.344% | ss_cold |
-| Model's settling ends before ready | at least 0 us | 1.772 us | ss_cold |
-| Sequencer testbench failures | 0 | 0 | RTL, Icarus |
+| Model's settling against the transistors' | at most 10% | 0.423% | ss_cold |
+| Model's settling ends before ready | at least 0 us | 0.6515 us | ss_cold |
+| Sequencer testbench failures, with the always-on part and a modelled rail | 0 | 0 | RTL, Icarus |
 | Unknown outputs after reset | 0 | 0 | RTL, Icarus |
-| Sequencer setup slack, slow and fast, 5% derate | at least 0 ns | 9.286 ns | slow Liberty |
-| Sequencer hold slack, slow and fast, 5% derate | at least 0 ns | 0.1360 ns | fast Liberty |
+| Sequencer setup slack, slow and fast, 5% derate | at least 0 ns | 9.291 ns | slow Liberty |
+| Sequencer hold slack, slow and fast, 5% derate | at least 0 ns | 0.1358 ns | fast Liberty |
 | Sequencer detailed-route violations | 0 | 0 | routed layout |
 
-The supply rows sum vdda and vddd, with the routed sequencer (the final netlist of its OpenROAD
-flow, 16 flops and 59 other cells with the flow's extracted wire capacitance) at transistor level
-beside the extracted lismon_core through a whole wake. The split below comes from the supply
-testbench of the same sign-off run. The active current is the mean over the second half of Settle, and the power-down
-current the worse of Ready with wake held high and Sleep after the wake.
+The supply rows sum vdda and vddd, with lismon_logic (the always-on part, the header and the routed
+sequencer, the final netlist of its OpenROAD flow with the flow's extracted wire capacitance) at
+transistor level beside the extracted lismon_core through a whole wake. The active current is the
+mean over the last 0.6 us of Settle, and the power-down current the worst of Sleep from a
+discharged start, Ready with wake held high and Sleep after the wake. The split below comes from
+the supply testbench of the same sign-off run.
 
-| Corner | Active, vdda | Active, vddd | Sequencer's share active | Power-down, vdda | Power-down, vddd | Sequencer's share asleep |
-|---|---|---|---|---|---|---|
-| tt | 22.80 uA | 5.751 uA | 20% | 1.127 nA | 15.21 nA | 93% |
-| ss_cold | 13.89 uA | 5.089 uA | 27% | 0.439 nA | 1.608 nA | 79% |
-| ff_hot | 42.68 uA | 7.660 uA | 15% | 9.591 nA | 404.2 nA | 98% |
+| Corner | Active, vdda | Active, vddd | Power-down, vdda | Power-down, vddd | Power-down window |
+|---|---|---|---|---|---|
+| tt | 22.80 uA | 5.106 uA | 1.039 nA | 0.436 nA | Ready |
+| ss_cold | 13.89 uA | 4.244 uA | 0.383 nA | 0.079 nA | Ready |
+| ff_hot | 42.68 uA | 7.781 uA | 6.923 nA | 6.724 nA | Ready |
 
-The wake-time stretch goal is met, 4.837 us against 5 us. The power-down stretch goal of 50 nA at
-ff_hot is not, because the sequencer's 16 flops leak about 16 nA each there. The receiver's own vdda
-current asleep is 9.591 nA at ff_hot, down from 41.67 nA before the tap decoder was put on a rail
-that is powered only while enabled (design notes, Trim). The project's own rows for the Start phase
-hold as well: at least 168.5 mV of headroom on every node (ss_cold), the follower within 1.595 mV of
-vref (ss_cold), and 90.13 deg of phase margin in the follower (ff_hot).
+Both stretch goals are met: the wake takes 2.838 us against 5 us, and the power-down current at
+ff_hot is 13.65 nA against 50 nA (445.9 nA before the sequencer was put behind its header). The
+vddd part is the always-on gates and the header's off current, since the sequencer's rail is held
+at 0 V between wakes. By the power gating characterisation of the design notes the always-on gates
+leak 5.24 nA and the header 1.70 nA at ff_hot in Ready. The receiver's vdda current asleep is
+6.923 nA at ff_hot. The project's own rows for the Start phase hold as well: at least 172.7 mV of
+headroom on every node (ss_cold), the follower within 7.604 mV of vref (ss_cold), and 90.13 deg of
+phase margin in the follower (ff_hot). The phase margin with the 3.12 pF Cf is 81.43 to 88.16 deg
+over the corners, against 84.81 deg at ss_cold with the first cut's 4 pF.
 
 The drawn core measures 98.6 by 47.8 um (4709 um2), with 247.9 fF of extracted wiring (18.1 fF on
 first and 19.6 fF on mirror), zero DRC errors and an LVS match. Its nets are drawn one by one beside
 their devices, and the mirror load is two units a side, A B B A between dummies (design notes,
-Layout of lismon_core). The extracted phase margin at ss_cold is 84.81 deg against 85.78 deg on the
-schematic (`signoff sim signoff/lismon.toml loop --corner ss_cold --schematic`, same commit). The
-model's error is 0.131% at tt and 0.0728% at ff_hot, with its parameters fitted in the same run.
-doc/datasheet.rst gives the error budget and the characterisation behind these rows.
-signoff/pending holds only the second transimpedance range, which the specification puts later.
+Layout of lismon_core). The model's error is 0.124% at tt and 0.174% at ff_hot, with its parameters
+fitted in the same run. doc/datasheet.rst gives the error budget and the characterisation behind
+these rows. signoff/pending holds only the second transimpedance range, which the specification
+puts later.
 
 ## Model
 
