@@ -93,9 +93,12 @@ another run.
      - The CPU budget left out most benches.
      - minor
      - signoff runs the corners side by side. The whole of ``bash .ci/run`` on a clean clone of
-       commit efa7145 took 20 min 18 s on 8 cores alone (4105 s of CPU time). Most of it is
-       the supply bench, which runs the routed sequencer as kit cells at transistor level for about
-       22 minutes a corner, and the flow adds about two minutes to the build.
+       commit efa7145 took 20 min 18 s on 8 cores alone (4105 s of CPU time), most of it the supply
+       bench with the routed sequencer at transistor level, about 22 minutes a corner. On commit
+       7f1d488, with the sequencer behind its header, it took 45 min 50 s (9975 s of CPU time), with
+       runs outside CI at nice 15 on the same machine. The supply bench now takes 13 to 14 minutes a
+       corner there, and the linearity bench 22 to 23 minutes, because each of its 14 wakes now runs
+       the always-on part and the header at transistor level. The 20 minutes aimed at are not met.
      - the time of ``bash .ci/run`` on a clean clone
    * - R11
      - The plan said the amplifier output floats in Ready. Rf and the closed preset pull it to vref.

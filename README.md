@@ -141,7 +141,10 @@ layout are described in the design notes (Sequencer through the OpenROAD flow).
 
 Every figure below comes from `signoff run signoff/lismon.toml` and `signoff run
 signoff/lismon_core.toml`, run by `bash .ci/run` on a clean clone of commit 7f1d488 (started
-2026-12-26 05:50 UTC), where both ended in SIGNOFF PASS with every planted fault caught. lismon_core
+2026-12-26 05:50 UTC), where both ended in SIGNOFF PASS with all five planted faults caught. The run
+took 45 min 50 s on 8 cores and 9975 s of CPU time (`/usr/bin/time`), with runs outside CI beside it
+at nice 15, and its longest benches were the linearity bench (22 to 23 minutes a corner) and the
+supply bench (13 to 14 minutes a corner). lismon_core
 is simulated as extracted from its layout (Magic, capacitance only), the feedback network, the
 track-and-hold and the always-on part with its header as schematics, the sequencer in d_cosim in the
 wake, held, linearity and model testbenches, and the routed sequencer as kit cells at transistor
