@@ -940,6 +940,11 @@ although the cell abuts the rails. A step after the power grid (flow/connect_clo
 lifts the mark, connects the supplies and sets the mark again. The netlist and the extracted
 capacitance came out the same as before.
 
+Open output of a clock dummy load. With the counts of 7 and 20 the flow's clock tree synthesis
+placed a dummy load inverter (clkload0) whose output is left open, and lismon/kit_cells.py refused
+the netlist because a pin was not connected to one net. An open output pin of a kit cell (X, Y, Q,
+Q_N, GCLK, L_HI, L_LO) now gets a node of its own, and an open input is still refused.
+
 Sleep current, loop speed and counts
 ------------------------------------
 
@@ -1417,6 +1422,10 @@ medium corners are now every 0.25 ns instead of 0.5 ns. At the rail's fall after
 20 ns after ready rose), the two periods after the hold edge are now combed every 0.5 ns through
 the whole half period, with 0.1 ns over each clock edge. A comb of 0.5 ns over the clock edge itself
 stalled at the edge that raises ready (5.85 us).
+
+Time-outs under load. In the CI run of commit 7f1d488 the linearity bench took 22 to 23 minutes a
+corner and the supply bench 13 to 14, and runs of both at the crossings, started beside CI at nice
+15, ran out of the 30 minutes they were allowed. Both benches now allow 60 minutes.
 
 Present bench on the power-gated IP. With those corners the bench ran at every corner on commit
 7f1d488 (``signoff sim signoff/lismon.toml supply --corner C -j1``, 05:41 UTC, extracted core, other

@@ -239,10 +239,11 @@ trim code. Its settle_error_pct is held to 10% by the specification's model_agre
 `make model-records` runs the model testbench and the supply testbench at tt, ss_cold and ff_hot,
 and with each corner's parameters runs the model through 61 wakes from 0 to 6 uA. lismon/records.py
 writes the held output with its end-point and best-fit nonlinearity, and the average supply current
-against the sampling rate from 1 Hz to one wake every 8.6 us, to doc/records/. The vdda part of that
-current comes from the model. The vddd part is the routed sequencer's, at transistor level in the
-supply run of the same corner (its current asleep, and its charge from the wake edge until 1 us after
-ready). doc/model_plots.py draws them into
+against the sampling rate from 1 Hz to one wake every 6.5 us, to doc/records/. The vdda part of that
+current comes from the model. The vddd part is lismon_logic's (the always-on part, the header and the
+routed sequencer), at transistor level in the supply run of the same corner: its current asleep, and
+its charge from the wake edge until 1 us after ready, which includes charging the sequencer's rail
+and its decoupling. doc/model_plots.py draws them into
 doc/model_linearity.png and doc/model_supply_rate.png. These runs are outside CI.
 
 ## Usage
