@@ -1421,7 +1421,9 @@ released, the first four periods after the wake are now fine. At a medium edge i
 medium corners are now every 0.25 ns instead of 0.5 ns. At the rail's fall after ready (5.87 us,
 20 ns after ready rose), the two periods after the hold edge are now combed every 0.5 ns through
 the whole half period, with 0.1 ns over each clock edge. A comb of 0.5 ns over the clock edge itself
-stalled at the edge that raises ready (5.85 us).
+stalled at the edge that raises ready (5.85 us). At the crossing ff_low_hot (ff, 1.08 V, 70 C, outside
+CI) the present bench still stops 5 ns into that edge (5.855 us), where its comb steps from 0.1 ns
+to 0.5 ns, and that crossing's power-down current is not measured (open, design review, Crossings).
 
 Time-outs under load. In the CI run of commit 7f1d488 the linearity bench took 22 to 23 minutes a
 corner and the supply bench 13 to 14, and runs of both at the crossings, started beside CI at nice
