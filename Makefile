@@ -40,12 +40,13 @@ signoff: seq gds model venv
 	done; exit $$status
 
 # layout of the drawn core
-KLAYOUT_PCELLS = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK=ihp-sg13g2 klayout -zz
+KLAYOUT_PCELLS = TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK=ihp-sg13g2 klayout -zz
 
 gds: build/gds/lismon_core.gds
 
+# The kit's PCell library writes its preprocessed modules to TMPDIR, which parallel builds must not share.
 build/gds/lismon_devices.gds: layout/devices.py
-	mkdir -p $(@D)
+	mkdir -p $(@D) build/tmp
 	$(KLAYOUT_PCELLS) -r layout/devices.py
 
 build/gds/lismon_core.gds: layout/lismon_core.py build/gds/lismon_devices.gds | $(VENV_STAMP)
