@@ -6,9 +6,9 @@
 xinv enable_b enable vdda vssa sg13g2_inv_1
 
 * pmos mirror, 1:1
-* gm/ID 19 at L = 0.5 um, one 2 um finger per uA, same unit as the OTA sources
-xmp1 vbp vbp psource1 vdda sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp2 vbn vbp psource2 vdda sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* one 4 um finger at L = 0.5 um per uA, the same unit as the OTA sources
+xmp1 vbp vbp psource1 vdda sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp2 vbn vbp psource2 vdda sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * pmos series switches
 * Every pmos source of vbp, here and in the OTA, sits behind a 0.5/0.3 um switch per uA. The
@@ -23,10 +23,18 @@ xmsp2 psource2 enable_b vdda vdda sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p p
 xmn1 vbn vbn source1 vssa sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmn2 vbp vbn source2 vssa sg13_lv_nmos w=32u l=2u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 
-* Rbias, 56 kOhm of rhigh
-* The body effect on mn2 lifts the current about 20% above n VT ln(K) / Rbias, so 56 kOhm
-* rather than 47 kOhm gives 1 uA at typical.
-xrbias source2 rbottom vssa rhigh w=0.5u l=19u b=0
+* Rbias, 62 kOhm of rppd in eight straight segments
+* rppd spreads 0.9 to 1.1 and rhigh 0.75 to 1.25, so the bias runs 0.75 of typical at ss_cold
+* and 1.37 at ff_hot, where rhigh gave 0.62 and 1.87. The body effect on mn2 lifts the current
+* about 20% above n VT ln(K) / Rbias, hence 62 kOhm for 0.93 uA at typical.
+xrbias1 source2 rbias1 vssa rppd w=0.5u l=14.85u b=0
+xrbias2 rbias1 rbias2 vssa rppd w=0.5u l=14.85u b=0
+xrbias3 rbias2 rbias3 vssa rppd w=0.5u l=14.85u b=0
+xrbias4 rbias3 rbias4 vssa rppd w=0.5u l=14.85u b=0
+xrbias5 rbias4 rbias5 vssa rppd w=0.5u l=14.85u b=0
+xrbias6 rbias5 rbias6 vssa rppd w=0.5u l=14.85u b=0
+xrbias7 rbias6 rbias7 vssa rppd w=0.5u l=14.85u b=0
+xrbias8 rbias7 rbottom vssa rppd w=0.5u l=14.85u b=0
 
 * nmos series switches, equal size so their drops cancel in the loop
 * minimum length, lowest nmos off leakage

@@ -1,7 +1,7 @@
 import pya
 
 DEVICES = {
-    "pmos_unit": ("pmos", {"w": "2u", "l": "0.5u", "ng": "1"}),
+    "pmos_unit": ("pmos", {"w": "4u", "l": "0.5u", "ng": "1"}),
     "pmos_pair": ("pmos", {"w": "8u", "l": "1.5u", "ng": "1"}),
     "pmos_switch": ("pmos", {"w": "0.5u", "l": "0.3u", "ng": "1"}),
     "pmos_tail_switch": ("pmos", {"w": "1u", "l": "0.3u", "ng": "1"}),
@@ -14,9 +14,9 @@ DEVICES = {
     "nmos_switch": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
     "nmos_small": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
     "nmos_sink": ("nmos", {"w": "0.15u", "l": "8u", "ng": "1"}),
-    "rhigh_bias": ("rhigh", {"w": "0.5u", "l": "19u", "b": "0"}),
-    "rhigh_comp": ("rhigh", {"w": "0.5u", "l": "26u", "b": "0"}),
-    "cmim_comp": ("cmim", {"w": "23u", "l": "23u"}),
+    "rppd_bias": ("rppd", {"w": "0.5u", "l": "14.85u", "b": "0"}),
+    "rhigh_comp": ("rhigh", {"w": "0.5u", "l": "25u", "b": "0"}),
+    "cmim_comp": ("cmim", {"w": "17.5u", "l": "17.5u"}),
     "ntap": ("ntap1", {"w": "1u", "l": "1u"}),
     "ptap": ("ptap1", {"w": "1u", "l": "1u"}),
 }

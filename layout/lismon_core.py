@@ -120,6 +120,23 @@ def resistor(cell, first, second, name=None):
                        ((x0 + x1) / 2, (y0 + y1) / 2, second, "down")], rotate=True, name=name)
 
 
+def chain(cell, first, last, count, name):
+    """Straight resistors side by side in series, joined by Metal1 at alternate ends, both ends down."""
+    (x0, _), (x1, _) = cell.bounding_box()
+    bottom, top = boxes(cell, METAL1)
+    pitch = x1 - x0 + GAP
+    group = gdstk.Cell(name)
+    for index in range(count):
+        group.add(gdstk.Reference(cell, (index * pitch, 0)))
+    for index in range(count - 1):
+        pad = top if index % 2 == 0 else bottom
+        box(group, METAL1, index * pitch + pad[0], pad[1], (index + 1) * pitch + pad[2], pad[3])
+    x, y = (bottom[0] + bottom[2]) / 2, (bottom[1] + bottom[3]) / 2
+    end = (count - 1) * pitch + x if count % 2 == 0 else None
+    assert end is not None, "an even count leaves both ends at the bottom"
+    return Item(group, [(x, y, first, "down"), (end, y, last, "down")], name=name)
+
+
 def inverter(cell, input_net, output_net, name=None):
     item = Item(cell, [(0.465, 1.685, input_net, "up"), (0.97, 2.9, output_net, "up"),
                        (2.0, 3.78, "vdda", "up"), (0.72, 0.0, "vssa", "down")], name=name)
@@ -148,7 +165,7 @@ def rows(device, inv):
     bias = [ptap(), bias_dummy(), large(), large(), small(), large(), large(), ptap(),
             large(), large(), small(), large(), large(), bias_dummy(), ptap(),
             mos(d["nmos_switch"], ["source1", "vssa"], "enable", "xms1"),
-            resistor(d["rhigh_bias"], "source2", "rbottom", "xrbias"),
+            chain(d["rppd_bias"], "source2", "rbottom", 8, "xrbias"),
             mos(d["nmos_switch"], ["rbottom", "vssa"], "enable", "xms2"),
             mos(d["nmos_small"], ["vbn", "vssa"], "bias_enable_b", "xmpd"),
             mos(d["nmos_small"], ["kick", "vssa"], "bias_enable_b", "xmsc"),
@@ -308,7 +325,7 @@ def place(core):
     cap_y = core.base[UNITS_LOAD] + 0.6
     core.top.add(gdstk.Reference(core.device["cmim_comp"], (cap_x, cap_y)))
     core.cap = (cap_x, cap_y)
-    core.right = max(cap_x + 23.6, core.end(units), core.end(bias)) + 0.6
+    core.right = max(cap_x + core.device["cmim_comp"].bounding_box()[1][0], core.end(units), core.end(bias)) + 0.6
 
 
 # nets, one function each
