@@ -25,7 +25,7 @@ xmn2 vbp vbn source2 vssa sg13_lv_nmos w=32u l=2u ng=8 as=10.88p ad=10.88p ps=64
 
 * Rbias, 62 kOhm of rppd in eight straight segments
 * rppd spreads 0.9 to 1.1 and rhigh 0.75 to 1.25, so the bias runs 0.75 of typical at ss_cold
-* and 1.37 at ff_hot, where rhigh gave 0.62 and 1.87. The body effect on mn2 lifts the current
+* and 1.36 at ff_hot, where rhigh gave 0.62 and 1.87. The body effect on mn2 lifts the current
 * about 20% above n VT ln(K) / Rbias, hence 62 kOhm for 0.93 uA at typical.
 xrbias1 source2 rbias1 vssa rppd w=0.5u l=14.85u b=0
 xrbias2 rbias1 rbias2 vssa rppd w=0.5u l=14.85u b=0

@@ -128,7 +128,7 @@ xdecode_fine7 fine_select7 rtrim0_n rtrim1_n rtrim2_n rail vssa sg13g2_nor3_1 ; 
 
 * cf
 * The bottom plate (MINUS) goes to out, so its substrate capacitance loads the driven node instead of iin.
-xcf iin out cap_cmim w=38.3u l=38.3u ; 2.2 pF, rf cf 0.22 us, settles in 0.9 us at 6 uA at ss_cold with the faster amplifier
+xcf iin out cap_cmim w=38.3u l=38.3u ; 2.2 pF, rf cf 0.22 us, sized for settling at ss_cold once the amplifier is fast
 
 * preset, clamp and park
 * Every switch here has a terminal at iin or vref, near 0.3 V, so a single NMOS is enough and needs no complement.
