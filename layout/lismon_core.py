@@ -122,6 +122,7 @@ def resistor(cell, first, second, name=None):
 
 def chain(cell, first, last, count, name):
     """Straight resistors side by side in series, joined by Metal1 at alternate ends, both ends down."""
+    assert count % 2 == 0, "an odd count leaves the last end at the top"
     (x0, _), (x1, _) = cell.bounding_box()
     bottom, top = boxes(cell, METAL1)
     pitch = x1 - x0 + GAP
@@ -132,9 +133,7 @@ def chain(cell, first, last, count, name):
         pad = top if index % 2 == 0 else bottom
         box(group, METAL1, index * pitch + pad[0], pad[1], (index + 1) * pitch + pad[2], pad[3])
     x, y = (bottom[0] + bottom[2]) / 2, (bottom[1] + bottom[3]) / 2
-    end = (count - 1) * pitch + x if count % 2 == 0 else None
-    assert end is not None, "an even count leaves both ends at the bottom"
-    return Item(group, [(x, y, first, "down"), (end, y, last, "down")], name=name)
+    return Item(group, [(x, y, first, "down"), ((count - 1) * pitch + x, y, last, "down")], name=name)
 
 
 def inverter(cell, input_net, output_net, name=None):
