@@ -17,9 +17,10 @@ xbufb enable_b vdda_ramp vdda_ramp 0 sg13g2_buf_1
 xramp vdda_ramp 0 vref out_b out_b enable_b lismon_core
 Cloadb out_b 0 2p
 
-* Rbias in ohms as volts: 19/0.46 squares of rhigh at this corner's sheet resistance and temperature
+* Rbias in ohms as volts: eight 0.5/14.85 um segments of rppd, 236.3 squares with their heads, at this
+* corner's sheet resistance and temperature
 * The bias current is read as the drop across Rbias, since the extracted core renumbers its devices.
-Brbias rbias_ohm 0 V=rsh_rhigh*19/0.46*(1-2.3e-3*(temper-27)+2.1e-6*(temper-27)*(temper-27))
+Brbias rbias_ohm 0 V=rsh_rppd*236.3*(1+1.7e-4*(temper-27)+0.4e-6*(temper-27)*(temper-27))
 
 * half of n VT ln(K) / Rbias, n = 1.3, in amperes as volts
 Bthreshold threshold 0 V=0.5*1.3*8.617e-5*(temper+273.15)*1.3863/v(rbias_ohm)

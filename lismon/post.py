@@ -13,9 +13,9 @@ from lismon.measure import MeasureError
 # constant-gm bias: I = n VT ln(K) / Rbias
 BIAS_SLOPE = 1.3
 BIAS_RATIO = 4
-BIAS_RESISTOR_TYP = 56e3
-RHIGH_SHEET = {"typ": 1360.0, "wcs": 1700.0, "bcs": 1020.0}
-RHIGH_TC1 = -2300e-6
+BIAS_RESISTOR_TYP = 61.45e3
+RPPD_SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
+RPPD_TC1 = 170e-6
 
 # supply bench: the active window is the last ACTIVE_SPAN of Settle, a sleep window opens
 # SLEEP_DELAY after reset is released or the amplifier is powered down, and no sleep window is
@@ -43,8 +43,8 @@ def corner_temperature():
 
 
 def bias_resistance(temp_c, resistor_corner):
-    resistance = BIAS_RESISTOR_TYP * RHIGH_SHEET[resistor_corner] / RHIGH_SHEET["typ"]
-    return resistance * (1 + RHIGH_TC1 * (temp_c - 27))
+    resistance = BIAS_RESISTOR_TYP * RPPD_SHEET[resistor_corner] / RPPD_SHEET["typ"]
+    return resistance * (1 + RPPD_TC1 * (temp_c - 27))
 
 
 def expected_bias(temp_c, resistor_corner):
