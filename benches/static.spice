@@ -1,4 +1,4 @@
-.param en=1 en0=1 ten=10n pre=0 clp=0 trk=1 code=32 iph=0 iph2=0 tstep=1u
+.param en=1 en0=1 ten=10n pre=0 clp=0 trk=1 slp=0 code=32 iph=0 iph2=0 tstep=1u
 + trelease=1 thold=1 tready=2
 
 * supplies
@@ -14,20 +14,33 @@ cref vref 0 10p
 ipd iin 0 dc {iph} pwl(0 {iph} {tstep} {iph} {tstep + 50n} {iph2})
 cpd iin 0 5p
 
-* controls through kit buffers on vddd
-* The default edges of release, hold and ready lie far beyond every run. The trim moves them to run
-* one product cycle: preset and clamp fall at trelease, track at thold, and at tready enable falls
-* and preset rises.
+* controls through the product's drivers
+* Each control passes a kit buffer, as the sequencer's outputs do, then its isolation gate and
+* driver of the always-on part with isolation released, so the edges and the pedestal they leave
+* on the held output are the product's. The default edges lie far beyond every run. With slp=1
+* the run starts asleep and ten starts a product cycle: enable, clamp and track rise at ten,
+* preset and clamp fall at trelease, track at thold, and at tready enable falls and preset rises.
+.include ../cells/lismon_power.spice
 ven en_drive 0 dc {vddd * en0} pwl(0 {vddd * en0} {ten} {vddd * en0} {ten + 2n} {vddd * en} {tready} {vddd * en}
 + {tready + 2n} 0)
 vpreset preset_drive 0 dc {vddd * pre} pwl(0 {vddd * pre} {trelease} {vddd * pre} {trelease + 2n} 0 {tready} 0
 + {tready + 2n} {vddd})
-vclamp clamp_drive 0 dc {vddd * clp} pwl(0 {vddd * clp} {trelease} {vddd * clp} {trelease + 2n} 0)
-vtrack track_drive 0 dc {vddd * trk} pwl(0 {vddd * trk} {thold} {vddd * trk} {thold + 2n} 0)
-xbuf_en enable en_drive vddd 0 sg13g2_buf_1
-xbuf_preset preset preset_drive vddd 0 sg13g2_buf_1
-xbuf_clamp clamp clamp_drive vddd 0 sg13g2_buf_1
-xbuf_track track track_drive vddd 0 sg13g2_buf_1
+vclamp clamp_drive 0 dc {vddd * clp} pwl(0 {vddd * clp * (1 - slp)} {ten} {vddd * clp * (1 - slp)} {ten + 2n} {vddd * clp}
++ {trelease} {vddd * clp} {trelease + 2n} 0)
+vtrack track_drive 0 dc {vddd * trk} pwl(0 {vddd * trk * (1 - slp)} {ten} {vddd * trk * (1 - slp)} {ten + 2n} {vddd * trk}
++ {thold} {vddd * trk} {thold + 2n} 0)
+xbuf_enable seq_enable en_drive vddd 0 sg13g2_buf_1
+xbuf_preset seq_preset preset_drive vddd 0 sg13g2_buf_1
+xbuf_clamp seq_clamp clamp_drive vddd 0 sg13g2_buf_1
+xbuf_track seq_track track_drive vddd 0 sg13g2_buf_1
+xenable_gate enable_n seq_enable vddd vddd 0 lismon_nand2
+xenable_drive enable enable_n vddd 0 lismon_inv
+xclamp_gate clamp_n seq_clamp vddd vddd 0 lismon_nand2
+xclamp_drive clamp clamp_n vddd 0 lismon_inv
+xtrack_gate track_n seq_track vddd vddd 0 lismon_nand2
+xtrack_drive track track_n vddd 0 lismon_inv
+xpreset_gate preset_n seq_preset 0 vddd 0 lismon_nor2
+xpreset_drive preset preset_n vddd 0 lismon_inv
 
 * trim code
 vrtrim5 rtrim5 0 {vdd * floor(code / 32)}

@@ -129,7 +129,7 @@ echo "op_vdda_na = $&op_vdda_na"
 {body}
 .endc
 """
-    return spice.deck("lismon vdda current asleep by block and device", signoff, spice.bench_file("static.spice"),
+    return spice.deck("lismon vdda current asleep by block and device", signoff, sequenced.static_fixture(),
                       senses, instances, wires, control)
 
 

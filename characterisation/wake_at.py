@@ -11,7 +11,8 @@ def main(argv):
         return 2
     # the wake bench and its ideal held value read the photocurrent from lismon.post when they run
     post.PHOTOCURRENT = float(argv[1])
-    return sequenced.main(["wake", "wake"])
+    # its own photocurrent is full scale here, so the bench's full-scale cycles are left out
+    return sequenced.run(lambda: sequenced.wake(full_scale=False))
 
 
 if __name__ == "__main__":

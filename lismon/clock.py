@@ -1,11 +1,11 @@
 """Bench sources of the supply testbench: the supply ramps, the 10 MHz clock, the reset and wake
 levels, and a pacing level that tells the post script how finely each stretch was stepped."""
 
-import re
 import sys
 from pathlib import Path
 
-PERIOD = 100e-9
+from lismon.cycle import PERIOD, counts
+
 EDGE = 2e-9
 SETTLE = 2.5e-9
 RTL = Path(__file__).resolve().parent.parent / "rtl" / "lismon_seq.sv"
@@ -43,17 +43,6 @@ POWER_UP_CYCLES = 4
 # After ready the header opens and the rail falls through its pull-down for tens of nanoseconds,
 # away from any clock edge, so both clock edges there are combed through the whole half period.
 RAIL_FALL_CYCLES = 2
-
-
-def counts(text):
-    """Start and Settle cycles of the sequencer, from the defaults of its RTL parameters."""
-    found = {}
-    for name in ("START_CYCLES", "SETTLE_CYCLES"):
-        match = re.search(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)", text)
-        if not match:
-            raise ValueError(f"no default for {name} in the sequencer's RTL")
-        found[name] = int(match.group(1))
-    return found["START_CYCLES"], found["SETTLE_CYCLES"]
 
 
 def timeline(start_cycles, settle_cycles):

@@ -5,30 +5,39 @@ import sys
 
 import numpy as np
 
-from lismon import measure, post, spice
+from lismon import cycle, measure, post, spice
 from lismon.measure import MeasureError
 
 WAKE_TRACES = ["v(vout)", "v(wake)", "v(ready)", "v(track)", "v(clamp)", "v(xdut.ota_out)", "v(iin)",
                "v(vref)", "vrbias"]
 
+CYCLE = cycle.product()
+FULL_SCALE = 6e-6
+
 # wake bench: a product cycle with the adc held on, one with the adc opened at the hold edge, then a
-# cycle with the long settle count whose tracked value is final
-# Ready comes about 3.0 us after the request, so a cycle leaves about 0.9 us after the adc's latest
-# sampling instant. The long cycle's hold edge comes about 13 us after its request.
-CYCLE_LENGTH = 7e-6
+# cycle with the long settle count whose tracked value is final, all at 3 uA. Full scale follows, a
+# product cycle and a long one at 6 uA. Every cycle leaves about 0.9 us after the adc's latest
+# sampling instant, and a wake begins 1.017 us into its cycle.
+WAKE_DELAY = 1.017e-6
 SWITCH_DELAY = 0.5e-6
+CYCLE_LENGTH = cycle.up_to_period(WAKE_DELAY + CYCLE.ready_after_request() + cycle.HELD_AFTER_READY + 0.9e-6)
 LONG_START = 2 * CYCLE_LENGTH + SWITCH_DELAY
-STOP = 29.3e-6
+LONG_LENGTH = cycle.up_to_period(WAKE_DELAY + CYCLE.ready_after_request(CYCLE.long_cycles) + 0.5e-6)
+STOP = LONG_START + LONG_LENGTH
+FULL_SCALE_START = STOP + SWITCH_DELAY
+FULL_SCALE_LONG_START = FULL_SCALE_START + CYCLE_LENGTH + SWITCH_DELAY
+FULL_SCALE_STOP = FULL_SCALE_LONG_START + LONG_LENGTH
 
 # held bench: one product wake, read 2 us after ready
-HELD_STOP = 6.8e-6
+HELD_STOP = CYCLE_LENGTH - 0.2e-6
 
-# linearity bench: one wake a photocurrent and adc mode
+# linearity bench: one wake a photocurrent and adc mode, wake falling at least 0.5 us after the
+# latest sampling instant
 LINEARITY_CURRENTS = [60e-9, 0.5e-6, 1e-6, 2e-6, 3e-6, 4.5e-6, 6e-6]
-LINEARITY_PERIOD = 6.5e-6
 LINEARITY_REQUEST = 0.517e-6
-LINEARITY_RELEASE = 6.1e-6
-WAKE_DELAY = 1.017e-6
+LINEARITY_RELEASE = cycle.up_to_period(LINEARITY_REQUEST + CYCLE.ready_after_request() + cycle.HELD_AFTER_READY
+                                       + 0.5e-6)
+LINEARITY_PERIOD = LINEARITY_RELEASE + 0.4e-6
 
 RECEIVER = "xdut vdda 0 iin vref vout enable preset clamp track rtrim5 rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 lismon"
 RECEIVER_LINE = re.compile(r"^xdut\s.*$", re.IGNORECASE | re.MULTILINE)
@@ -43,22 +52,42 @@ def receiver_first(bench):
 
 
 TOP_CODE = 63
+POWER_INCLUDE = ".include ../cells/lismon_power.spice"
+
+
+def static_fixture():
+    """benches/static.spice with the always-on gates that drive its controls in line."""
+    text = spice.bench_file("static.spice")
+    if POWER_INCLUDE not in text:
+        raise MeasureError("benches/static.spice does not include the always-on cells")
+    return text.replace(POWER_INCLUDE, spice.POWER_CELLS.read_text())
 
 
 def trim_reading(signoff):
     """Production trim at 27 C and 1.2 V at the corner's process: the code whose held output at 3 uA is
     nearest 0.600 V, and that held output."""
-    text = spice.deck("lismon production trim of rf", signoff, RECEIVER, spice.bench_file("static.spice"),
+    stale = cycle.stale(CYCLE)
+    if stale:
+        raise MeasureError(f"{', '.join(path.name for path in stale)} does not follow the counts of the RTL: "
+                           "run python3 -m lismon.cycle write")
+    # the receiver goes first, as in the sequenced deck, so that both draw the same mismatch
+    text = spice.deck("lismon production trim of rf", signoff, RECEIVER, static_fixture(),
                       spice.bench_file("trim_static.control"))
     output = spice.run(text, signoff.folder, "trim")
+    code, held = trim_result(output)
+    print(f"trim_code = {code}")
+    print(f"trim_held_v = {held:.6g}")
+    print(f"trim_step_mv = {spice.printed(output, 'trim_step_mv'):.4g}")
+    print(f"trim_trials = {spice.printed(output, 'trim_trials'):.0f}")
+    return code, held
+
+
+def trim_result(output):
+    """The code that the trim chose and its held output, from the trim's printout."""
     code = spice.printed(output, "trim_code")
     if code != round(code) or not 0 <= code <= TOP_CODE:
         raise MeasureError(f"the trim chose code {code:g}, not a code of 0 to {TOP_CODE}")
-    held = spice.printed(output, "trim_held_v")
-    print(f"trim_code = {code:.0f}")
-    print(f"trim_held_v = {held:.6g}")
-    print(f"trim_step_mv = {spice.printed(output, 'trim_step_mv'):.4g}")
-    return int(code), held
+    return int(code), spice.printed(output, "trim_held_v")
 
 
 def trim(signoff):
@@ -125,48 +154,62 @@ def held_at(data, instant):
     return float(np.interp(instant, data["axis"], data["v(vout)"]))
 
 
-def start_figures(cycle, threshold, high):
+def start_figures(record, threshold, high):
     """The start phase: headroom of the loop nodes to the rails, and the follower's error at release."""
-    time = cycle["axis"]
-    start = measure.crossing(time, cycle["v(clamp)"], threshold, rising=True)
-    release = measure.crossing(time, cycle["v(clamp)"], threshold, rising=False)
+    time = record["axis"]
+    start = measure.crossing(time, record["v(clamp)"], threshold, rising=True)
+    release = measure.crossing(time, record["v(clamp)"], threshold, rising=False)
     whole = (time > start) & (time < release)
     settled = (time > release - 70e-9) & (time < release - 20e-9)
-    nodes = [cycle["v(xdut.ota_out)"], cycle["v(iin)"]]
+    nodes = [record["v(xdut.ota_out)"], record["v(iin)"]]
     headroom = min(min(np.min(node[whole]), np.min(high - node[whole])) for node in nodes)
-    follower = max(np.max(np.abs(node[settled] - cycle["v(vref)"][settled])) for node in nodes)
-    reference = np.max(np.abs(cycle["v(vref)"][whole] - post.REFERENCE))
+    follower = max(np.max(np.abs(node[settled] - record["v(vref)"][settled])) for node in nodes)
+    reference = np.max(np.abs(record["v(vref)"][whole] - post.REFERENCE))
     return {"start_headroom_mv": headroom * 1e3, "start_follower_mv": follower * 1e3,
             "start_vref_mv": reference * 1e3}
 
 
-def wake_sources():
-    """The wake bench's request, long count and adc mode: a product cycle with the adc kept, one with
-    the adc opened at the hold edge, then the long cycle."""
-    # the long count and the adc mode change only while both sequencers sleep
+def wake_sources(full_scale=False):
+    """The wake bench's request, long count, adc mode and photocurrent: a product cycle with the adc
+    kept, one with the adc opened at the hold edge, then the long cycle, and with full_scale a product
+    cycle and a long cycle at 6 uA after them."""
+    # the long count, the adc mode and the photocurrent change only while both sequencers sleep
     edges = [WAKE_DELAY, CYCLE_LENGTH, CYCLE_LENGTH + WAKE_DELAY, 2 * CYCLE_LENGTH,
              LONG_START + WAKE_DELAY]
+    long_edges = [LONG_START]
+    current = f"{post.PHOTOCURRENT:g}"
+    if full_scale:
+        edges += [STOP, FULL_SCALE_START + WAKE_DELAY, FULL_SCALE_START + CYCLE_LENGTH,
+                  FULL_SCALE_LONG_START + WAKE_DELAY]
+        long_edges += [FULL_SCALE_START, FULL_SCALE_LONG_START]
+        change = STOP + 0.2e-6
+        current = pwl([(0, post.PHOTOCURRENT), (change, post.PHOTOCURRENT), (change + 50e-9, FULL_SCALE)])
     return "\n".join([
-        f"ipd iin 0 {post.PHOTOCURRENT:g}",
+        f"ipd iin 0 {current}",
         f"vwake wake 0 {level_steps(edges)}",
-        f"vlong long_settle 0 {level_steps([LONG_START])}",
+        f"vlong long_settle 0 {level_steps(long_edges)}",
         f"vadc_mode adc_mode 0 {level_steps([CYCLE_LENGTH + SWITCH_DELAY, LONG_START])}",
     ])
 
 
-def wake_final(data, threshold):
-    """The tracked value just before the hold edge of the long cycle."""
-    long_cycle = window(data, LONG_START, STOP)
-    hold_edge = measure.crossing(long_cycle["axis"], long_cycle["v(track)"], threshold, rising=False)
-    before = (long_cycle["axis"] >= hold_edge - 60e-9) & (long_cycle["axis"] <= hold_edge - 10e-9)
+def tracked_at_hold(data, threshold):
+    """vout while tracking, averaged from 60 to 10 ns before the first hold edge of data."""
+    hold_edge = measure.crossing(data["axis"], data["v(track)"], threshold, rising=False)
+    before = (data["axis"] >= hold_edge - 60e-9) & (data["axis"] <= hold_edge - 10e-9)
     if not np.any(before):
-        raise MeasureError("no samples before the hold edge of the long cycle")
-    return float(np.mean(long_cycle["v(vout)"][before]))
+        raise MeasureError("no samples before the hold edge")
+    return float(np.mean(data["v(vout)"][before]))
 
 
-def wake_data(signoff, code):
+def wake_final(data, threshold, start=LONG_START, stop=STOP):
+    """The tracked value just before the hold edge of the long cycle."""
+    return tracked_at_hold(window(data, start, stop), threshold)
+
+
+def wake_data(signoff, code, full_scale=False):
     """The transistor wake's waveforms."""
-    output = spice.run(sequenced_deck(signoff, code, wake_sources(), STOP), signoff.folder, "wake")
+    stop = FULL_SCALE_STOP if full_scale else STOP
+    output = spice.run(sequenced_deck(signoff, code, wake_sources(full_scale), stop), signoff.folder, "wake")
     check_sequencer(output, signoff)
     return measure.read_raw(signoff.folder / "wake.raw", WAKE_TRACES)
 
@@ -186,22 +229,39 @@ def wake_cycles(signoff, data):
 
     cycles = []
     for name, begin in (("adc_kept", 0.0), ("adc_open", CYCLE_LENGTH + SWITCH_DELAY)):
-        cycle = window(data, begin, begin + CYCLE_LENGTH)
-        figures = measure.wake_figures(cycle["axis"], cycle["v(wake)"], cycle["v(ready)"], cycle["v(vout)"],
+        record = window(data, begin, begin + CYCLE_LENGTH)
+        figures = measure.wake_figures(record["axis"], record["v(wake)"], record["v(ready)"], record["v(vout)"],
                                        final, logic_high=high)
-        ready = measure.crossing(cycle["axis"], cycle["v(ready)"], threshold, rising=True)
-        figures["held_v"] = held_at(cycle, ready + 2e-6)
-        figures.update(start_figures(cycle, threshold, high))
+        ready = measure.crossing(record["axis"], record["v(ready)"], threshold, rising=True)
+        figures["held_v"] = held_at(record, ready + cycle.HELD_AFTER_READY)
+        figures["settling_residue_mv"] = (tracked_at_hold(record, threshold) - final) * 1e3
+        figures.update(start_figures(record, threshold, high))
         for key, value in figures.items():
             print(f"{key}_{name} = {value:.5g}")
         cycles.append(figures)
     return final, cycles
 
 
-def wake():
+def full_scale_cycle(signoff, data):
+    """The 6 uA product cycle's figures against the final value of the 6 uA long cycle."""
+    high = signoff.vdd
+    threshold = high / 2
+    final = wake_final(data, threshold, FULL_SCALE_LONG_START, FULL_SCALE_STOP)
+    product = window(data, FULL_SCALE_START, FULL_SCALE_START + CYCLE_LENGTH)
+    figures = measure.wake_figures(product["axis"], product["v(wake)"], product["v(ready)"], product["v(vout)"],
+                                   final, logic_high=high)
+    ready = measure.crossing(product["axis"], product["v(ready)"], threshold, rising=True)
+    figures["held_v"] = held_at(product, ready + cycle.HELD_AFTER_READY)
+    figures["settling_residue_mv"] = (tracked_at_hold(product, threshold) - final) * 1e3
+    figures["final_v"] = final
+    return figures
+
+
+def wake(full_scale=True):
     signoff = spice.Signoff()
     code = trim(signoff)
-    final, cycles = wake_cycles(signoff, wake_data(signoff, code))
+    data = wake_data(signoff, code, full_scale)
+    final, cycles = wake_cycles(signoff, data)
     print(f"final_v = {final:.5g}")
     print(f"start_follower_mv = {measure.worst([c['start_follower_mv'] for c in cycles], lowest=False):.4g}")
     print(f"start_headroom_mv = {measure.worst([c['start_headroom_mv'] for c in cycles]):.4g}")
@@ -212,6 +272,13 @@ def wake():
     ideal = post.REFERENCE + post.TRANSIMPEDANCE * post.PHOTOCURRENT
     held = max((c["held_v"] for c in cycles), key=lambda value: abs(value - ideal))
     print(f"held_v = {held:.5g}")
+    residue = max((c["settling_residue_mv"] for c in cycles), key=abs)
+    print(f"settling_residue_mv = {residue:.4g}")
+    if full_scale:
+        figures = full_scale_cycle(signoff, data)
+        for key, value in figures.items():
+            stem, unit = key.rsplit("_", 1)
+            print(f"{stem}_6ua_{unit} = {value:.5g}")
 
 
 def held_sources():
@@ -232,7 +299,7 @@ def held_figures(data, threshold, trimmed):
             raise MeasureError(f"the wake record has no {name}")
     release = measure.crossing(data["axis"], data["v(clamp)"], threshold, rising=False)
     ready = measure.crossing(data["axis"], data["v(ready)"], threshold, rising=True)
-    instant = ready + 2e-6
+    instant = ready + cycle.HELD_AFTER_READY
     if instant > data["axis"][-1]:
         raise MeasureError("the record ends before 2 us after ready")
     settling = (data["axis"] > release) & (data["axis"] < ready)
@@ -284,13 +351,13 @@ def linearity():
     held = {0: [], 1: []}
     for index, (current, wake_mode) in enumerate(wakes):
         begin = index * LINEARITY_PERIOD
-        cycle = window(data, begin, begin + LINEARITY_PERIOD)
-        ready = measure.crossing(cycle["axis"], cycle["v(ready)"], threshold, rising=True)
+        record = window(data, begin, begin + LINEARITY_PERIOD)
+        ready = measure.crossing(record["axis"], record["v(ready)"], threshold, rising=True)
         if index == 0:
-            release = measure.crossing(cycle["axis"], cycle["v(clamp)"], threshold, rising=False)
-            settling = (cycle["axis"] > release) & (cycle["axis"] < ready)
-            post.check_bias(float(np.mean(cycle["vrbias"][settling])))
-        value = held_at(cycle, ready + 2e-6)
+            release = measure.crossing(record["axis"], record["v(clamp)"], threshold, rising=False)
+            settling = (record["axis"] > release) & (record["axis"] < ready)
+            post.check_bias(float(np.mean(record["vrbias"][settling])))
+        value = held_at(record, ready + cycle.HELD_AFTER_READY)
         held[wake_mode].append(value)
         print(f"held_{current * 1e9:.0f}na_mode{wake_mode}_v = {value:.6g}")
 
@@ -311,8 +378,12 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m lismon.sequenced {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
+    return run(BENCHES[argv[1]])
+
+
+def run(bench):
     try:
-        BENCHES[argv[1]]()
+        bench()
     except MeasureError as error:
         print(f"no figure: {error}", file=sys.stderr)
         return 1
