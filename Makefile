@@ -86,17 +86,18 @@ $(CROSSING_RUNS): crossing/%:
 	$$command --out build/crossings/$$corner/$$bench -j1 >> $$log 2>&1; \
 	echo "exit = $$?" >> $$log
 
-# wake at typical with 30 fixed-seed mismatch samples, outside CI
+# wake at 3 uA at typical with 30 fixed-seed mismatch samples, outside CI: the wake bench without its
+# full-scale cycles, which would take 30 more minutes at -j2
 MISMATCH_SAMPLES := 30
 
-MISMATCH_COMMAND := signoff sim signoff/lismon.toml wake --corner tt --samples $(MISMATCH_SAMPLES)
+MISMATCH_COMMAND := signoff sim characterisation/lismon_datasheet.toml wake_3ua --corner tt --samples $(MISMATCH_SAMPLES)
 
 mismatch: seq gds venv
 	@mkdir -p build/mismatch
 	echo "run = $$(date -u +%Y-%m-%dT%H:%M:%SZ) $(MISMATCH_COMMAND)" > build/mismatch/wake.log
 	$(MISMATCH_COMMAND) --out build/mismatch/wake -j2 >> build/mismatch/wake.log 2>&1; \
 		echo "exit = $$?" >> build/mismatch/wake.log
-	$(PYTHON) -m lismon.mismatch build/mismatch/wake/spec/wake $(MISMATCH_SAMPLES)
+	$(PYTHON) -m lismon.mismatch build/mismatch/wake/spec/wake_3ua $(MISMATCH_SAMPLES)
 
 # datasheet runs and figures, outside CI
 # make datasheet-runs DATASHEET_RUNS=wake/tt re-runs one case.

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from lismon import clock, measure, spice
+from lismon import clock, cycle, measure, spice
 from lismon.measure import MeasureError
 
 POWER_CELLS = spice.ROOT / "cells" / "lismon_power.spice"
@@ -134,7 +134,8 @@ def transient(signoff, names, gates):
     """Power-up, abort, a wake shorter than the rail's rise, and a whole wake to Ready and back."""
     edges = [*ABORT_WAKE, *SHORT_WAKE, FULL_WAKE]
     meters = " ".join(f"i(vm_{name})" for name in names)
-    stop = FULL_WAKE + 8e-6
+    # the run stops as ready rises, so this is a bound
+    stop = FULL_WAKE + cycle.product().ready_after_request() + 1e-6
     analysis = "\n".join([
         # Sources with a corner every 0.1 ns along each edge and a 1 pC charge floor, as in the supply
         # bench, keep ngspice from stalling where the flops switch.

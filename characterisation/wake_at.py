@@ -1,4 +1,4 @@
-"""The wake bench of lismon.sequenced at another photocurrent, in amperes."""
+"""The wake bench of lismon.sequenced at one photocurrent, in amperes, without its full-scale cycles."""
 
 import sys
 
@@ -11,7 +11,6 @@ def main(argv):
         return 2
     # the wake bench and its ideal held value read the photocurrent from lismon.post when they run
     post.PHOTOCURRENT = float(argv[1])
-    # its own photocurrent is full scale here, so the bench's full-scale cycles are left out
     return sequenced.run(lambda: sequenced.wake(full_scale=False))
 
 

@@ -11,10 +11,11 @@ import numpy as np
 from lismon import measure, post
 from lismon.measure import MeasureError
 
-FIGURES = ("trim_code", "trim_held_v", "settle_us", "wake_us", "ready_margin_us", "held_v")
+FIGURES = ("trim_code", "trim_held_v", "settle_us", "wake_us", "ready_margin_us", "held_v", "held_v_adc_kept")
 TOP_CODE = 63
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 IDEAL_HELD_V = post.REFERENCE + post.TRANSIMPEDANCE * post.PHOTOCURRENT
+TRIM_TO_WAKE_BAND_UV = 50
 
 
 def sample_figures(text, label):
@@ -58,12 +59,26 @@ def read_samples(folder, count, corner="tt"):
     return samples
 
 
+def trim_to_wake_uv(sample):
+    """The wake's held output against the trim's, both with the adc kept and read 2 us after ready."""
+    return (sample["held_v_adc_kept"] - sample["trim_held_v"]) * 1e6
+
+
+def sample_table(samples):
+    """One line a sample: trim code, the trim's and the wake's held output, and their difference."""
+    lines = [f"{'sample':>6} {'code':>4} {'trim_held_v':>11} {'wake_held_v':>11} {'trim_to_wake_uv':>15}"]
+    for index, sample in enumerate(samples, start=1):
+        lines.append(f"{index:>6} {sample['trim_code']:>4.0f} {sample['trim_held_v']:>11.6f} "
+                     f"{sample['held_v_adc_kept']:>11.6f} {trim_to_wake_uv(sample):>15.1f}")
+    return "\n".join(lines)
+
+
 def summary(samples):
     if len(samples) < 2:
         raise MeasureError("a spread needs two samples or more")
     error_mv = np.array([(sample["held_v"] - IDEAL_HELD_V) * 1e3 for sample in samples])
     settle = np.array([sample["settle_us"] for sample in samples])
-    trim_to_wake_mv = np.array([(sample["held_v"] - sample["trim_held_v"]) * 1e3 for sample in samples])
+    trim_to_wake = np.array([trim_to_wake_uv(sample) for sample in samples])
     codes = Counter(int(sample["trim_code"]) for sample in samples)
     return {
         "samples": len(samples),
@@ -71,8 +86,9 @@ def summary(samples):
         "held_error_sigma_mv": float(np.std(error_mv, ddof=1)),
         "held_error_worst_mv": float(error_mv[np.argmax(np.abs(error_mv))]),
         "held_error_3sigma_mv": float(3 * np.std(error_mv, ddof=1)),
-        "trim_to_wake_mean_mv": float(np.mean(trim_to_wake_mv)),
-        "trim_to_wake_worst_mv": float(trim_to_wake_mv[np.argmax(np.abs(trim_to_wake_mv))]),
+        "trim_to_wake_mean_uv": float(np.mean(trim_to_wake)),
+        "trim_to_wake_worst_uv": float(trim_to_wake[np.argmax(np.abs(trim_to_wake))]),
+        "trim_to_wake_outside_50uv": int(np.sum(np.abs(trim_to_wake) > TRIM_TO_WAKE_BAND_UV)),
         "settle_mean_us": float(np.mean(settle)),
         "settle_sigma_us": float(np.std(settle, ddof=1)),
         "settle_min_us": float(np.min(settle)),
@@ -92,10 +108,12 @@ def main(argv):
         return 2
     try:
         count = int(argv[2])
-        figures = summary(read_samples(argv[1], count, *argv[3:]))
+        samples = read_samples(argv[1], count, *argv[3:])
+        figures = summary(samples)
     except (MeasureError, ValueError) as error:
         print(f"no figure: {error}", file=sys.stderr)
         return 1
+    print(sample_table(samples))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -244,6 +244,11 @@ def wake_cycles(signoff, data):
 
 def full_scale_cycle(signoff, data):
     """The 6 uA product cycle's figures against the final value of the 6 uA long cycle."""
+    for name in ("v(wake)", "v(ready)", "v(track)", "v(vout)"):
+        if name not in data:
+            raise MeasureError(f"the wake record has no {name}")
+    if data["axis"][-1] < FULL_SCALE_STOP - 0.1e-6:
+        raise MeasureError("the wake record ends before the long cycle at 6 uA")
     high = signoff.vdd
     threshold = high / 2
     final = wake_final(data, threshold, FULL_SCALE_LONG_START, FULL_SCALE_STOP)
@@ -259,10 +264,12 @@ def full_scale_cycle(signoff, data):
 
 def wake(full_scale=True):
     signoff = spice.Signoff()
-    code = trim(signoff)
+    code, trimmed = trim_reading(signoff)
     data = wake_data(signoff, code, full_scale)
     final, cycles = wake_cycles(signoff, data)
     print(f"final_v = {final:.5g}")
+    # the trim's cycle is the first one's: adc kept, read 2 us after ready
+    print(f"trim_to_wake_uv = {(cycles[0]['held_v'] - trimmed) * 1e6:.4g}")
     print(f"start_follower_mv = {measure.worst([c['start_follower_mv'] for c in cycles], lowest=False):.4g}")
     print(f"start_headroom_mv = {measure.worst([c['start_headroom_mv'] for c in cycles]):.4g}")
     print(f"start_vref_mv = {measure.worst([c['start_vref_mv'] for c in cycles], lowest=False):.4g}")

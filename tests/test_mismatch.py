@@ -26,27 +26,29 @@ def write_run(folder, texts, corner="tt"):
 
 def test_sample_figures_of_a_wake_run():
     figures = mismatch.sample_figures(SAMPLE, "case")
-    assert figures == {"trim_code": 25, "trim_held_v": 0.600025, "settle_us": 2.867, "wake_us": 4.837,
-                       "ready_margin_us": 1.97, "held_v": 0.60004}
+    assert figures == {"trim_code": 25, "trim_held_v": 0.600153, "settle_us": 2.021, "wake_us": 2.838,
+                       "ready_margin_us": 0.8163, "held_v": 0.60015, "held_v_adc_kept": 0.60015}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_summary_of_known_samples(tmp_path, order):
     runs = [
-        with_figures(held_v=0.601, trim_held_v=0.6005, settle_us=2.8, ready_margin_us=2.1, trim_code=5,
-                     wake_us=4.837),
-        with_figures(held_v=0.597, trim_held_v=0.598, settle_us=3.0, ready_margin_us=1.9, trim_code=6, wake_us=4.9),
-        with_figures(held_v=0.596, trim_held_v=0.596, settle_us=2.9, ready_margin_us=2.0, trim_code=5,
-                     wake_us=4.837),
-        with_figures(held_v=0.603, trim_held_v=0.6025, settle_us=2.9, ready_margin_us=2.2, trim_code=5,
-                     wake_us=4.837),
+        with_figures(held_v=0.601, held_v_adc_kept=0.60101, trim_held_v=0.6005, settle_us=2.8, ready_margin_us=2.1,
+                     trim_code=5, wake_us=4.837),
+        with_figures(held_v=0.597, held_v_adc_kept=0.59699, trim_held_v=0.598, settle_us=3.0, ready_margin_us=1.9,
+                     trim_code=6, wake_us=4.9),
+        with_figures(held_v=0.596, held_v_adc_kept=0.59604, trim_held_v=0.596, settle_us=2.9, ready_margin_us=2.0,
+                     trim_code=5, wake_us=4.837),
+        with_figures(held_v=0.603, held_v_adc_kept=0.60298, trim_held_v=0.6025, settle_us=2.9, ready_margin_us=2.2,
+                     trim_code=5, wake_us=4.837),
     ][::order]
     figures = mismatch.summary(mismatch.read_samples(write_run(tmp_path, runs), 4))
     assert figures["held_error_mean_mv"] == pytest.approx(-0.75)
     assert figures["held_error_sigma_mv"] == pytest.approx(3.304, abs=1e-3)
     assert figures["held_error_3sigma_mv"] == pytest.approx(9.912, abs=3e-3)
-    assert figures["trim_to_wake_mean_mv"] == pytest.approx(0.0)
-    assert figures["trim_to_wake_worst_mv"] == pytest.approx(-1.0)
+    assert figures["trim_to_wake_mean_uv"] == pytest.approx(5.0)
+    assert figures["trim_to_wake_worst_uv"] == pytest.approx(-1010)
+    assert figures["trim_to_wake_outside_50uv"] == 3
     assert figures["held_error_worst_mv"] == pytest.approx(-4.0)
     assert figures["settle_mean_us"] == pytest.approx(2.9)
     assert figures["settle_min_us"] == pytest.approx(2.8)
@@ -100,6 +102,7 @@ def test_sample_without_its_log_fails(tmp_path):
     with_figures(trim_code=4.5),
     SAMPLE.replace("trim_held_v = ", "trim_held = "),
     SAMPLE.replace("settle_us = ", "settle = "),
+    SAMPLE.replace("held_v_adc_kept = ", "held_v_kept = "),
     SAMPLE + "held_v = 0.6\n",
     SAMPLE[:SAMPLE.index("held_v")],
     "",
@@ -112,3 +115,17 @@ def test_garbled_sample_fails(text):
 def test_command_fails_without_samples(tmp_path, capsys):
     assert mismatch.main(["mismatch", str(tmp_path), "30"]) == 1
     assert "no figure" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trim_to_wake_of_each_sample(tmp_path, order, capsys):
+    runs = [with_figures(trim_code=24, trim_held_v=0.601505, held_v_adc_kept=0.601537),
+            with_figures(trim_code=31, trim_held_v=0.5989, held_v_adc_kept=0.598849)][::order]
+    write_run(tmp_path, runs)
+    assert mismatch.main(["mismatch", str(tmp_path), "2"]) == 0
+    rows = [line.split() for line in capsys.readouterr().out.splitlines() if re.match(r"^\s+\d+\s", line)]
+    expected = [["24", "0.601505", "0.601537", "32.0"], ["31", "0.598900", "0.598849", "-51.0"]][::order]
+    assert [row[1:] for row in rows] == expected
+    figures = mismatch.summary(mismatch.read_samples(tmp_path, 2))
+    assert figures["trim_to_wake_worst_uv"] == pytest.approx(-51)
+    assert figures["trim_to_wake_outside_50uv"] == 1

@@ -70,3 +70,71 @@ def test_held_figures_fail_on_a_missing_trace(typical):
 def test_held_figures_fail_on_a_dead_bias(typical):
     with pytest.raises(MeasureError):
         sequenced.held_figures(wake_record(vrbias=0.001), 0.6, trimmed=0.6)
+
+
+class Bench:
+    vdd = 1.2
+
+
+def full_scale_record(final=0.9, step=0.06, tau=0.3e-6, ready_delay=3.0e-6, long_hold=True):
+    """The full-scale part of a wake record: vout decays by exp(-t/tau) onto final after each release,
+    1.2 us after the wake edge; track falls 0.1 us before ready, which comes ready_delay after the wake."""
+    time = np.arange(0, sequenced.FULL_SCALE_STOP + 1e-9, 2e-9)
+    wake = np.zeros(time.size)
+    ready = np.zeros(time.size)
+    track = np.zeros(time.size)
+    vout = np.full(time.size, 0.3)
+    for begin, hold in ((sequenced.FULL_SCALE_START, ready_delay - 0.1e-6),
+                        (sequenced.FULL_SCALE_LONG_START, 13.3e-6 if long_hold else None)):
+        request = begin + sequenced.WAKE_DELAY
+        release = request + 1.2e-6
+        wake[time >= request] = 1.2
+        end = begin + (sequenced.CYCLE_LENGTH if begin == sequenced.FULL_SCALE_START else sequenced.LONG_LENGTH)
+        active = (time >= release) & (time < end)
+        vout[active] = final + step * np.exp(-(time[active] - release) / tau)
+        track[(time >= request + 0.5e-6) & (time < end)] = 1.2
+        if hold is not None:
+            track[(time >= request + hold) & (time < end)] = 0.0
+            ready[(time >= request + hold + 0.1e-6) & (time < end)] = 1.2
+        wake[time >= end] = 0.0
+    return {"axis": time, "v(wake)": wake, "v(ready)": ready, "v(track)": track, "v(vout)": vout}
+
+
+@pytest.mark.parametrize("ready_delay", [3.0e-6, 2.4e-6])
+def test_full_scale_cycle_of_a_known_settling(ready_delay):
+    final, step, tau = 0.9, 0.06, 0.3e-6
+    figures = sequenced.full_scale_cycle(Bench(), full_scale_record(final, step, tau, ready_delay))
+    settled = 1.2e-6 + tau * np.log(step / (0.005 * final))
+    assert figures["final_v"] == pytest.approx(final, abs=1e-6)
+    assert figures["settle_us"] == pytest.approx(settled * 1e6, abs=0.01)
+    assert figures["ready_margin_us"] == pytest.approx((ready_delay - settled) * 1e6, abs=0.01)
+    hold = ready_delay - 0.1e-6 - 1.2e-6
+    residue = step * np.exp(-(hold - 35e-9) / tau) * 1e3
+    assert figures["settling_residue_mv"] == pytest.approx(residue, rel=0.1)
+
+
+def test_full_scale_cycle_keeps_the_sign_of_an_undershoot():
+    figures = sequenced.full_scale_cycle(Bench(), full_scale_record(step=-0.06, ready_delay=2.0e-6))
+    assert figures["settling_residue_mv"] < -1
+
+
+def test_full_scale_cycle_fails_without_a_hold_edge_in_the_long_cycle():
+    with pytest.raises(MeasureError):
+        sequenced.full_scale_cycle(Bench(), full_scale_record(long_hold=False))
+
+
+def test_full_scale_cycle_fails_on_a_short_or_incomplete_record():
+    record = full_scale_record()
+    short = {name: values[record["axis"] < sequenced.FULL_SCALE_LONG_START] for name, values in record.items()}
+    with pytest.raises(MeasureError):
+        sequenced.full_scale_cycle(Bench(), short)
+    del record["v(track)"]
+    with pytest.raises(MeasureError):
+        sequenced.full_scale_cycle(Bench(), record)
+
+
+def test_wake_sources_follow_the_bench_timeline():
+    text = sequenced.wake_sources(full_scale=True)
+    assert f"{sequenced.FULL_SCALE_START + sequenced.WAKE_DELAY:.6g}" in text.split("vwake")[1].split("\n")[0]
+    assert f"{sequenced.FULL_SCALE:g}" in text.split("ipd")[1].split("\n")[0]
+    assert "6e-06" not in sequenced.wake_sources()
