@@ -237,7 +237,7 @@ def wake_cycles(signoff, data):
         figures["settling_residue_mv"] = (tracked_at_hold(record, threshold) - final) * 1e3
         figures.update(start_figures(record, threshold, high))
         for key, value in figures.items():
-            print(f"{key}_{name} = {value:.5g}")
+            print(f"{key}_{name} = {value:.6g}")
         cycles.append(figures)
     return final, cycles
 
@@ -267,7 +267,7 @@ def wake(full_scale=True):
     code, trimmed = trim_reading(signoff)
     data = wake_data(signoff, code, full_scale)
     final, cycles = wake_cycles(signoff, data)
-    print(f"final_v = {final:.5g}")
+    print(f"final_v = {final:.6g}")
     # the trim's cycle is the first one's: adc kept, read 2 us after ready
     print(f"trim_to_wake_uv = {(cycles[0]['held_v'] - trimmed) * 1e6:.4g}")
     print(f"start_follower_mv = {measure.worst([c['start_follower_mv'] for c in cycles], lowest=False):.4g}")
@@ -278,14 +278,14 @@ def wake(full_scale=True):
     print(f"ready_margin_us = {measure.worst([c['ready_margin_us'] for c in cycles]):.4g}")
     ideal = post.REFERENCE + post.TRANSIMPEDANCE * post.PHOTOCURRENT
     held = max((c["held_v"] for c in cycles), key=lambda value: abs(value - ideal))
-    print(f"held_v = {held:.5g}")
+    print(f"held_v = {held:.6g}")
     residue = max((c["settling_residue_mv"] for c in cycles), key=abs)
     print(f"settling_residue_mv = {residue:.4g}")
     if full_scale:
         figures = full_scale_cycle(signoff, data)
         for key, value in figures.items():
             stem, unit = key.rsplit("_", 1)
-            print(f"{stem}_6ua_{unit} = {value:.5g}")
+            print(f"{stem}_6ua_{unit} = {value:.6g}")
 
 
 def held_sources():
