@@ -52,6 +52,8 @@ def receiver_first(bench):
 
 
 TOP_CODE = 63
+TRIM_TEMP = 27
+TRIM_VDD = 1.2
 POWER_INCLUDE = ".include ../cells/lismon_power.spice"
 
 
@@ -268,8 +270,9 @@ def wake(full_scale=True):
     data = wake_data(signoff, code, full_scale)
     final, cycles = wake_cycles(signoff, data)
     print(f"final_v = {final:.6g}")
-    # the trim's cycle is the first one's: adc kept, read 2 us after ready
-    print(f"trim_to_wake_uv = {(cycles[0]['held_v'] - trimmed) * 1e6:.4g}")
+    # the trim's cycle is the first one's, adc kept and read 2 us after ready, but at 27 C and 1.2 V
+    if abs(signoff.temp - TRIM_TEMP) < 0.01 and abs(signoff.vdd - TRIM_VDD) < 1e-3:
+        print(f"trim_to_wake_uv = {(cycles[0]['held_v'] - trimmed) * 1e6:.4g}")
     print(f"start_follower_mv = {measure.worst([c['start_follower_mv'] for c in cycles], lowest=False):.4g}")
     print(f"start_headroom_mv = {measure.worst([c['start_headroom_mv'] for c in cycles]):.4g}")
     print(f"start_vref_mv = {measure.worst([c['start_vref_mv'] for c in cycles], lowest=False):.4g}")
