@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -138,3 +140,17 @@ def test_wake_sources_follow_the_bench_timeline():
     assert f"{sequenced.FULL_SCALE_START + sequenced.WAKE_DELAY:.6g}" in text.split("vwake")[1].split("\n")[0]
     assert f"{sequenced.FULL_SCALE:g}" in text.split("ipd")[1].split("\n")[0]
     assert "6e-06" not in sequenced.wake_sources()
+
+
+def test_static_fixture_has_the_product_drivers_in_line():
+    text = sequenced.static_fixture()
+    assert ".include" not in text
+    assert ".subckt lismon_nand2" in text and ".subckt lismon_nor2" in text
+    for control in ("enable", "clamp", "track", "preset"):
+        assert re.search(rf"^x{control}_drive {control} {control}_n vddd 0 lismon_inv$", text, re.MULTILINE)
+
+
+def test_static_fixture_needs_the_always_on_cells(monkeypatch):
+    monkeypatch.setattr(spice, "bench_file", lambda name: "vdda vdda 0 {vdd}\n")
+    with pytest.raises(MeasureError):
+        sequenced.static_fixture()
