@@ -226,7 +226,8 @@ def wake_cycles(signoff, data):
     # bias current while settling in the first cycle
     first = window(data, 0, CYCLE_LENGTH)
     release = measure.crossing(first["axis"], first["v(clamp)"], threshold, rising=False)
-    settling = (first["axis"] > release) & (first["axis"] < release + 3e-6)
+    ready = measure.crossing(first["axis"], first["v(ready)"], threshold, rising=True)
+    settling = (first["axis"] > release) & (first["axis"] < ready)
     post.check_bias(float(np.mean(first["vrbias"][settling])))
 
     cycles = []
