@@ -666,17 +666,21 @@ trim runs at 27 C and 1.2 V, so the crossings are expected to trim near 7 (wcs p
 those codes at all seven crossings (design review, Crossings). The
 largest step, at ss_cold, is 1.36% of R0.
 
-The production trim runs one product cycle at 3 uA, 27 C and 1.2 V for each code it tries: enable
-rises at 0.1 us with preset and clamp closed, both open at 0.8 us, track falls at 4 us, enable falls
-and preset closes at 4.1 us, and the held output is read at 6 us. It tries codes 16 and 48, rounds
-the straight line through them to the code nearest 0.600 V and runs that code. When that code's held
-output misses 0.600 V by more than half the step between 16 and 48, the neighbour on the near side is
-run too, and the nearer of the two is kept. At most four cycles are run, and trim_code and trim_held_v
-are the chosen code and its own held output. The same control file serves the plain decks, and
-lismon/sequenced.py runs it as its own ngspice process before the sequenced run, with the receiver
-first in both decks so that both see the same mismatch draw. Over the 10 samples below and the three
-corners the estimate was the nearest code each time, and no neighbour was run. A test deck with a
-curved held output (not committed) took the neighbour and ended on the nearest code.
+The production trim runs one product cycle at 3 uA, 27 C and 1.2 V for each code it tries, from
+Sleep and with the product's counts (python3 -m lismon.cycle writes them into the control file
+from rtl/lismon_seq.sv, and a test fails when they differ). Enable, clamp and track rise at
+0.1 us, preset and clamp fall after Start, track falls after Settle, enable falls and preset
+closes one cycle later, and the held output is read 2 us after that, with the ADC load
+connected, as the wake bench reads it. Each control passes a kit buffer and the isolation gate
+and driver of lismon_power, so its edge and the pedestal it leaves are the product's. The search
+tries codes 16 and 48, then code 0 or 63 if both lie on one side of 0.600 V, and then
+interpolates inside the bracket, never on one of its ends, until the bracket's codes are
+neighbours. The nearer of the two is kept. Codes far from the target are still settling at the
+hold edge, so no slope between them decides the code (design review L5). A held output that does
+not rise with the code between any two codes tried voids the run. trim_code and trim_held_v are
+the chosen code and its own held output. tests/test_trim_search.py runs the control file on
+curved held outputs of a behavioural source. At the three corners without mismatch the trim
+took four or five trials.
 
 The held rows run the trim and one product wake (held bench, 10 fixed-seed mismatch samples at tt,
 extracted core with the feedback network and the track-and-hold as schematics, 22 s a sample). The
