@@ -1697,3 +1697,292 @@ ss_cold stopped again with timestep too small at vddd_seq as the header opened a
 source corner forces small steps. The characterisation now ends its transient as ready rises and
 reads Ready in a run of its own that starts with the hold set. The rail's fall is still shown by the
 two aborts of the same transient.
+
+Amplifier at the slow corner
+----------------------------
+
+The bias resistor is now rppd, Cc and Rc are sized at ss_cold, the PMOS bias units are twice as
+wide, and Cf is 2.2 pF. The 6 uA step at ss_cold settles 0.95 us before ready, against 0.28 us
+before, and the residue at the hold edge at 3 uA is 0.05 mV at ss_cold against 1.53 mV. No count
+of the sequencer changed (Start 7, Settle 18), so the wake is still 2.838 us. The output stage still
+slews at 6 uA at ss_cold: the condition on its current (below) is not met, and the pull-up that was
+tried is not in the present design.
+
+Every figure below names its run. "Extracted" means lismon_core simulated from build/gds with
+lismon_feedback and lismon_th as schematics, which is what every bench of signoff/lismon.toml does.
+"Scratch" means a deck outside the repository on the schematic cells with ideal Rf, Cf, photodiode,
+hold and ADC capacitors, used only to choose sizes.
+
+Changes
+~~~~~~~
+
+=================  =============================  =============================  ==============================================
+Device             Before                         Now                            Reason
+=================  =============================  =============================  ==============================================
+Rbias              rhigh 0.5/19 um, 56 kOhm       8 x rppd 0.5/14.85 um in       rppd spreads 0.9 to 1.1 (rhigh 0.75 to 1.25)
+                                                  series, 62 kOhm                and has +170 ppm/K against -2300 ppm/K
+PMOS bias unit     2/0.5 um a uA                  4/0.5 um a uA (xmp1, xmp2,     Output headroom at 0.95 V at ss_cold (L3)
+                                                  xmtail, xmsrc)
+Cc                 23 x 23 um cmim, 0.8 pF        17.5 x 17.5 um cmim, 0.46 pF   6 MHz at ss_cold with Cc = gm1/(2 pi UGB) set
+                                                                                 there (S1, L2)
+Rc                 rhigh 0.5/26 um, 77 kOhm       rhigh 0.5/25 um, 74 kOhm       Phase-margin formula with gm2 at 6 uA at
+                                                                                 ss_cold
+Cf                 45.6 x 45.6 um cmim, 3.12 pF   38.3 x 38.3 um cmim, 2.2 pF    With a fast amplifier Rf Cf sets the settling
+=================  =============================  =============================  ==============================================
+
+Bias from rppd
+~~~~~~~~~~~~~~
+
+The beta multiplier gives I = n VT ln(K) / Rbias and gm = ln(K) / Rbias in weak inversion, so gm1
+and the UGB at a fixed Cc spread with the resistor alone, while the currents spread with the
+resistor and with VT. With rhigh the bias ran 0.571, 0.928 and 1.732 uA at ss_cold, tt and ff_hot
+(0.62 and 1.87 of typical), and with rppd it runs 0.710, 0.942 and 1.285 uA (0.75 and 1.36). These
+are the drain currents of xmp1 from the scratch operating point at 6 uA out. The lower spread at
+ss_cold than the hand estimate of 0.83 comes from VT at 0 C (0.91 of its value at 27 C) and the
+ss transistors. gm1 is 19.2, 22.9 and 26.8 uS (0.84, 1 and 1.17 of typical).
+
+Eight straight segments of rppd replace the single rhigh, because 62 kOhm of rppd at 0.5 um is
+about 120 um long, and no segment is bent. Their heads add about 1.1 kOhm, which is in the value.
+
+The architecture's sentence that the bias resistor is rhigh like Rf, so that gm follows Rf over
+temperature, no longer holds. With the trim at 27 C, Rf still falls by about 10% at 70 C and rises
+by about 6% at 0 C, while gm now moves with rppd and VT only. The phase margin is lowest at ff_hot
+(62.41 deg at 6 uA, below), and it fell at every corner, since Cc, Rc and Cf are all smaller. The
+sentence should say that the bias resistor is rppd, so that the amplifier's currents spread 0.75 to
+1.36 of typical over the corners where rhigh gave 0.62 to 1.87, and that the slow corner keeps the
+speed its full-scale step needs.
+
+Cc and Rc
+~~~~~~~~~
+
+Cc follows Design and Comparative analysis of a Two-Stage Ultra-Low-Power Subthreshold Operational
+Amplifier in 180nm, 90nm, and 45nm technology, Section II.C, equation 5, set at ss_cold: gm1 =
+19.2 uS there gives 0.51 pF for 6.0 MHz, which is 0.46 pF of cap_cmim drawn because cap_wcs is
+1.1 times typical. The first stage then slews at I_tail/Cc = 1.39 uA / 0.51 pF = 2.7 V/us at
+ss_cold, against 1.12 uA / 0.88 pF = 1.27 V/us before.
+
+Rc follows equation 6 of the same section with gm2 = 183 uS (xmcs at 6 uA out at ss_cold, scratch
+operating point), C1 = 110 fF, CL = 6.3 pF and 60 deg: 100 kOhm at ss_cold. rhigh at wcs and 0 C is
+1.33 times typical, so 74 kOhm (0.5/25 um) is drawn.
+
+Output headroom
+~~~~~~~~~~~~~~~
+
+The loop gain at DC is the amplifier's open-loop gain, since the photodiode is a current source.
+At 6.5 uA out (0.95 V with Rf of 100 kOhm) at ss_cold the source and its switch keep 0.13 V, and
+the source's output conductance rises near the edge of saturation.
+
+=====================================================  ===============  ===============
+Open-loop gain at 0.95 V, ss_cold                      Schematic        Extracted
+=====================================================  ===============  ===============
+2 um units (the design before)                         58.4 dB          58.6 dB
+2 um units with the rppd bias, Cc and Rc of the present design   59.3 dB
+4 um units (present design)                                  60.8 dB          61.0 dB
+=====================================================  ===============  ===============
+
+Scratch operating point and AC runs of the open-loop OTA (inp at 0.30 V, inn held by a 1 GOhm and
+1 F servo, out loaded by the hold capacitor, the ADC's 1 kOhm and 2 pF, Rf and Cf into 5 pF, and
+the photocurrent). The extracted column uses the core netlist that ``signoff run
+signoff/lismon_core.toml`` wrote. Doubling the width of every unit keeps the mirror ratios, and
+the supply bench at tt reads 28.16 uA active against 27.9 uA before.
+
+Cf
+~~
+
+With the amplifier fast, the closed loop becomes nearly first order and Rf Cf sets the settling:
+0.5% takes about 5.3 Rf Cf, 1.95 us at ss_cold with 3.12 pF, longer than Settle. The design before
+used the slow amplifier's overshoot to place the hold edge, which a faster amplifier removes.
+Scratch step runs at ss_cold (release 0.8 us, Rf 107 kOhm as trimmed there, Cf at cap_wcs, the
+rppd bias with Cc 0.46 pF, Rc 70 kOhm and 2 um units) gave the time after release at which out
+enters and stays within 4.7 mV of final at 6 uA:
+
+=========  ===============  ================  =========================
+Cf         Settled, 6 uA    Peak over final   Residue at 1.8 us, 3 uA
+=========  ===============  ================  =========================
+3.12 pF    1.63 us          0                 not run
+2.6 pF     1.26 us          0                 not run
+2.2 pF     0.90 us          0.1 mV            0.04 mV
+2.0 pF     0.67 us          2.9 mV            0.01 mV
+=========  ===============  ================  =========================
+
+2.2 pF is drawn. In the extracted wake at 6 uA at ss_cold, slewing adds an overshoot that the ideal
+scratch deck does not show (below). The phase margin stays above 60 deg at every corner. Settle
+keeps 18 cycles: the margins would allow fewer, but the 6 uA overshoot and the mismatch samples
+were not yet run with a shorter count.
+
+The output stage
+~~~~~~~~~~~~~~~~
+
+The output stage is asked to source 6 uA plus 1.5 times the load's share of the loop's ramp. With
+2.2 pF (2.42 pF at cap_wcs) the ramp at 6 uA at ss_cold is 2.48 V/us, and about 4.8 pF of hold,
+ADC, Cc and wiring make the load's share 11.9 uA, so 1.0 times asks 17.9 uA and 1.5 times 23.9 uA.
+The class-A source gives 12.9 uA at ss_cold (scratch operating point), up from 10.6 uA. The
+condition is not met. In the extracted wake at 6 uA at ss_cold ota_out ramps at about 1.2 V/us,
+iin leaves vref by 58.4 mV, and out overshoots to 0.983 V (41.5 mV over final) 0.70 us after
+release, then settles within 4.7 mV by about 0.95 us after release, 0.95 us before ready.
+
+Ways tried
+~~~~~~~~~~
+
+Every row is a scratch step run at ss_cold, 6 uA, Cf 2.2 pF unless named, time after release at
+which out stays within 4.7 mV of final.
+
+========================================================  ==============  ==========================
+Way                                                       Settled         Note
+========================================================  ==============  ==========================
+Design before, Cf 3.12 pF                                 1.33 us         Overshoot 1.2 mV
+rppd bias only, Cf 3.12 pF                                1.42 us         Faster amplifier, no
+                                                                          overshoot to shorten it
+rppd bias, Cc 0.46 pF, Rc 70 kOhm, Cf 3.12 pF             1.63 us         Rf Cf bound
+The same, Cf 2.2 pF                                       0.90 us         Present design, with Rc 74 kOhm
+                                                                          and 4 um units
+The same, 22 source units (1.8 uA more at tt)             0.89 us         Not worth the current
+Present design with a pull-up on ota_out (below)                0.79 us         Fires late, not taken
+========================================================  ==============  ==========================
+
+The pull-up was 20 more source units behind a PMOS switch whose gate is pulled low while a
+one-finger copy of xmcs (5/1 um, gate on first) carries less than an eighth of a bias unit. At rest
+the detector draws that eighth (about 0.1 uA) and the switch is off, so the idle cost is small and
+the gain at 0.95 V at ss_cold stays 60.8 dB. Fully on it would bring the source to about 25.8 uA
+at ss_cold, 1.5 times the share. It did not help much because the detector node charges from its
+0.1 uA reference: the switch's gate reached its lowest 0.38 us after release and was off again
+0.42 us after release, and the booster also switched on while the bias started in Start. A 1/1 um
+copy of xmcs instead (a twentieth) sat at its threshold at 6 uA at ss_cold and left the loop ringing, because a narrow device carries less than
+its share. A faster detector (more reference current, so more idle current) is the next step for
+the output-stage condition.
+
+Before and after
+~~~~~~~~~~~~~~~~
+
+Bias, tail and UGB come from scratch operating point and AC runs on the schematic (bias and
+tail) and on the extracted core (UGB) at 6 uA out. The UGB is where the open-loop gain with the real
+load crosses 0 dB. It includes the Rc zero, so it is above gm1/(2 pi Cc). The step figures come from
+the extracted wake runs below: iin excursion is the largest distance of iin from vref between release and the
+hold edge, residue is vout averaged over 60 to 10 ns before the hold edge against the long cycle's
+final value, and the ready margin is the ready_margin_us that the bench prints (the worse of its two
+product cycles). The other figures are those of the first cycle, with the ADC kept, and the second
+agrees within 0.01 mV of residue and 1 mV of excursion. The scratch script that reads wake.raw is
+kept outside the repository.
+
+Before (commit f960dff, built in a copy of that commit):
+
+=========================  ==========  ==========  ==========
+Figure                     tt          ss_cold     ff_hot
+=========================  ==========  ==========  ==========
+Bias current               0.928 uA    0.571 uA    1.732 uA
+Tail current               1.869 uA    1.121 uA    3.543 uA
+UGB, extracted             6.92 MHz    3.80 MHz    9.78 MHz
+Largest iin - vref, 6 uA   48.5 mV     74.4 mV     36.0 mV
+Residue at hold, 3 uA      0.221 mV    1.527 mV    -0.007 mV
+Ready margin, 6 uA         0.807 us    0.278 us    0.941 us
+Ready margin, 3 uA         0.816 us    0.661 us    0.983 us
+Peak of out, 6 uA          0.901 V     0.959 V     0.842 V
+=========================  ==========  ==========  ==========
+
+After (present design):
+
+=========================  ==========  ==========  ==========
+Figure                     tt          ss_cold     ff_hot
+=========================  ==========  ==========  ==========
+Bias current               0.942 uA    0.710 uA    1.285 uA
+Tail current               1.899 uA    1.394 uA    2.644 uA
+UGB, extracted             7.22 MHz    6.24 MHz    7.14 MHz
+Largest iin - vref, 6 uA   47.5 mV     58.4 mV     44.0 mV
+Residue at hold, 3 uA      0.002 mV    0.049 mV    0.000 mV
+Ready margin, 6 uA         1.224 us    0.950 us    1.413 us
+Ready margin, 3 uA         1.206 us    1.089 us    1.381 us
+Peak of out, 6 uA          0.901 V     0.983 V     0.844 V
+=========================  ==========  ==========  ==========
+
+The wake runs are ``signoff sim signoff/lismon.toml wake --corner C --out build/runs/NAME_wake3_C
+-j1`` and ``signoff sim characterisation/lismon_datasheet.toml wake_6ua --corner C --out
+build/runs/NAME_wake6_C -j1`` with NAME base or new. The "before" runs ran in a copy of commit
+f960dff with its own build/gds. The ibias_ua that the wake bench prints is not used here (see Finds).
+
+Loop bench, extracted, ``signoff sim signoff/lismon.toml loop --corner C``:
+
+=================================  ==========  ==========  ==========
+Phase margin                       tt          ss_cold     ff_hot
+=================================  ==========  ==========  ==========
+Before, 0 / 3 / 6 uA               93.33 /     94.94 /     88.73 /
+                                   91.37 /     91.34 /     87.66 /
+                                   88.16 deg   81.43 deg   86.15 deg
+Before, start follower             99.39 deg   102.8 deg   90.13 deg
+After, 0 / 3 / 6 uA                75.63 /     82.43 /     65.94 /
+                                   73.64 /     80.13 /     64.40 /
+                                   70.30 deg   72.99 deg   62.41 deg
+After, start follower              78.98 deg   81.74 deg   69.72 deg
+=================================  ==========  ==========  ==========
+
+Supply bench at tt, extracted, ``signoff sim signoff/lismon.toml supply --corner tt``: 28.16 uA
+active (vdda 23.05, vddd 5.106) against 27.9 uA before, 2.02 nA asleep.
+
+Mismatch at 6 uA, ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim characterisation/lismon_datasheet.toml wake_6ua --corner ss_cold --samples 10 --out
+build/runs/new_wake6_ss_cold_mismatch10 -j3``, extracted core. Nine samples gave their figures, and
+every one settles before ready with at least 0.921 us of margin. Sample 7 stopped with "timestep too
+small" at 24.55 us at node xdut.xfb.coarse5_2, in the long cycle 8.1 us after its release and after
+both product cycles, so the bench gave no figure for it (the run reports 1 of 10 runs failed). Its
+figures below are read from its wake.raw by the scratch script against the long cycle's tracked
+value over its last 0.45 us before the stop, which moved by 0.2 nV in that window. The design before had
+the same kind of stop in its sample 5 at 18.75 us.
+
+======  ===========  ============  ============  ===============  ===========
+Sample  Trim code    Final         Ready margin  iin - vref       Peak of out
+======  ===========  ============  ============  ===============  ===========
+1       7            0.94323 V     1.038 us      56.6 mV          0.9658 V
+2       5            0.93739 V     1.204 us      51.5 mV          0.9375 V
+3       5            0.93461 V     1.028 us      54.1 mV          0.9531 V
+4       6            0.93672 V     0.921 us      58.8 mV          0.9927 V
+5       6            0.93915 V     0.959 us      59.8 mV          0.9631 V
+6       6            0.93738 V     1.009 us      56.0 mV          0.9590 V
+7       6            0.93718 V     1.079 us      54.1 mV          0.9555 V
+8       6            0.94590 V     1.138 us      51.7 mV          0.9460 V
+9       6            0.94250 V     1.047 us      53.8 mV          0.9620 V
+10      7            0.94177 V     0.993 us      56.8 mV          0.9705 V
+======  ===========  ============  ============  ===============  ===========
+
+The residue at the hold edge is within 0.33 mV in every sample (sample 4, -0.325 mV). The peak of
+out reaches 0.993 V in sample 4, 87 mV below the 1.08 V supply, while the source is briefly out of
+saturation. The design before held two of eight samples outside the band in the same bench (design
+review S3).
+
+Layout of the faster core
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+layout/lismon_core.py draws the new devices with the same rows and matching. The eight rppd
+segments stand side by side in the bias row between xms1 and xms2, joined by Metal1 at alternate
+ends, with source2 and rbottom taken down to their tracks from the two outer ends. Being 15.5 um
+tall they make the bias row taller, so the core grows from 98.6 x 47.8 um (4709 um2) to 94.6 x
+59.4 um (5619.5 um2). The wider units stay in their row in the same order, and the smaller Miller
+capacitor moves with the row ends. The mirror load is still A B B A between dummies, the pair A B
+B A in its own well, and every net is drawn by its own function.
+
+``signoff run signoff/lismon_core.toml`` on the present design: SIGNOFF PASS, DRC clean, LVS match,
+core_bias_startup 0.2656 us, the planted fault pair_well_on_vdda caught by LVS.
+``python3 -m lismon.rules build/gds/lismon_core.gds`` gives 0 violations. The two fault patches on
+the core (startup_gate_on_vbp, pair_well_on_vdda) apply with ``patch -p1`` at the new line
+numbers, with the same slips and headers.
+
+Wiring capacitance from build/signoff/lismon_core/netlists/lismon_core.spice, total (to vssa, to
+other nets), computed as in the design notes' table. The "before" column is a ``signoff run
+signoff/lismon_core.toml --only pex,lvs,drc`` in the copy of commit f960dff.
+
+=======  ==============================  ==============================
+Net      Before                          Present design
+=======  ==============================  ==============================
+first    18.1 fF (11.5, 6.7)             18.1 fF (11.5, 6.7)
+mirror   19.6 fF (16.8, 2.7)             19.6 fF (16.8, 2.7)
+out      34.8 fF (11.0, 23.8)            35.9 fF (8.5, 27.4)
+ccmid    5.8 fF (3.6, 2.2)               4.2 fF (2.8, 1.4)
+tail     16.7 fF (0.9, 15.7)             17.1 fF (0.9, 16.2)
+vbp      46.1 fF (11.9, 34.2)            49.3 fF (12.7, 36.6)
+vbn      44.4 fF (20.6, 23.8)            50.4 fF (26.9, 23.5)
+source2  16.5 fF (3.3, 13.2)             16.8 fF (3.4, 13.4)
+all      247.9 fF                        282.1 fF
+=======  ==============================  ==============================
+
+vbn and vbp gain 6 and 3 fF from the longer risers over the taller bias row, and out 1 fF from the
+wider xmsrc units. first and mirror do not change.
