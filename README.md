@@ -9,7 +9,7 @@ to 0.90 V.
 The amplifier is a two-stage Miller OTA whose PMOS input pair runs in weak inversion at 1 uA, sized
 by the method of Design and Comparative analysis of a Two-Stage Ultra-Low-Power Subthreshold
 Operational Amplifier in 180nm, 90nm, and 45nm technology (Sections II.A and II.C). Its bias is a
-beta multiplier with an rhigh resistor and a start-up branch, after A Versatile Design of Low Power
+beta multiplier with an rppd resistor and a start-up branch, after A Versatile Design of Low Power
 and High-Speed Operational Amplifier using Nano Scale Transistors (Section III.A). Every supply branch
 of the amplifier is switched off in sleep. The sequencer sits on its own rail behind a PMOS header
 that is closed only from the wake request until ready, and a few hand-drawn always-on gates on vddd
@@ -21,7 +21,7 @@ power-down limit and its 50 nA stretch.
 ```
                  vdda                              clamp (Start only)
                   |                             +-------/ -------+
-             +---------+  vbp                   |  Cf 3.1 pF     |
+             +---------+  vbp                   |  Cf 2.2 pF     |
   enable --->| bias    |--------+               +-------||-------+
              +---------+        |               |  Rf rhigh      |
                            +----v----+          +--/\/\/-[taps]--+
@@ -41,8 +41,8 @@ power-down limit and its 50 nA stretch.
 |---|---|---|
 | lismon | cells/lismon.spice | Top level, included by the testbenches |
 | lismon_core | cells/lismon_core.spice | Bias and OTA, the drawn block (layout/lismon_core.py) |
-| lismon_bias | cells/lismon_bias.spice | Beta multiplier (K = 4, 56 kOhm rhigh), start-up branch, power-down switches |
-| lismon_ota | cells/lismon_ota.spice | Weak-inversion PMOS pair, NMOS mirror, 20 uA second stage, Cc 0.8 pF, Rc 78 kOhm |
+| lismon_bias | cells/lismon_bias.spice | Beta multiplier (K = 4, 62 kOhm of rppd), start-up branch, power-down switches |
+| lismon_ota | cells/lismon_ota.spice | Weak-inversion PMOS pair, NMOS mirror, 20 uA second stage, Cc 0.46 pF, Rc 74 kOhm, both sized at ss_cold |
 | lismon_feedback | cells/lismon_feedback.spice | Rf of rhigh with 64 taps in a coarse and a fine section, a tap decoder powered only while enabled, Cf of cap_cmim, preset, clamp and park switches |
 | lismon_th | cells/lismon_th.spice | CMOS switch with half-size dummies, 2 pF cap_cmim |
 | lismon_seq | rtl/lismon_seq.sv | Sequencer |
