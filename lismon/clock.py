@@ -44,6 +44,12 @@ POWER_UP_CYCLES = 4
 # away from any clock edge, so both clock edges there are combed through the whole half period.
 RAIL_FALL_CYCLES = 2
 
+# The first rising edge of that stretch raises ready, and the ready hold then opens the header and
+# resets the sequencer's flops as its rail begins to fall, 4.7 ns after the edge at ff, 1.08 V and
+# 70 C. With the fine comb ending at 4.5 ns the run stopped there (timestep too small), so that edge
+# keeps fine corners for READY_EDGE.
+READY_EDGE = 8e-9
+
 
 def counts(text):
     """Start and Settle cycles of the sequencer, from the defaults of its RTL parameters."""
@@ -101,13 +107,19 @@ def clock_corners(stop, stretches):
     """The clock as explicit corners: falling edges at whole periods, rising edges half a period later."""
     spacing = {"coarse": None, "medium": MEDIUM, "fine": FINE, "rail": RAIL_SPACING}
     corners = []
+    ready_edge = None
     for index in range(round(stop / (PERIOD / 2))):
         start = index * PERIOD / 2
         falling = index % 2 == 0
         pacing = pacing_at(stretches, start)
-        times = comb(start, FINE if pacing == "rail" else spacing[pacing])
         if pacing == "rail":
-            times += comb(start + EDGE + SETTLE, RAIL_SPACING, PERIOD / 2 - EDGE - SETTLE - RAIL_SPACING)[1:]
+            if ready_edge is None and not falling:
+                ready_edge = start
+            fine = READY_EDGE if start == ready_edge else EDGE + SETTLE
+            times = comb(start, FINE, fine)
+            times += comb(start + fine, RAIL_SPACING, PERIOD / 2 - fine - RAIL_SPACING)[1:]
+        else:
+            times = comb(start, spacing[pacing])
         for time in sorted(set(times)):
             fraction = min(1.0, (time - start) / EDGE)
             corners.append((time, 1 - fraction if falling else fraction))

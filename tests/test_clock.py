@@ -136,6 +136,23 @@ def test_rail_pacing_combs_the_whole_half_period():
     corners = clock.clock_corners(200e-9, [(0.0, 100e-9, "rail")])
     starts = [time for time, _ in corners if time < 100e-9]
     settle = clock.EDGE + clock.SETTLE
-    assert len(starts) == 2 * (round(settle / clock.FINE) + round((clock.PERIOD / 2 - settle) / clock.RAIL_SPACING))
+    half = clock.PERIOD / 2
+    assert len(starts) == (round(settle / clock.FINE) + round((half - settle) / clock.RAIL_SPACING)
+                           + round(clock.READY_EDGE / clock.FINE) + round((half - clock.READY_EDGE) / clock.RAIL_SPACING))
     assert max(later - earlier for earlier, later in zip(starts, starts[1:])) == pytest.approx(clock.RAIL_SPACING)
     assert starts[1] - starts[0] == pytest.approx(clock.FINE)
+
+
+def test_only_the_ready_edge_is_combed_finely_past_the_edge():
+    corners = clock.clock_corners(400e-9, [(0.0, 300e-9, "rail")])
+    times = np.array([time for time, _ in corners])
+
+    def fine_after(start):
+        inside = times[(times >= start) & (times <= start + clock.READY_EDGE + 1e-12)]
+        return len(inside)
+
+    assert fine_after(50e-9) == round(clock.READY_EDGE / clock.FINE) + 1
+    assert fine_after(150e-9) < fine_after(50e-9)
+    assert fine_after(250e-9) == fine_after(150e-9)
+    assert fine_after(0.0) == fine_after(150e-9)
+
