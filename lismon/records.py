@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lismon import measure, model, post, sequenced, spice
+from lismon import clock, measure, model, post, sequenced, spice
 from lismon.measure import MeasureError
 
 RECORDS = spice.ROOT / "doc" / "records"
@@ -19,6 +19,14 @@ REQUEST = sequenced.LINEARITY_REQUEST
 RELEASE = sequenced.LINEARITY_RELEASE
 RATES_PER_DECADE = 10
 LEAST_RATE = 1.0
+
+# The model's wake stopped with timestep too small 3 to 4 ns after the clock edge that raises ready,
+# where the sequencer's outputs ramp and the kit buffers and always-on gates that carry them switch,
+# each time at another wake. A source with a corner every 0.1 ns over that edge of every wake holds
+# the step small there, as the supply bench does over its clock edges.
+PACING_SPACING = 0.1e-9
+PACING_LENGTH = 10e-9
+CLOCK_PULSE = re.compile(r"^vclk\s+clk\s+0\s+pulse\(\s*\S+\s+\S+\s+(\S+)n\s", re.IGNORECASE | re.MULTILINE)
 
 PRINTED = re.compile(r"^(model_\w+|trim_code)\s*=\s*(\S+)\s*$", re.MULTILINE)
 PARAMETERS = ["vrbias", "tau_bias", "gm1", "g1", "c1", "islew", "vos", "rc", "cc", "gm2", "g2", "c2", "gm2_slope",
@@ -68,6 +76,31 @@ class Bench:
         self.vdd = run.vdd
 
 
+def ready_edges(fixture, rtl):
+    """The clock edge that raises ready in each wake: the first rising edge of clk after the request
+    plus the synchroniser, Start and Settle cycles."""
+    match = CLOCK_PULSE.search(fixture)
+    if not match:
+        raise MeasureError("the sequenced fixture has no pulse source on clk with its delay in ns")
+    delay = float(match.group(1)) * 1e-9
+    start_cycles, settle_cycles = clock.counts(rtl)
+    edges = []
+    for index in range(len(CURRENTS)):
+        hold = index * PERIOD + REQUEST + (clock.SYNC_CYCLES + start_cycles + settle_cycles) * clock.PERIOD
+        edges.append(delay + np.ceil((hold - delay) / clock.PERIOD) * clock.PERIOD)
+    return edges
+
+
+def pacing_source(edges):
+    times = [edge + index * PACING_SPACING for edge in edges
+             for index in range(round(PACING_LENGTH / PACING_SPACING) + 1)]
+    if times[0] <= 0 or np.any(np.diff(times) <= 0):
+        raise MeasureError("the pacing stretches of two wakes overlap")
+    points = [f"{time * 1e9:.2f}n 0" for time in times]
+    lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return "vpacing pacing 0 pwl(0 0\n+ " + "\n+ ".join(lines) + ")\nrpacing pacing 0 1meg"
+
+
 def sources():
     """One wake a photocurrent, the photocurrent changing in sleep."""
     wake_edges, current_points = [], [(0, CURRENTS[0])]
@@ -80,6 +113,7 @@ def sources():
         f"vwake wake 0 {sequenced.level_steps(wake_edges)}",
         "vlong long_settle 0 0",
         "vadc_mode adc_mode 0 0",
+        pacing_source(ready_edges(spice.bench_file("sequenced.spice"), clock.RTL.read_text())),
     ])
 
 

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -250,6 +251,37 @@ def test_records_refuse_a_garbled_parameter(tmp_path):
     text = (CASES / "model_command.log").read_text().replace("model_cf = 3.99559e-12", "model_cf = 3.99x")
     with pytest.raises(MeasureError):
         records.Run("tt", model_run(tmp_path, text))
+
+
+FIXTURE = "vclk clk 0 pulse(0 {vddd} 50n 2n 2n 48n 100n)\n"
+
+
+def counts_rtl(start, settle):
+    return (f"parameter int START_CYCLES = {start},\n"
+            f"parameter int SETTLE_CYCLES = {settle}\n")
+
+
+@pytest.mark.parametrize("start, settle, first", [(7, 18, 3.35e-6), (10, 35, 5.35e-6)])
+def test_record_pacing_follows_the_ready_edge(start, settle, first):
+    edges = records.ready_edges(FIXTURE, counts_rtl(start, settle))
+    assert len(edges) == len(records.CURRENTS)
+    assert edges[0] == pytest.approx(first)
+    assert np.diff(edges) == pytest.approx(records.PERIOD)
+
+
+def test_record_pacing_needs_the_clock_source():
+    with pytest.raises(MeasureError):
+        records.ready_edges(FIXTURE.replace("pulse", "pwl"), counts_rtl(7, 18))
+
+
+def test_record_pacing_combs_each_edge_finely():
+    text = records.pacing_source([1e-6, 2e-6])
+    times = [float(value[:-1]) * 1e-9 for value in re.findall(r"(\d+\.\d+n) 0", text)]
+    assert len(times) == 2 * (round(records.PACING_LENGTH / records.PACING_SPACING) + 1)
+    assert times[1] - times[0] == pytest.approx(records.PACING_SPACING)
+    assert max(times) == pytest.approx(2e-6 + records.PACING_LENGTH)
+    with pytest.raises(MeasureError):
+        records.pacing_source([1e-6, 1e-6 + records.PACING_LENGTH / 2])
 
 
 def test_record_rates_reach_one_wake_a_period():
