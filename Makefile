@@ -100,11 +100,14 @@ mismatch: seq gds venv
 
 # datasheet runs and figures, outside CI
 # make datasheet-runs DATASHEET_RUNS=wake/tt re-runs one case.
+# The trimmed error budget takes the wake at 60 nA, 3 uA and 6 uA over the same mismatch samples, each
+# trimmed at 3 uA. The 3 uA case is the wake of make mismatch.
 DATASHEET_CONFIG := characterisation/lismon_datasheet.toml
 DATASHEET_CORNERS := tt ss_cold ff_hot
-DATASHEET_SAMPLES := 30
+DATASHEET_SAMPLES ?= 30
 DATASHEET_RUNS ?= transimpedance/tt_mismatch $(foreach bench,linearity wake wake_6ua loop_load noise transimpedance trim_network sleep_branches power_gating,\
-	$(foreach corner,$(DATASHEET_CORNERS),$(bench)/$(corner))) offset/tt_mismatch
+	$(foreach corner,$(DATASHEET_CORNERS),$(bench)/$(corner))) offset/tt_mismatch \
+	wake/tt_mismatch wake_60na/tt_mismatch wake_6ua/tt_mismatch
 
 .PHONY: datasheet datasheet-runs $(addprefix datasheet/,$(DATASHEET_RUNS))
 

@@ -10,12 +10,16 @@ from lismon import measure, post, sequenced, spice
 from lismon.measure import MeasureError
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-SAMPLES = 30
 TEMPERATURES = [0, 27, 70]
 MID_CODE = 32
 BAND = 0.005
 HOLD_TIME = 2e-6
 PHOTOCURRENTS = {"wake": 3e-6, "wake_6ua": 6e-6}
+
+# wake runs over the same mismatch samples, each trimmed at 3 uA
+TRIMMED_CURRENTS = {"wake_60na": 60e-9, "wake": 3e-6, "wake_6ua": 6e-6}
+TRIMMED_CASE = "tt_mismatch"
+TRIM_CURRENT = 3e-6
 MODES = ["adc_kept", "adc_open"]
 
 LOADS = {"none": "no ADC", "2pf": "2 pF", "4pf": "4 pF"}
@@ -36,6 +40,9 @@ class Run:
         if not re.search(r"^exit = \d+$", text, re.MULTILINE):
             raise MeasureError(f"{log}: the run did not finish")
         self.date, self.command = match.group(1), match.group(2)
+        self.name = f"{bench}/{case}"
+        count = re.search(r"--samples (\d+)", self.command)
+        self.count = int(count.group(1)) if count else 0
         self.spec = root / bench / case / "spec" / bench
         if not self.spec.is_dir():
             raise MeasureError(f"{self.spec} is missing")
@@ -47,7 +54,9 @@ class Run:
         return folder
 
     def samples(self, corner):
-        folders = [self.spec / f"{corner}_sample_{index}" for index in range(1, SAMPLES + 1)]
+        if self.count < 2:
+            raise MeasureError(f"{self.name} is not a run of mismatch samples: {self.command}")
+        folders = [self.spec / f"{corner}_sample_{index}" for index in range(1, self.count + 1)]
         missing = [folder.name for folder in folders if not folder.is_dir()]
         if missing:
             raise MeasureError(f"{self.spec}: no {', '.join(missing)}")
@@ -160,8 +169,13 @@ def final_value(data, threshold):
 
 
 def wake_results(run, corner):
-    folder = run.folder(corner)
-    figures = printed(folder, "command.log", ["trim_code", "final_v", "wake_us", "settle_us", "ready_margin_us"])
+    return wake_folder_results(run.folder(corner))
+
+
+def wake_folder_results(folder):
+    """Trim, final value and the hold figures of both ADC cases of one wake run or sample."""
+    figures = printed(folder, "command.log", ["trim_code", "trim_held_v", "final_v", "wake_us", "settle_us",
+                                              "ready_margin_us"])
     data = measure.read_raw(folder / "wake.raw", sequenced.WAKE_TRACES)
     threshold = float(np.max(data["v(ready)"])) / 2
     if threshold < 0.4:
@@ -195,8 +209,8 @@ def budget_table(wake, offset, inl, noise):
     terms = {}
     for bench, current in PHOTOCURRENTS.items():
         held = post.REFERENCE + post.TRANSIMPEDANCE * current
-        entries = [("Offset, mean of 30 samples", offset["mean"] * 1e-3, "tt"),
-                   ("Offset, sigma of 30 samples", offset["sigma"] * 1e-3, "tt")]
+        entries = [(f"Offset, mean of {offset['count']} samples", offset["mean"] * 1e-3, "tt"),
+                   (f"Offset, sigma of {offset['count']} samples", offset["sigma"] * 1e-3, "tt")]
         entries.append(("Nonlinearity, 60 nA to 6 uA",) + worst_of(inl))
         entries.append(("Noise, rms from .noise (estimate)",) + worst_of(noise))
         for name, label in (("settling", "Settling error at the hold edge"), ("pedestal", "Pedestal at ready"),
@@ -337,7 +351,7 @@ def transimpedance_table(corners, samples):
     codes = [int(sample["trim_code"]) for sample in samples]
     code_text = ", ".join(f"{code} in {codes.count(code)}" for code in sorted(set(codes)))
     spread = corners["mismatch"]
-    rows.append([f"tt, {SAMPLES} mismatch samples", spread_text(spread["untrimmed"]), "as at 27 C", code_text,
+    rows.append([f"tt, {len(samples)} mismatch samples", spread_text(spread["untrimmed"]), "as at 27 C", code_text,
                  spread_text(spread["trimmed"]), "as at 27 C"])
     header = ["Corner", f"Untrimmed (code {MID_CODE}) at 27 C, kOhm", "Untrimmed at the corner, kOhm", "Trim code",
               "Trimmed at 27 C, kOhm", "Trimmed at the corner, kOhm"]
@@ -378,7 +392,100 @@ def loop_table(loop):
 def offset_results(run):
     values = np.array([printed(folder, "post.log", ["vos_mv"])["vos_mv"] for folder in run.samples("tt")])
     return {"values": values, "mean": float(values.mean()), "sigma": float(values.std(ddof=1)),
-            "source": source(run.samples("tt")[0])}
+            "count": len(values), "source": source(run.samples("tt")[0])}
+
+
+# trimmed part: the same mismatch samples at 60 nA, 3 uA and 6 uA, each trimmed at 3 uA
+
+def ideal_output(current):
+    return post.REFERENCE + post.TRANSIMPEDANCE * current
+
+
+def worse_held(figures, ideal):
+    """The held output of the ADC case farther from the ideal output, as the wake bench picks it."""
+    return max((figures[mode]["held"] for mode in MODES), key=lambda value: abs(value - ideal))
+
+
+def trimmed_sample(figures, current):
+    """Errors of one sample at one photocurrent after the trim at 3 uA, in volts: the trim's rounding
+    (its held output at 3 uA less the ideal), the tracked final value less the ideal (offset and gain
+    left by the trim), the held output less the final value (settling, pedestal and droop) and the
+    held output less the ideal."""
+    ideal = ideal_output(current)
+    held = worse_held(figures, ideal)
+    return {"code": int(figures["trim_code"]), "rounding": figures["trim_held_v"] - ideal_output(TRIM_CURRENT),
+            "tracked": figures["final_v"] - ideal, "dynamic": held - figures["final_v"], "held": held - ideal}
+
+
+def spread(values):
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2:
+        raise MeasureError("a spread needs two samples or more")
+    return {"mean": float(values.mean()), "sigma": float(values.std(ddof=1)),
+            "worst": float(values[np.argmax(np.abs(values))]), "count": len(values)}
+
+
+def trimmed_results(samples):
+    """{bench: [errors of each sample]} to the spread of each term, refused unless every run holds the
+    same samples trimmed to the same codes."""
+    if set(samples) != set(TRIMMED_CURRENTS):
+        raise MeasureError(f"trimmed runs {sorted(samples)}, expected {sorted(TRIMMED_CURRENTS)}")
+    counts = {bench: len(values) for bench, values in samples.items()}
+    if len(set(counts.values())) != 1:
+        raise MeasureError(f"the trimmed runs hold different numbers of samples: {counts}")
+    reference = [sample["code"] for sample in samples["wake"]]
+    for bench, values in samples.items():
+        codes = [sample["code"] for sample in values]
+        for index, (code, wanted) in enumerate(zip(codes, reference), start=1):
+            if code != wanted:
+                raise MeasureError(f"{bench} trims sample {index} to code {code} and wake to {wanted}: "
+                                   "not the same sample or trim")
+    results = {}
+    for bench, values in samples.items():
+        results[bench] = {name: spread([sample[name] for sample in values])
+                          for name in ("rounding", "tracked", "dynamic", "held")}
+        if not np.allclose([sample["rounding"] for sample in values],
+                           [sample["rounding"] for sample in samples["wake"]], rtol=0, atol=2e-6):
+            raise MeasureError(f"{bench} reads another trim than wake over the same samples")
+    results["codes"] = reference
+    return results
+
+
+def trimmed_run_results(runs):
+    """The trimmed terms from the mismatch runs {bench: Run} of TRIMMED_CURRENTS, with their view."""
+    samples, views = {}, set()
+    for bench, run in runs.items():
+        folders = run.samples("tt")
+        samples[bench] = [trimmed_sample(wake_folder_results(folder), TRIMMED_CURRENTS[bench]) for folder in folders]
+        views |= {source(folder) for folder in folders}
+    return trimmed_results(samples), views
+
+
+def spread_cell(figures):
+    return f"{figures['mean'] * 1e6:+.1f} / {figures['sigma'] * 1e6:.1f} / {figures['worst'] * 1e6:+.1f}"
+
+
+def trimmed_table(results, runs):
+    benches = list(TRIMMED_CURRENTS)
+    count = results["wake"]["held"]["count"]
+    codes = results["codes"]
+    rows = [["Run"] + [f"{runs[bench].name}, {runs[bench].count} samples" for bench in benches],
+            ["Trim codes, the same in every run"] + [f"{min(codes)} to {max(codes)}"] * len(benches),
+            ["Trim rounding at 3 uA (the trim's held output less 0.600 V)"]
+            + [spread_cell(results[bench]["rounding"]) if TRIMMED_CURRENTS[bench] == TRIM_CURRENT else ""
+               for bench in benches]]
+    for name, label in (("tracked", "Offset and gain left by the trim (final tracked output less ideal)"),
+                        ("dynamic", "Settling, pedestal and droop (held output less final)"),
+                        ("held", "Held output less ideal")):
+        rows.append([label] + [spread_cell(results[bench][name]) for bench in benches])
+    rows.append(["**Held output less ideal, magnitude of the mean plus 3 sigma**"]
+                + [f"**{(abs(results[bench]['held']['mean']) + 3 * results[bench]['held']['sigma']) * 1e6:.0f}**"
+                   for bench in benches])
+    rows.append(["**0.5% of the held output**"]
+                + [f"**{BAND * ideal_output(TRIMMED_CURRENTS[bench]) * 1e6:.0f}**" for bench in benches])
+    header = [f"Error after the trim at 3 uA, tt, mean / sigma / worst of {count} samples (uV)"] + [
+        f"{TRIMMED_CURRENTS[bench] * 1e6:g} uA" for bench in benches]
+    return list_table(header, rows, [40, 20, 20, 20])
 
 
 # plots
@@ -486,10 +593,13 @@ def main(argv):
         rf_runs = {corner: Run(root, "transimpedance", corner) for corner in CORNERS}
         rf_mismatch = Run(root, "transimpedance", "tt_mismatch")
         rf_corners, rf_samples = transimpedance_results(rf_runs, rf_mismatch)
+        trimmed_runs = {bench: Run(root, bench, TRIMMED_CASE) for bench in TRIMMED_CURRENTS}
+        trimmed, trimmed_views = trimmed_run_results(trimmed_runs)
 
         views = {wake[bench][corner]["source"] for bench in wake for corner in CORNERS}
         views |= {linearity[corner]["source"] for corner in CORNERS} | {offset["source"]}
         views |= {loop[corner]["source"] for corner in CORNERS} | {rf_corners[corner]["source"] for corner in CORNERS}
+        views |= trimmed_views
         if len(views) != 1:
             raise MeasureError(f"the runs mix netlist views: {sorted(views)}")
         view = views.pop()
@@ -500,7 +610,10 @@ def main(argv):
         all_wake = [run for runs in wake_runs.values() for run in runs.values()]
         blocks = {
             "error budget": budget + "\n\n" + run_note(all_wake + list(linearity_runs.values())
-                                                       + list(noise_runs.values()) + [offset_run], view),
+                                                       + list(noise_runs.values()) + [offset_run], view)
+                            + "\n\n" + trimmed_table(trimmed, trimmed_runs) + "\n\n"
+                            + run_note(list(trimmed_runs.values()), view)
+                            + " The runs are named by their folders under build/datasheet.",
             "hold table": hold_table(wake) + "\n\n" + run_note(all_wake, view),
             "wake table": wake_table(wake) + "\n\n" + run_note(all_wake, view),
             "edge table": edges_text + "\n\n" + run_note([wake_runs["wake"]["tt"]], view),
@@ -518,6 +631,10 @@ def main(argv):
                 print(f"budget_{bench}_{name}_uv = {value * 1e6:.4g}")
         print(f"offset_mean_mv = {offset['mean']:.4g}")
         print(f"offset_sigma_mv = {offset['sigma']:.4g}")
+        for bench, current in TRIMMED_CURRENTS.items():
+            for name, figures in trimmed[bench].items():
+                for statistic in ("mean", "sigma", "worst"):
+                    print(f"trimmed_{current * 1e9:.0f}na_{name}_{statistic}_uv = {figures[statistic] * 1e6:.4g}")
         for corner in CORNERS:
             print(f"noise_{corner}_uvrms = {noise[corner] * 1e6:.4g}")
             print(f"inl_{corner}_pct = {linearity[corner]['inl_pct']:.4g}")

@@ -92,3 +92,98 @@ def test_transimpedance_with_a_live_bias(tmp_path):
     (tmp_path / "run.log").write_text("trim_code = 6\n")
     (tmp_path / "post.log").write_text("ibias_ua = 1.024\n")
     assert figures.transimpedance_figures(tmp_path, ["trim_code"]) == {"trim_code": 6.0}
+
+
+def wake_figures(code=24, trim_held=0.6004, final=0.3055, kept=0.3057, opened=0.3052):
+    return {"trim_code": code, "trim_held_v": trim_held, "final_v": final,
+            "adc_kept": {"held": kept}, "adc_open": {"held": opened}}
+
+
+def test_trimmed_sample_of_known_errors():
+    result = figures.trimmed_sample(wake_figures(), 60e-9)
+    assert result["code"] == 24
+    assert result["rounding"] == pytest.approx(0.4e-3, abs=1e-9)
+    assert result["tracked"] == pytest.approx(-0.5e-3, abs=1e-9)
+    assert result["dynamic"] == pytest.approx(-0.3e-3, abs=1e-9)
+    assert result["held"] == pytest.approx(-0.8e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("kept, opened, worse", [(0.9012, 0.8995, 0.9012), (0.8995, 0.9012, 0.9012)])
+def test_worse_held_in_both_orders(kept, opened, worse):
+    held = figures.worse_held({"adc_kept": {"held": kept}, "adc_open": {"held": opened}}, 0.9)
+    assert held == worse
+
+
+def trimmed_samples(codes=(23, 24, 25), shift=0.0):
+    samples = {}
+    for bench, current in figures.TRIMMED_CURRENTS.items():
+        ideal = figures.ideal_output(current)
+        samples[bench] = [figures.trimmed_sample(
+            wake_figures(code, 0.6 + 1e-4 * index, ideal + 1e-3 * index + shift, ideal + 2e-3 * index,
+                         ideal + 1e-3 * index), current) for index, code in enumerate(codes)]
+    return samples
+
+
+def test_trimmed_results_of_known_spread():
+    results = figures.trimmed_results(trimmed_samples())
+    held = results["wake_6ua"]["held"]
+    assert held["mean"] == pytest.approx(2e-3, abs=1e-9)
+    assert held["sigma"] == pytest.approx(2e-3, abs=1e-9)
+    assert held["worst"] == pytest.approx(4e-3, abs=1e-9)
+    assert results["wake_60na"]["tracked"]["mean"] == pytest.approx(1e-3, abs=1e-9)
+    assert results["wake"]["rounding"]["worst"] == pytest.approx(2e-4, abs=1e-9)
+    assert results["codes"] == [23, 24, 25]
+
+
+def test_trimmed_results_refuse_other_trim_codes():
+    samples = trimmed_samples()
+    samples["wake_60na"][1]["code"] = 30
+    with pytest.raises(MeasureError):
+        figures.trimmed_results(samples)
+
+
+def test_trimmed_results_refuse_unequal_sample_counts():
+    samples = trimmed_samples()
+    samples["wake_6ua"] = samples["wake_6ua"][:2]
+    with pytest.raises(MeasureError):
+        figures.trimmed_results(samples)
+
+
+def test_trimmed_results_need_every_photocurrent():
+    samples = trimmed_samples()
+    del samples["wake_60na"]
+    with pytest.raises(MeasureError):
+        figures.trimmed_results(samples)
+
+
+def mismatch_run(tmp_path, bench, command_tail):
+    (tmp_path / bench).mkdir(exist_ok=True)
+    (tmp_path / bench / "tt_mismatch.log").write_text(
+        f"run = 2026-01-01T00:00:00Z signoff sim x.toml {bench} --corner tt{command_tail}\nexit = 0\n")
+    (tmp_path / bench / "tt_mismatch" / "spec" / bench).mkdir(parents=True)
+    return figures.Run(tmp_path, bench, "tt_mismatch")
+
+
+def test_run_reads_its_sample_count(tmp_path):
+    run = mismatch_run(tmp_path, "wake", " --samples 3")
+    assert run.count == 3 and run.name == "wake/tt_mismatch"
+    for index in (1, 2):
+        (run.spec / f"tt_sample_{index}").mkdir()
+    with pytest.raises(MeasureError):
+        run.samples("tt")
+    (run.spec / "tt_sample_3").mkdir()
+    assert [folder.name for folder in run.samples("tt")] == ["tt_sample_1", "tt_sample_2", "tt_sample_3"]
+
+
+def test_run_without_samples_gives_no_spread(tmp_path):
+    with pytest.raises(MeasureError):
+        mismatch_run(tmp_path, "wake", "").samples("tt")
+
+
+def test_trimmed_table_names_runs_and_bands(tmp_path):
+    runs = {bench: mismatch_run(tmp_path, bench, " --samples 3") for bench in figures.TRIMMED_CURRENTS}
+    table = figures.trimmed_table(figures.trimmed_results(trimmed_samples()), runs)
+    for bench in figures.TRIMMED_CURRENTS:
+        assert f"{bench}/tt_mismatch, 3 samples" in table
+    assert "**1530**" in table and "**3000**" in table and "**4500**" in table
+    assert "23 to 25" in table
