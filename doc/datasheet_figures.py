@@ -15,12 +15,12 @@ MID_CODE = 32
 BAND = 0.005
 HOLD_TIME = 2e-6
 PHOTOCURRENTS = {"wake": 3e-6, "wake_6ua": 6e-6}
+MODES = ["adc_kept", "adc_open"]
 
 # wake runs over the same mismatch samples, each trimmed at 3 uA
 TRIMMED_CURRENTS = {"wake_60na": 60e-9, "wake": 3e-6, "wake_6ua": 6e-6}
 TRIMMED_CASE = "tt_mismatch"
 TRIM_CURRENT = 3e-6
-MODES = ["adc_kept", "adc_open"]
 
 LOADS = {"none": "no ADC", "2pf": "2 pF", "4pf": "4 pF"}
 LOOP_CURRENTS = {"0ua": 0, "1p5ua": 1.5, "3ua": 3, "4p5ua": 4.5, "6ua": 6}

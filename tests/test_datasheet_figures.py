@@ -142,6 +142,13 @@ def test_trimmed_results_refuse_other_trim_codes():
         figures.trimmed_results(samples)
 
 
+def test_trimmed_results_refuse_another_trim_reading():
+    samples = trimmed_samples()
+    samples["wake_6ua"][2]["rounding"] += 50e-6
+    with pytest.raises(MeasureError):
+        figures.trimmed_results(samples)
+
+
 def test_trimmed_results_refuse_unequal_sample_counts():
     samples = trimmed_samples()
     samples["wake_6ua"] = samples["wake_6ua"][:2]
