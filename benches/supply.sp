@@ -37,9 +37,9 @@ xdut vdda 0 iin vref vout enable preset clamp track rtrim5 rtrim4 rtrim3 rtrim2 
 
 * The kit's cells as transistors stall the transient at clock edges (timestep too small). A 1 pC
 * charge floor turns the charge truncation test off, so the step is set by the corners of the sources
-* instead: every 0.1 ns through the active window, every 0.5 ns elsewhere while the sequencer's rail
-* is up and where the always-on gates switch, and only at the ends of each edge while the rail is
-* off (design notes, supply bench timeline and pacing).
+* instead: every 0.1 ns through the active window and the edge that raises ready, every 0.5 ns
+* elsewhere while the sequencer's rail is up and where the always-on gates switch, and only at the
+* ends of each edge while the rail is off (design notes, supply bench timeline and pacing).
 .option chgtol=1e-12 klu
 .csparam tstop={tstop}
 
