@@ -461,6 +461,10 @@ def trimmed_run_results(runs):
     return trimmed_results(samples), views
 
 
+def current_label(current):
+    return f"{current * 1e9:g} nA" if current < 1e-6 else f"{current * 1e6:g} uA"
+
+
 def spread_cell(figures):
     return f"{figures['mean'] * 1e6:+.1f} / {figures['sigma'] * 1e6:.1f} / {figures['worst'] * 1e6:+.1f}"
 
@@ -484,7 +488,7 @@ def trimmed_table(results, runs):
     rows.append(["**0.5% of the held output**"]
                 + [f"**{BAND * ideal_output(TRIMMED_CURRENTS[bench]) * 1e6:.0f}**" for bench in benches])
     header = [f"Error after the trim at 3 uA, tt, mean / sigma / worst of {count} samples (uV)"] + [
-        f"{TRIMMED_CURRENTS[bench] * 1e6:g} uA" for bench in benches]
+        current_label(TRIMMED_CURRENTS[bench]) for bench in benches]
     return list_table(header, rows, [40, 20, 20, 20])
 
 

@@ -194,3 +194,4 @@ def test_trimmed_table_names_runs_and_bands(tmp_path):
         assert f"{bench}/tt_mismatch, 3 samples" in table
     assert "**1530**" in table and "**3000**" in table and "**4500**" in table
     assert "23 to 25" in table
+    assert "- 60 nA" in table and "- 3 uA" in table and "- 6 uA" in table
