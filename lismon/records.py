@@ -20,7 +20,7 @@ RELEASE = sequenced.LINEARITY_RELEASE
 RATES_PER_DECADE = 10
 LEAST_RATE = 1.0
 
-# The model's wake stopped with timestep too small 3 to 4 ns after the clock edge that raises ready,
+# The model's wake stopped with timestep too small about 4.5 ns after the clock edge that raises ready,
 # where the sequencer's outputs ramp and the kit buffers and always-on gates that carry them switch,
 # each time at another wake. A source with a corner every 0.1 ns over that edge of every wake holds
 # the step small there, as the supply bench does over its clock edges.
@@ -83,7 +83,10 @@ def ready_edges(fixture, rtl):
     if not match:
         raise MeasureError("the sequenced fixture has no pulse source on clk with its delay in ns")
     delay = float(match.group(1)) * 1e-9
-    start_cycles, settle_cycles = clock.counts(rtl)
+    try:
+        start_cycles, settle_cycles = clock.counts(rtl)
+    except ValueError as error:
+        raise MeasureError(str(error)) from error
     edges = []
     for index in range(len(CURRENTS)):
         hold = index * PERIOD + REQUEST + (clock.SYNC_CYCLES + start_cycles + settle_cycles) * clock.PERIOD

@@ -269,9 +269,11 @@ def test_record_pacing_follows_the_ready_edge(start, settle, first):
     assert np.diff(edges) == pytest.approx(records.PERIOD)
 
 
-def test_record_pacing_needs_the_clock_source():
+def test_record_pacing_needs_the_clock_source_and_the_counts():
     with pytest.raises(MeasureError):
         records.ready_edges(FIXTURE.replace("pulse", "pwl"), counts_rtl(7, 18))
+    with pytest.raises(MeasureError):
+        records.ready_edges(FIXTURE, "parameter int START_CYCLES = 7\n")
 
 
 def test_record_pacing_combs_each_edge_finely():
