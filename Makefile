@@ -88,27 +88,27 @@ $(CROSSING_RUNS): crossing/%:
 	echo "exit = $$?" >> $$log
 
 # wake at 3 uA at typical with 30 fixed-seed mismatch samples, outside CI: the wake bench without its
-# full-scale cycles, which would take 30 more minutes at -j2
+# full-scale cycles, as the datasheet case wake_3ua/tt_mismatch, whose trimmed error budget reads it
 MISMATCH_SAMPLES := 30
-
-MISMATCH_COMMAND := signoff sim characterisation/lismon_datasheet.toml wake_3ua --corner tt --samples $(MISMATCH_SAMPLES)
+MISMATCH_RUN := wake_3ua/tt_mismatch
 
 mismatch: seq gds venv
-	@mkdir -p build/mismatch
-	echo "run = $$(date -u +%Y-%m-%dT%H:%M:%SZ) $(MISMATCH_COMMAND)" > build/mismatch/wake.log
-	$(MISMATCH_COMMAND) --out build/mismatch/wake -j2 >> build/mismatch/wake.log 2>&1; \
-		echo "exit = $$?" >> build/mismatch/wake.log
-	$(PYTHON) -m lismon.mismatch build/mismatch/wake/spec/wake_3ua $(MISMATCH_SAMPLES)
+	$(MAKE) datasheet/$(MISMATCH_RUN) DATASHEET_SAMPLES=$(MISMATCH_SAMPLES) DATASHEET_JOBS=2
+	$(PYTHON) -m lismon.mismatch build/datasheet/wake_3ua/tt_mismatch/spec/wake_3ua $(MISMATCH_SAMPLES)
 
 # datasheet runs and figures, outside CI
 # make datasheet-runs DATASHEET_RUNS=wake/tt re-runs one case.
+# The trimmed error budget takes the wake at 60 nA, 3 uA and 6 uA over the same mismatch samples, each
+# trimmed at 3 uA. The 3 uA case is the run of make mismatch.
 DATASHEET_CONFIG := characterisation/lismon_datasheet.toml
 DATASHEET_CORNERS := tt ss_cold ff_hot
-DATASHEET_SAMPLES := 30
+DATASHEET_SAMPLES ?= 30
+DATASHEET_JOBS ?= 1
 DATASHEET_RUNS ?= transimpedance/tt_mismatch $(foreach bench,linearity wake wake_6ua loop_load noise transimpedance trim_network sleep_branches power_gating,\
-	$(foreach corner,$(DATASHEET_CORNERS),$(bench)/$(corner))) offset/tt_mismatch
+	$(foreach corner,$(DATASHEET_CORNERS),$(bench)/$(corner))) offset/tt_mismatch \
+	wake_60na/tt_mismatch wake_6ua/tt_mismatch
 
-.PHONY: datasheet datasheet-runs $(addprefix datasheet/,$(DATASHEET_RUNS))
+.PHONY: datasheet datasheet-runs $(addprefix datasheet/,$(DATASHEET_RUNS) $(MISMATCH_RUN))
 
 datasheet-runs: seq gds venv
 	$(MAKE) -j2 $(addprefix datasheet/,$(DATASHEET_RUNS))
@@ -122,7 +122,7 @@ doc/lismon_core.png: build/gds/lismon_core.gds doc/layout_png.py
 
 # a run that misses a row still succeeds here, so that every case gets run, and the figures script
 # refuses a run that left no figure
-$(addprefix datasheet/,$(DATASHEET_RUNS)): datasheet/%:
+$(addprefix datasheet/,$(DATASHEET_RUNS) $(MISMATCH_RUN)): datasheet/%:
 	@bench=$(word 1,$(subst /, ,$*)); case=$(word 2,$(subst /, ,$*)); corner=$${case%_mismatch}; \
 	options="--corner $$corner"; \
 	if [ "$$case" != "$$corner" ]; then options="$$options --samples $(DATASHEET_SAMPLES)"; fi; \
@@ -130,7 +130,7 @@ $(addprefix datasheet/,$(DATASHEET_RUNS)): datasheet/%:
 	command="signoff sim $(DATASHEET_CONFIG) $$bench $$options"; \
 	echo "$$command"; \
 	echo "run = $$(date -u +%Y-%m-%dT%H:%M:%SZ) $$command" > $$log; \
-	$$command --out build/datasheet/$$bench/$$case -j1 >> $$log 2>&1; \
+	$$command --out build/datasheet/$$bench/$$case -j$(DATASHEET_JOBS) >> $$log 2>&1; \
 	echo "exit = $$?" >> $$log
 
 clean:
