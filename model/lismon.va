@@ -32,7 +32,7 @@ module lismon_va(vdda, vssa, iin, vref, vout, enable, preset, clamp, track, rtri
     // feedback
     parameter real rf_code0 = 73e3 from (0:inf);
     parameter real rf_step = 1.1e3;
-    parameter real cf = 3.1e-12 from [0:inf);
+    parameter real cf = 2.2e-12 from [0:inf);
     parameter real c_iin = 0.1e-12 from [0:inf);
     parameter real c_out = 0.1e-12 from [0:inf);
     parameter real r_preset = 5e3 from (0:inf);
