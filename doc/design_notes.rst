@@ -1986,3 +1986,87 @@ all      247.9 fF                        282.1 fF
 
 vbn and vbp gain 6 and 3 fF from the longer risers over the taller bias row, and out 1 fF from the
 wider xmsrc units. first and mirror do not change.
+
+Design failures met at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Overshoot used as settling. With the slow amplifier the 3.12 pF Cf was chosen so that the hold
+edge fell on the overshoot's peak at ss_cold. Once the amplifier was fast the loop became nearly
+first order, Rf Cf set the settling, and 3.12 pF needed 1.63 us after release at 6 uA in the
+scratch step run. Cf was cut to 2.2 pF (0.90 us).
+
+A late slew booster. The pull-up tried on ota_out was switched by a detector fed from a tenth of a
+bias unit, so its gate reached its lowest 0.38 us after release, when the step was mostly over,
+and it also fired while the bias started in Start. A narrower detector sat at its threshold at
+6 uA at ss_cold and left the loop ringing. Neither was kept (Ways tried).
+
+Timestep too small late in a mismatch sample. Sample 7 of the 6 uA wake at ss_cold stopped with
+timestep too small at xfb.coarse5_2, 8.1 us into the long cycle after both product cycles had been
+measured, so the bench gave no figure for that sample. Its margin, read from its raw file against
+the long cycle's tracked value, is 1.079 us. The design before had a stop of the same kind in its
+sample 5. No remedy is in place, and the sample is counted as a run without a figure.
+
+Production trim on the product's cycle
+--------------------------------------
+
+The trim's cycle, its drivers and its search are described under Trim. Every product cycle that a
+bench runs without the sequencer now comes from lismon/cycle.py, which reads START_CYCLES and
+SETTLE_CYCLES from rtl/lismon_seq.sv and the long count from tb/lismon_seq_cosim.sv. ``python3 -m
+lismon.cycle write`` writes the cycle block of benches/trim_static.control, and ``python3 -m
+lismon.cycle check`` and tests/test_cycle.py fail when that block, the clock period of
+benches/sequenced.spice or a bench's own release, hold or ready edge differs from the RTL's counts.
+The trim refuses to run on a stale block.
+
+ngspice drops a variable in a tran or meas line of an included control file, and the plain decks
+include trim_static.control, so the cycle block defines the trial's tran and meas as aliases with
+their times written out.
+
+The wake bench runs, after its three cycles at 3 uA, a product cycle at 6 uA with the ADC kept and a
+cycle with the long count at 6 uA, whose tracked output before the hold edge is the final value.
+The photocurrent changes in Sleep, 0.2 us after wake has fallen. Row ready_after_settling_6ua
+(at least 0.4 us at every corner) reads it, and the bench prints the settling residue, the tracked
+output 60 to 10 ns before the hold edge less the final value, at 3 uA and at 6 uA. The linearity
+bench, which sets CI's wall time, was left alone. The wake bench grew from 29.3 us to 52.1 us of
+simulated time (317 s to 535 s at tt with other runs beside it). ``make mismatch`` runs the wake
+bench without its full-scale cycles (wake_3ua of the datasheet configuration), and prints each
+sample's trim code, the trim's held output, the wake's held output and their difference.
+
+Runs that stopped
+-----------------
+
+Supply bench at the crossing ff_low_hot. The run stopped with timestep too small at 5.855 us
+(node vref), 4.75 ns after the start of the clock edge that raises ready. At 1.08 V the ready hold
+opens the header and resets four of the sequencer's flops 4.7 ns after that edge, while the clock
+source held a corner every 0.1 ns only for the first 4.5 ns of an edge and every 0.5 ns after it,
+and the bench runs without ngspice's charge truncation test. The step grew to 128 ps while the
+flops' internal nodes moved at up to 1.2 V/ns, and the next step found no solution. At ff_hot the
+same events lie inside the fine 4.5 ns, and at the slow corners nothing switches as fast. The first
+rising clock edge after the hold edge now keeps its 0.1 ns corners for 8 ns (READY_EDGE in
+lismon/clock.py), 28 corners more in the 12 us bench. On the same netlists every supply figure at
+tt and ff_hot stayed within 0.09% of the bench before, and the bench gained about 0.7% of time
+points.
+
+Model records at ss_cold. The model's 61 wakes stopped with timestep too small at 386.854 us, in
+the 60th wake, about 4.5 ns after the clock edge that raises ready, where the sequencer's outputs
+ramp through their bridges and the buffers and always-on gates that carry them switch. Nothing in
+the deck set a corner inside that edge, so the step had grown to 0.37 ns. Loading the model's
+control pins with the transistor receiver's pin capacitance only moved the stop to the 17th wake
+and was not kept. lismon/records.py now adds a pacing source with a corner every 0.1 ns for 10 ns
+from that edge in every wake, found from the clock source and the RTL's counts. The model and the
+solver options are unchanged, and the records at tt and ff_hot made again this way agree with the
+earlier ones (end-point nonlinearity 0.003524% against 0.003525% at tt on the earlier design).
+
+The Verilog-A receiver draws nothing at its control pins, so in the model's decks the always-on
+drivers kick enable above vddd and preset below ground for a fraction of a nanosecond at each
+edge. No record figure changes with it.
+
+Planted Cf slip and CI time
+---------------------------
+
+The planted Cf slip (Cf sized without the 2 pi, 13.8 pF for the 2.2 pF cell) used to fail the
+model's ready margin, so the faults stage ran the whole model bench, with its transistor wake, at
+every corner. The same slip now fails held_error_mean: the held output is still settling at the
+hold edge, the trim runs out of codes at 63, and the held output at 3 uA is 45.9 mV short of
+0.600 V (held bench on a patched copy, 2 samples at tt). Each held sample is a trim and one
+6.8 us wake. The model bench on the same patched copy at tt gives a model ready margin of -2 us,
+so the slip still moves the model's figure, which CI no longer runs on the fault.
