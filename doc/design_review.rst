@@ -8,6 +8,8 @@ transistor level on benches kept apart from the project's, which added V1 to V5.
 the model and the flow were then run as CI runs them and on separate benches, which added W1 to W6.
 The change for the finer trim, the power-gated sequencer and the faster wake was reviewed as a plan,
 which added P1 to P3, and then as RTL and cells (see Review of the power-gated sequencer below).
+The power-gated IP was then run as it landed, and the change for the slow corner reviewed as a
+plan, which added S1 to S5 and L1 to L5 (see Review of the power-gated IP below).
 Every finding that held is below, with the test or run that now covers it. The figures of the
 failing cases of R and S are the reviewers' hand figures for the plan, and those of V and W come from
 the reviewers' own runs.
@@ -365,6 +367,106 @@ sequencer output has the isolation or the held reset on its series device; an ab
 (472 wake falls in RTL); rst_n low in every phase (328 cases); wake pulses in Sleep and gaps in Ready
 of 0.5 to 2.5 periods (V4), in RTL and at transistor level at ss_cold; and a hand bound of 2.93 us
 from request to ready.
+
+Review of the power-gated IP
+----------------------------
+
+The landed power-gated IP was read and run on a clean clone by one reviewer: the project's CI on an
+idle machine, the linearity testbench's waveforms at 1, 3 and 6 uA at each corner, a wake at the
+product's counts on the extracted core at seven corners and four photocurrents, and the 6 uA wake
+at ss_cold with fixed-seed mismatch samples (S1 to S5). A second reviewer, who saw only the
+specification, the changed plan, the landed cells and two sections of the design notes, worked
+the plan's change for the slow corner by hand (L1 to L5). The S rows of this section are not those
+of the second reading of the plan in the first table. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - S1
+     - At ss_cold the bias ran 0.63 uA (1.02 uA at tt), so the 6 uA step slewed in both stages. iin
+       left vref by 75 mV, vout ramped at about 0.7 V/us, overshot by 17.6 mV to 0.961 V on 1.08 V
+       and was still falling at the hold edge. Nonlinearity 0.084% of full scale.
+     - serious
+     - Rbias is rppd (0.9 to 1.1 of typical) instead of rhigh (0.75 to 1.25), so the bias runs 0.75
+       of typical at ss_cold where it ran 0.62. Cc is set at ss_cold for 6 MHz (0.46 pF), Rc
+       follows from the phase-margin formula there (74 kOhm), and Cf is 2.2 pF. At ss_cold the 6 uA
+       step now leaves vref by 58.4 mV and settles 0.95 us before ready (design notes, Amplifier at
+       the slow corner).
+     - rows nonlinearity and ready_after_settling_6ua at every corner in ``signoff run
+       signoff/lismon.toml``, and ``make crossings``
+   * - S2
+     - The production trim ran the old cycle, release at 0.8 us and hold at 4.0 us against the
+       product's 0.7 and 1.8 us, so it chose its code on an output that the product never holds.
+       The trim's and the wake's held values differed by up to 0.512 mV over 30 mismatch samples.
+     - serious
+     - The trim runs the product's counts, read from the RTL by one generator with every other
+       bench's cycle, and its controls pass the always-on part's isolation gates and drivers.
+     - tests/test_cycle.py, and the trim against the wake in each of the 30 samples of ``make
+       mismatch``
+   * - S3
+     - In the 6 uA wake at ss_cold with mismatch, ready rose with vout 6.9 mV above its final value
+       against a 4.7 mV band in one sample and 5.5 mV above in another, two of eight.
+     - blocking
+     - As S1.
+     - the 6 uA wake at ss_cold with 10 fixed-seed samples (design notes, Amplifier at the slow
+       corner), and row ready_after_settling_6ua
+   * - S4
+     - The datasheet's generated tables and the ss_cold model records were of the design with
+       4 pF and counts of 10 and 35, because the ss_cold records stopped with timestep too small.
+     - minor
+     - The model records pace the clock edge that raises ready in every wake, and every generated
+       table and plot was made again on the present design.
+     - ``make model-records``, ``make datasheet-runs`` and ``make datasheet``
+   * - S5
+     - The supply testbench at the crossing ff_low_hot stopped with timestep too small 5 ns into the
+       clock edge that raises ready, so that crossing's power-down current was not known.
+     - minor
+     - The clock source keeps its fine corners for 8 ns on the edge that raises ready (design notes,
+       Runs that stopped).
+     - ``make crossings``, case ff_low_hot
+   * - L1
+     - The plan's slew condition left out the output stage. At ss_cold early in Settle ota_out must
+       source 6 uA plus about 4.9 pF at 1.92 V/us, 15.4 uA, against 12.55 uA of class-A source.
+     - serious
+     - Not met. With Cf at 2.2 pF the ramp is 2.48 V/us, and 1.5 times the load's share asks 23.9
+       uA against 12.9 uA of source at ss_cold. More source units cost active current at tt, and the
+       pull-up that was tried fired too late to help (design notes, Ways tried). The step still
+       slews at ss_cold and overshoots to 0.983 V, but it settles with the margins below.
+     - rows ready_after_settling_6ua and nonlinearity at every corner, and the crossings
+   * - L2
+     - With Cc = gm1/(2 pi UGB) the tail cancels out of the slew rate, I_tail/Cc = 2 pi UGB
+       2/(gm/ID), so moving current into the tail does not help and lowers gm2 at full scale.
+     - serious
+     - The tail and the second stage keep their ratio. Cc is set at ss_cold, where the extracted
+       UGB is now 6.24 MHz (3.80 MHz before) and the first stage slews at 2.7 V/us.
+     - rows phase_margin and ready_after_settling_6ua at every corner
+   * - L3
+     - A final of 0.943 V and an overshoot to 0.961 V at ss_cold leave 0.119 V for the source and its
+       switch, and more current through the same devices adds 10 to 25 mV of saturation voltage.
+     - serious
+     - The PMOS bias units are 4/0.5 um, twice as wide, so the source and its switch keep 0.13 V at
+       0.95 V at ss_cold and the open-loop gain there is 61.0 dB extracted (58.6 dB before).
+     - row nonlinearity at ss_cold
+   * - L4
+     - The budgets asked 0.4 us of margin at 6 uA against 0.28 us measured, counted four serial
+       synchroniser edges, and left settling out of the nonlinearity budget.
+     - serious
+     - The 6 uA margin is a project row of at least 0.4 us, and the wake bench prints the settling
+       residue at the hold edge at 3 uA and 6 uA. The datasheet's error budget carries settling
+       after the trim at 60 nA, 3 uA and 6 uA.
+     - rows ready_after_settling_6ua, and settling_residue_mv of the wake bench
+   * - L5
+     - A trim on the product's counts that fits a slope to codes 16 and 48 reads code 48 about 1.5%
+       short of final at the ss process while code 16 is within 0.2%, so the slope is about 5% low.
+     - moderate
+     - The search brackets 0.600 V between neighbouring codes and keeps the nearer.
+     - tests/test_trim_search.py
 
 Crossings
 ---------
