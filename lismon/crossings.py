@@ -20,7 +20,8 @@ TOP_CODE = 63
 
 HEADER = ["Crossing", "Conditions", "Start-up (us)", "Phase margin at 0, 3, 6 uA and start (deg)",
           "Nonlinearity (% FS) and Rf from the span", "Trim code", "On-resistance of T/H max, preset, clamp",
-          "Active and sleep current", "Wake time and ready margin (us)", "Rows missed"]
+          "Active and sleep current", "Wake time, ready margin at 3 and 6 uA (us), residue at 3 uA",
+          "Rows missed"]
 
 
 DRAWN_CELL = "lismon_core"
@@ -182,7 +183,8 @@ def table(config, runs_folder, root="."):
             figure_list(runs["switches"], [(["th_ron_max_kohm", "preset_ron_kohm"], "kOhm"),
                                            (["clamp_ron_ohm"], "ohm")], 3),
             figure_list(runs["supply"], [(["iactive_ua"], "uA"), (["isleep_na"], "nA")]),
-            figure_list(runs["wake"], [(["wake_us", "ready_margin_us"], "")]),
+            figure_list(runs["wake"], [(["wake_us", "ready_margin_us", "ready_margin_6ua_us"], ""),
+                                       (["settling_residue_mv"], "mV")]),
             missed,
         ]
         lines.append(cells)

@@ -141,12 +141,13 @@ def test_every_case_met(project):
 
 def test_run_without_figures_is_a_failure(project):
     write_case(project, "ss_low_hot", "loop", {}, [], exit_code=1)
-    write_case(project, "ss_low_hot", "wake", {"wake_us": 2.838, "ready_margin_us": 0.6607}, [])
+    write_case(project, "ss_low_hot", "wake", {"wake_us": 2.838, "ready_margin_us": 0.6607,
+                                               "ready_margin_6ua_us": 0.95, "settling_residue_mv": 0.049}, [])
     text, failed = build(project)
     assert failed
     cells = cells_of(text, "ss_low_hot")
     assert cells[2] == "no figure (exit 1)"
-    assert cells[7] == "2.838, 0.6607"
+    assert cells[7] == "2.838, 0.6607, 0.95, 0.049 mV"
     assert "phase_margin no figure" in cells[8]
 
 
