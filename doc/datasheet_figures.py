@@ -453,10 +453,12 @@ def trimmed_results(samples):
 
 
 def trimmed_run_results(runs):
-    """The trimmed terms from the mismatch runs {bench: Run} of TRIMMED_CURRENTS, with their view."""
+    """The trimmed terms from the mismatch runs {bench: Run} of TRIMMED_CURRENTS, with their view, over the
+    samples that every run holds (sample N draws the same mismatch in every run)."""
     samples, views = {}, set()
+    count = min(run.count for run in runs.values())
     for bench, run in runs.items():
-        folders = run.samples("tt")
+        folders = run.samples("tt")[:count]
         samples[bench] = [trimmed_sample(wake_folder_results(folder), TRIMMED_CURRENTS[bench]) for folder in folders]
         views |= {source(folder) for folder in folders}
     return trimmed_results(samples), views
@@ -474,7 +476,8 @@ def trimmed_table(results, runs):
     benches = list(TRIMMED_CURRENTS)
     count = results[TRIMMED_REFERENCE]["held"]["count"]
     codes = results["codes"]
-    rows = [["Run"] + [f"{runs[bench].name}, {runs[bench].count} samples" for bench in benches],
+    rows = [["Run"] + [f"{runs[bench].name}, {count} of its {runs[bench].count} samples"
+                       if runs[bench].count != count else f"{runs[bench].name}, {count} samples" for bench in benches],
             ["Trim codes, the same in every run"] + [f"{min(codes)} to {max(codes)}"] * len(benches),
             ["Trim rounding at 3 uA (the trim's held output less 0.600 V)"]
             + [spread_cell(results[bench]["rounding"]) if TRIMMED_CURRENTS[bench] == TRIM_CURRENT else ""
