@@ -195,3 +195,11 @@ def test_trimmed_table_names_runs_and_bands(tmp_path):
     assert "**1530**" in table and "**3000**" in table and "**4500**" in table
     assert "23 to 25" in table
     assert "- 60 nA" in table and "- 3 uA" in table and "- 6 uA" in table
+
+
+def test_trimmed_table_names_the_samples_used_of_a_longer_run(tmp_path):
+    runs = {bench: mismatch_run(tmp_path, bench, " --samples 30" if bench == figures.TRIMMED_REFERENCE
+                                else " --samples 3") for bench in figures.TRIMMED_CURRENTS}
+    table = figures.trimmed_table(figures.trimmed_results(trimmed_samples()), runs)
+    assert f"{figures.TRIMMED_REFERENCE}/tt_mismatch, 3 of its 30 samples" in table
+    assert "wake_60na/tt_mismatch, 3 samples" in table
