@@ -586,8 +586,9 @@ nonlinearity is at most 0.01399% of full scale (ff_low_hot), and the 6 uA step s
 The settling residue at the hold edge at 3 uA is within 0.045 mV at every crossing. The lowest phase
 margin is 58.73 deg at 6 uA at ss_bcs_low_hot (61.31 deg in the start follower), where slow
 transistors at 70 C meet bcs passives. That is above the 55 deg of the row but below the 60 deg
-aimed at, because the rppd bias no longer falls with Rf's resistor corner, so with bcs passives the
-loop's crossover rises while the slow transistors' second pole does not. The wake takes 2.837 to
+aimed at. With bcs passives Cc is 10% smaller and the rppd bias about 10% stronger, and both raise
+the loop's crossover, while slow transistors at 70 C keep the second pole low. That reading was
+reasoned from the corners and not run apart. The wake takes 2.837 to
 2.838 us at every crossing. The active current is above 30 uA at the crossings with bcs passives
 and at ff_high_cold, but that row binds at typical alone, and signoff sim exits 1 on those supply
 runs for that reason, as it does on the wake runs for held_output_tt. The highest power-down
