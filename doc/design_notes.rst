@@ -500,79 +500,94 @@ startup --corner tt`` gave a start-up time of 6.90 us against the 2 us limit.
 Mismatch of the wake
 --------------------
 
-The wake bench was run at typical with 30 fixed-seed mismatch samples by ``make mismatch``
-(``signoff sim signoff/lismon.toml wake --corner tt --samples 30``, extracted core with the
-feedback network and the track-and-hold as schematics). Each sample trims Rf and then wakes on the
-same draw. ``python3 -m lismon.mismatch`` summarises the samples. The error of the held output is
+The wake bench was run at typical with 30 fixed-seed mismatch samples by ``make mismatch``, with
+the core extracted and the feedback network and the track-and-hold as schematics. For the present
+IP that is ``signoff sim characterisation/lismon_datasheet.toml wake_3ua --corner tt --samples 30``,
+the wake bench without its full-scale cycles, and for the earlier columns ``signoff sim
+signoff/lismon.toml wake --corner tt --samples 30``. Each sample trims Rf and then wakes on the same
+draw. ``python3 -m lismon.mismatch`` summarises the samples. The error of the held output is
 taken against 0.30 V + 100 kOhm x 3 uA = 0.600 V, and sigma is the sample standard deviation. The
-first column is the present IP (power-gated sequencer, Cf of 3.12 pF, Start 7 and Settle 18, run
-started 2026-12-26 05:06 UTC on commit 1f5d63c, whose cells and counts are those of the sign-off
-run), the second the 64-code trim with Cf of 4 pF and counts of 10 and 35 (run started 2026-12-26
-00:12 UTC), the third the 16-tap trim on the first layout (run started 2026-12-25 14:50 UTC), and
-the fourth the cells of the second column at typical without mismatch (``make``, the same day).
+first column is the present IP (rppd bias, Cc and Rc set at ss_cold, Cf of 2.2 pF, the trim on the
+product's cycle, run started 2026-12-26 11:19 UTC on the cells of the sign-off run), the second the
+power-gated IP before it (Cf of 3.12 pF, the trim on the old cycle, run started 2026-12-26 05:06 UTC
+on commit 1f5d63c), the third the 64-code trim with Cf of 4 pF and counts of 10 and 35 (run started 2026-12-26
+00:12 UTC), the fourth the 16-tap trim on the first layout (run started 2026-12-25 14:50 UTC), and
+the fifth the cells of the third column at typical without mismatch (``make``, the same day).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - 30 samples, present
+     - 30 samples, power-gated, 3.12 pF
      - 30 samples, 64-code trim, 4 pF
      - 30 samples, 16-tap trim
      - Typical, no mismatch
    * - Held output error, mean
+     - -0.313 mV
      - +0.055 mV
      - -0.169 mV
      - -3.095 mV
      - -0.05 mV
    * - Held output error, sigma
+     - 0.843 mV
      - 1.055 mV
      - 1.06 mV
      - 3.484 mV
      -
    * - Held output error, 3 sigma
+     - 2.528 mV
      - 3.165 mV
      - 3.181 mV
      - 10.45 mV
      -
    * - Held output error, worst
+     - -1.775 mV
      - 1.99 mV
      - -1.98 mV, +1.83 mV
      - -7.59 mV, +4.49 mV
      -
    * - Held output less the trim's own held output, worst
+     - 0.004 mV
      - 0.512 mV
      - 0.018 mV
      -
      - 0.01 mV
    * - Settling time, mean and sigma
+     - 1.635 us, 0.019 us
      - 2.016 us, 0.021 us
      - 2.850 us, 0.019 us
      - 2.848 us, 0.028 us
      - 2.855 us
    * - Settling time, least and greatest
+     - 1.599 us, 1.676 us
      - 1.956 us, 2.052 us
      - 2.789 us, 2.879 us
      - 2.801 us, 2.908 us
      -
    * - Ready margin, worst
+     - 1.161 us
      - 0.7854 us
      - 1.958 us
      - 1.929 us
      - 1.981 us
    * - Wake time, worst
      - 2.838 us
+     - 2.838 us
      - 4.837 us
      - 4.837 us
      - 4.837 us
    * - Trim code
+     - 23 in 7 samples, 24 in 19, 25 in 4
      - 23 in 4 samples, 24 in 21, 25 in 5
      - 23 in 4 samples, 24 in 21, 25 in 5
      - 5 in 25 samples, 6 in 5
      - 25
 
-In the present IP every sample keeps at least 0.7854 us of ready margin, against 0.4 us aimed at,
-and holds within 2 mV of 0.600 V. The held output of the wake now differs from the trim's own by up
-to 0.512 mV (0.22 mV on average), against 0.018 mV before. The cause was not looked into.
+In the present IP every sample keeps at least 1.161 us of ready margin at 3 uA and holds within
+1.8 mV of 0.600 V. The held output of the wake equals the trim's own to within 4.3 uV in every
+sample (trim_to_wake_uv of the bench, -0.38 to +4.31 uV), against up to 0.512 mV in the power-gated
+IP before, whose trim still ran the first cut's cycle on kit buffers (design review S2).
 
 With the 16-tap cell one step of Rf was 3.5% of its value, about 10.6 mV of held output at 3 uA,
 so the trim alone left up to about 5.3 mV of error either way, and five samples lay below 0.594 V.
