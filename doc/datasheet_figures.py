@@ -380,10 +380,23 @@ def loop_results(run, corner):
     return figures
 
 
+def loop_results_or_failure(run, corner):
+    """The loop figures of a corner, or None where the run ended with a simulator error and its post
+    script never ran. Every other fault of the run is refused."""
+    folder = run.folder(corner)
+    if not (folder / "post.log").is_file() and re.search(r"^exit = [1-9]", (run.spec.parent.parent.parent /
+                                                                              f"{corner}.log").read_text(), re.MULTILINE):
+        return None
+    return loop_results(run, corner)
+
+
 def loop_table(loop):
     rows = []
     for corner in CORNERS:
         for load, label in LOADS.items():
+            if loop[corner] is None:
+                rows.append([corner, label] + ["no figure"] * len(LOOP_CURRENTS))
+                continue
             rows.append([corner, label] + [f"{loop[corner][f'phase_margin_adc_{load}_{current}_deg']:.1f}"
                                            for current in LOOP_CURRENTS])
     header = ["Corner", "ADC sampling capacitor"] + [f"{value:g} uA (deg)" for value in LOOP_CURRENTS.values()]
@@ -597,7 +610,7 @@ def main(argv):
         offset_run = Run(root, "offset", "tt_mismatch")
         offset = offset_results(offset_run)
         loop_runs = {corner: Run(root, "loop_load", corner) for corner in CORNERS}
-        loop = {corner: loop_results(loop_runs[corner], corner) for corner in CORNERS}
+        loop = {corner: loop_results_or_failure(loop_runs[corner], corner) for corner in CORNERS}
         rf_runs = {corner: Run(root, "transimpedance", corner) for corner in CORNERS}
         rf_mismatch = Run(root, "transimpedance", "tt_mismatch")
         rf_corners, rf_samples = transimpedance_results(rf_runs, rf_mismatch)
@@ -606,7 +619,8 @@ def main(argv):
 
         views = {wake[bench][corner]["source"] for bench in wake for corner in CORNERS}
         views |= {linearity[corner]["source"] for corner in CORNERS} | {offset["source"]}
-        views |= {loop[corner]["source"] for corner in CORNERS} | {rf_corners[corner]["source"] for corner in CORNERS}
+        views |= {loop[corner]["source"] for corner in CORNERS if loop[corner]}
+        views |= {rf_corners[corner]["source"] for corner in CORNERS}
         views |= trimmed_views
         if len(views) != 1:
             raise MeasureError(f"the runs mix netlist views: {sorted(views)}")
@@ -646,7 +660,10 @@ def main(argv):
         for corner in CORNERS:
             print(f"noise_{corner}_uvrms = {noise[corner] * 1e6:.4g}")
             print(f"inl_{corner}_pct = {linearity[corner]['inl_pct']:.4g}")
-            print(f"phase_margin_least_{corner}_deg = {loop[corner]['phase_margin_least_deg']:.4g}")
+            if loop[corner]:
+                print(f"phase_margin_least_{corner}_deg = {loop[corner]['phase_margin_least_deg']:.4g}")
+            else:
+                print(f"phase_margin_least_{corner}_deg: no figure, the loop_load run ended with a simulator error")
         for label, instant in edges:
             print(f"edge {label} = {(instant - edges[0][1]) * 1e6:.4g} us")
         for kind, figures in rf_corners["mismatch"].items():

@@ -1936,7 +1936,9 @@ Mismatch at 6 uA, ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim characterisation/lismon_datasheet.toml wake_6ua --corner ss_cold --samples 10 --out
-build/runs/new_wake6_ss_cold_mismatch10 -j3``, extracted core. Nine samples gave their figures, and
+build/runs/wake6_ss_cold_mismatch10 -j2``, extracted core, run from 2026-12-26 12:28 UTC on the
+cells and the trim of the sign-off run. An earlier run on the same cells with the trim on the old
+cycle gave the same codes and figures. Nine samples gave their figures, and
 every one settles before ready with at least 0.921 us of margin. Sample 7 stopped with "timestep too
 small" at 24.55 us at node xdut.xfb.coarse5_2, in the long cycle 8.1 us after its release and after
 both product cycles, so the bench gave no figure for it (the run reports 1 of 10 runs failed). Its

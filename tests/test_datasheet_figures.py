@@ -203,3 +203,26 @@ def test_trimmed_table_names_the_samples_used_of_a_longer_run(tmp_path):
     table = figures.trimmed_table(figures.trimmed_results(trimmed_samples()), runs)
     assert f"{figures.TRIMMED_REFERENCE}/tt_mismatch, 3 of its 30 samples" in table
     assert "wake_60na/tt_mismatch, 3 samples" in table
+
+
+def test_loop_table_marks_a_corner_without_figures():
+    figures_of = {f"phase_margin_adc_{load}_{current}_deg": 70.0 for load in figures.LOADS
+                  for current in figures.LOOP_CURRENTS}
+    loop = {corner: dict(figures_of) for corner in figures.CORNERS}
+    loop["ss_cold"] = None
+    table = figures.loop_table(loop)
+    assert table.count("no figure") == len(figures.LOADS) * len(figures.LOOP_CURRENTS)
+    assert "70.0" in table
+
+
+def test_loop_run_without_post_script_and_exit_zero_is_refused(tmp_path):
+    (tmp_path / "loop_load").mkdir()
+    (tmp_path / "loop_load" / "tt.log").write_text("run = 2026-01-01T00:00:00Z signoff sim x.toml loop_load --corner tt\n"
+                                                   "exit = 0\n")
+    (tmp_path / "loop_load" / "tt" / "spec" / "loop_load" / "tt").mkdir(parents=True)
+    run = figures.Run(tmp_path, "loop_load", "tt")
+    with pytest.raises(MeasureError):
+        figures.loop_results_or_failure(run, "tt")
+    (tmp_path / "loop_load" / "tt.log").write_text("run = 2026-01-01T00:00:00Z signoff sim x.toml loop_load --corner tt\n"
+                                                   "exit = 1\n")
+    assert figures.loop_results_or_failure(figures.Run(tmp_path, "loop_load", "tt"), "tt") is None
