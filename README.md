@@ -260,10 +260,11 @@ Makefile puts build/venv/bin first on PATH, so the Python testbenches that `sign
 it as well. `make pytest` runs the Python tests alone.
 
 `make sizing` rewrites the gm/ID tables and `make crossing-vddd` runs the supply testbench at ff_hot
-with vddd 50 mV below vdda. `make crossings` runs the startup, loop, linearity, switches and supply
-testbenches at the corners of crossings/lismon_crossings.toml and writes their table into the design
-review (`CROSSING=` and `BENCH=` pick cases). `make mismatch` runs the wake testbench at typical with
-30 mismatch samples and prints their summary. `make model-records` writes the model's records and
+with vddd 50 mV below vdda. `make crossings` runs the startup, loop, linearity, switches, supply
+and wake testbenches at the corners of crossings/lismon_crossings.toml and writes their table into the
+design review (`CROSSING=` and `BENCH=` pick cases). `make mismatch` runs the wake testbench at 3 uA at typical with
+30 mismatch samples (the datasheet case wake_3ua/tt_mismatch) and prints each sample's trim code,
+the trim's and the wake's held output and their difference, then their summary. `make model-records` writes the model's records and
 plots (see Model). `make datasheet-runs` runs the characterisation testbenches of
 characterisation/lismon_datasheet.toml into build/datasheet, and `make datasheet` turns them into the
 generated tables and plots of doc/datasheet.rst. These are outside CI. `make gds` writes the core's
