@@ -2087,3 +2087,12 @@ hold edge, the trim runs out of codes at 63, and the held output at 3 uA is 45.9
 0.600 V (held bench on a patched copy, 2 samples at tt). Each held sample is a trim and one
 6.8 us wake. The model bench on the same patched copy at tt gives a model ready margin of -2 us,
 so the slip still moves the model's figure, which CI no longer runs on the fault.
+
+In ``bash .ci/run`` on a clean clone of commit ca5faed, with nothing else running on the 8-core
+machine, the planted faults took 374 s (493 s with the Cf slip on the model bench before), and
+the Cf slip was caught at -45.42 mV over the 10 samples. The whole run took 23 min 1 s and 7804 s
+of user CPU time, against the 20 minutes aimed at. The spec stage took 908 s (602 s before). It is
+bound by CPU rather than by its longest bench: the linearity bench takes about 12 minutes a corner,
+the wake bench, now 52.1 us of simulated time with its full-scale cycles, about 7 minutes, and the
+model bench, which runs the transistor wake again beside the model, about 6 minutes. CI time was
+not brought within 20 minutes.

@@ -14,7 +14,7 @@ and High-Speed Operational Amplifier using Nano Scale Transistors (Section III.A
 of the amplifier is switched off in sleep. The sequencer sits on its own rail behind a PMOS header
 that is closed only from the wake request until ready, and a few hand-drawn always-on gates on vddd
 hold the outputs at their Sleep values and keep ready while it is unpowered. Between wakes the
-whole IP draws 13.65 nA at ff_hot (supply runs of the results below, extracted core, the
+whole IP draws 14.55 nA at ff_hot (supply runs of the results below, extracted core, the
 always-on part, the header and the routed sequencer at transistor level), against the 0.5 uA
 power-down limit and its 50 nA stretch.
 
@@ -140,11 +140,12 @@ layout are described in the design notes (Sequencer through the OpenROAD flow).
 ## Results
 
 Every figure below comes from `signoff run signoff/lismon.toml` and `signoff run
-signoff/lismon_core.toml`, run by `bash .ci/run` on a clean clone of commit 7f1d488 (started
-2026-12-26 05:50 UTC), where both ended in SIGNOFF PASS with all five planted faults caught. The run
-took 45 min 50 s on 8 cores and 9975 s of CPU time (`/usr/bin/time`), with runs outside CI beside it
-at nice 15, and its longest benches were the linearity bench (22 to 23 minutes a corner) and the
-supply bench (13 to 14 minutes a corner). lismon_core
+signoff/lismon_core.toml`, run by `bash .ci/run` on a clean clone of commit ca5faed (started
+2026-12-26 13:18 UTC, with an empty HOME and nothing else running on the 8-core machine), where
+both ended in SIGNOFF PASS with all five planted faults caught. The run took 23 min 1 s and 7804 s
+of user and 58 s of system CPU time (`/usr/bin/time`). Its longest benches were the linearity
+bench (about 12 minutes a corner), the wake and supply benches (about 7 minutes) and the model
+bench (about 6 minutes), and the spec stage took 908 s and the planted faults 374 s. lismon_core
 is simulated as extracted from its layout (Magic, capacitance only), the feedback network, the
 track-and-hold and the always-on part with its header as schematics, the sequencer in d_cosim in the
 wake, held, linearity and model testbenches, and the routed sequencer as kit cells at transistor
@@ -157,20 +158,21 @@ alone. Rf is trimmed at each corner's process before the wake, linearity, loop a
 | Parameter | Limit | Result | Corner |
 |---|---|---|---|
 | Wake time, request to settled and held, 3 uA, the rail's power-up included | at most 10 us (stretch 5 us) | 2.838 us | every corner |
-| Ready after settling (margin) | at least 0 us | 0.6607 us | ss_cold |
-| Held output at 3 uA | 0.594 V to 0.606 V | 0.60015 V | tt |
-| Held output at 3 uA less 0.600 V, mean of 10 mismatch samples | within 1.5 mV | 0.060 mV | tt |
-| Held output at 3 uA less 0.600 V, 3 sigma of 10 mismatch samples | at most 4.5 mV | 1.996 mV | tt |
-| Nonlinearity, 60 nA to 6 uA | at most 0.2% of full scale | 0.08376% | ss_cold |
-| Phase margin, 0, 3 and 6 uA | at least 55 deg | 81.43 deg | ss_cold |
-| Input offset sigma, 30 fixed-seed samples | at most 2 mV | 0.909 mV | tt |
-| Output noise, 1 Hz to 400 kHz, from .noise | at most 300 uVrms | 59.4 uVrms | tt |
-| Active supply current, zero photocurrent | at most 30 uA | 27.9 uA | tt |
-| Power-down supply current | at most 500 nA (stretch 50 nA at ff_hot) | 13.65 nA | ff_hot |
-| Bias start-up to within 5% | at most 2 us | 0.2075 us | ss_cold |
-| Bias start-up of the drawn core alone | at most 2 us | 0.2075 us | ss_cold |
-| Model's settling against the transistors' | at most 10% | 0.423% | ss_cold |
-| Model's settling ends before ready | at least 0 us | 0.6515 us | ss_cold |
+| Ready after settling (margin) | at least 0 us | 1.089 us | ss_cold |
+| Ready after settling at 6 uA (project row) | at least 0.4 us | 0.9501 us | ss_cold |
+| Held output at 3 uA | 0.594 V to 0.606 V | 0.59995 V | tt |
+| Held output at 3 uA less 0.600 V, mean of 10 mismatch samples | within 1.5 mV | -0.587 mV | tt |
+| Held output at 3 uA less 0.600 V, 3 sigma of 10 mismatch samples | at most 4.5 mV | 1.386 mV | tt |
+| Nonlinearity, 60 nA to 6 uA | at most 0.2% of full scale | 0.01796% | ss_cold |
+| Phase margin, 0, 3 and 6 uA | at least 55 deg | 62.41 deg | ff_hot |
+| Input offset sigma, 30 fixed-seed samples | at most 2 mV | 0.831 mV | tt |
+| Output noise, 1 Hz to 400 kHz, from .noise | at most 300 uVrms | 58.83 uVrms | tt |
+| Active supply current, zero photocurrent | at most 30 uA | 28.16 uA | tt |
+| Power-down supply current | at most 500 nA (stretch 50 nA at ff_hot) | 14.55 nA | ff_hot |
+| Bias start-up to within 5% | at most 2 us | 0.2659 us | ss_cold |
+| Bias start-up of the drawn core alone | at most 2 us | 0.2656 us | ss_cold |
+| Model's settling against the transistors' | at most 10% | 2.03% | ss_cold |
+| Model's settling ends before ready | at least 0 us | 1.053 us | ss_cold |
 | Sequencer testbench failures, with the always-on part and a modelled rail | 0 | 0 | RTL, Icarus |
 | Unknown outputs after reset | 0 | 0 | RTL, Icarus |
 | Sequencer setup slack, slow and fast, 5% derate | at least 0 ns | 9.291 ns | slow Liberty |
@@ -186,25 +188,26 @@ the supply testbench of the same sign-off run.
 
 | Corner | Active, vdda | Active, vddd | Power-down, vdda | Power-down, vddd | Power-down window |
 |---|---|---|---|---|---|
-| tt | 22.80 uA | 5.106 uA | 1.039 nA | 0.436 nA | Ready |
-| ss_cold | 13.89 uA | 4.244 uA | 0.383 nA | 0.079 nA | Ready |
-| ff_hot | 42.68 uA | 7.781 uA | 6.923 nA | 6.724 nA | Ready |
+| tt | 23.05 uA | 5.106 uA | 1.584 nA | 0.436 nA | Ready |
+| ss_cold | 17.17 uA | 4.244 uA | 0.572 nA | 0.080 nA | Ready |
+| ff_hot | 31.81 uA | 7.781 uA | 7.823 nA | 6.723 nA | Ready |
 
 Both stretch goals are met: the wake takes 2.838 us against 5 us, and the power-down current at
-ff_hot is 13.65 nA against 50 nA (445.9 nA before the sequencer was put behind its header). The
+ff_hot is 14.55 nA against 50 nA (445.9 nA before the sequencer was put behind its header). The
 vddd part is the always-on gates and the header's off current, since the sequencer's rail is held
-at 0 V between wakes. By the power gating characterisation of the design notes the always-on gates
-leak 5.24 nA and the header 1.70 nA at ff_hot in Ready. The receiver's vdda current asleep is
-6.923 nA at ff_hot. The project's own rows for the Start phase hold as well: at least 172.7 mV of
-headroom on every node (ss_cold), the follower within 7.604 mV of vref (ss_cold), and 90.13 deg of
-phase margin in the follower (ff_hot). The phase margin with the 3.12 pF Cf is 81.43 to 88.16 deg
-over the corners, against 84.81 deg at ss_cold with the first cut's 4 pF.
+at 0 V between wakes. The receiver's vdda current asleep is 7.823 nA at ff_hot. The project's own
+rows for the Start phase hold as well: at least 173 mV of headroom on every node (ss_cold), the
+follower within 1.304 mV of vref (ff_hot), and 69.72 deg of phase margin in the follower (ff_hot).
+The phase margin of the loop is 62.41 to 72.99 deg over the corners (81.43 deg at ss_cold with the
+slower amplifier and Cf of 3.12 pF before). The 6 uA step settles at least 0.9501 us before ready
+(ss_cold), where it settled 0.28 us before ready with the slower amplifier, and the wake testbench's
+settling residue at the hold edge at 3 uA is within 0.05 mV at every corner.
 
-The drawn core measures 98.6 by 47.8 um (4709 um2), with 247.9 fF of extracted wiring (18.1 fF on
+The drawn core measures 94.6 by 59.4 um (5619.5 um2), with 282.1 fF of extracted wiring (18.1 fF on
 first and 19.6 fF on mirror), zero DRC errors and an LVS match. Its nets are drawn one by one beside
 their devices, and the mirror load is two units a side, A B B A between dummies (design notes,
-Layout of lismon_core). The model's error is 0.124% at tt and 0.174% at ff_hot, with its parameters
-fitted in the same run. doc/datasheet.rst gives the error budget and the characterisation behind
+Layout of lismon_core). The model's error is 0.595% at tt, 2.03% at ss_cold and 0.466% at ff_hot,
+with its parameters fitted in the same run. doc/datasheet.rst gives the error budget and the characterisation behind
 these rows. signoff/pending holds only the second transimpedance range, which the specification
 puts later.
 
