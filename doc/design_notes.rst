@@ -2077,6 +2077,14 @@ The Verilog-A receiver draws nothing at its control pins, so in the model's deck
 drivers kick enable above vddd and preset below ground for a fraction of a nanosecond at each
 edge. No record figure changes with it.
 
+Loop over loads at ss_cold. The characterisation run of the loop gain over the ADC load
+(``signoff sim characterisation/lismon_datasheet.toml loop_load --corner ss_cold``, 2026-12-26 13:02
+UTC) stopped with timestep too small in the operating point at 4.5 uA, with each of the three ADC
+loads, while 0, 1.5, 3 and 6 uA converged. ngspice voids a run on such an error, so that corner of
+the datasheet's table has no figure. The sign-off loop bench at 0, 3 and 6 uA at ss_cold is not
+affected (72.99 deg). No remedy was tried; the operating point at 4.5 uA needs a start other than
+the default stepping.
+
 Planted Cf slip and CI time
 ---------------------------
 
