@@ -467,6 +467,12 @@ of the second reading of the plan in the first table. No requirement was eased.
      - moderate
      - The search brackets 0.600 V between neighbouring codes and keeps the nearer.
      - tests/test_trim_search.py
+   * - D1
+     - The datasheet gave kT/C for the noise the hold edge samples above 400 kHz, the earlier
+       amplifier's follower margin (90.13 deg) and the earlier design's model table.
+     - minor
+     - Withdrawn, or replaced by the present sign-off run's figures.
+     - no check
 
 Crossings
 ---------
